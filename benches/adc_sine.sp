@@ -1,0 +1,65 @@
+begtwin 64-sample coherent sine at -1 dBFS
+
+* OPTIONS
+.option method=gear
+
+* PARAMETERS
+.param vdd=1.2 vref=0.9
+.param rate=40e6 nrec=64 bin=15 fin={bin/nrec*rate}
+.param tck={1/rate} tedge=50p
+.param amplitude={vref*10**(-1/20)/2} common=0.5
+.param ten=5n preroll=4 tstop={ten+tck+(nrec+preroll+3)*tck}
+.param tmeas={ten+tck+preroll*tck}
+
+* FORCE
+vdd vdd 0 {vdd}
+vddck vddck 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref_l 1
+lref vref_l vrefp 1n
+vinp inp_src 0 sin({common} {amplitude} {fin} 0 0 20)
+vinn inn_src 0 sin({common} {-amplitude} {fin} 0 0 20)
+rinp inp_src inp 50
+rinn inn_src inn 50
+vck ck_src 0 pulse(0 {vdd} {tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
+xckbuf ck ck_src vddck 0 sg13g2_buf_4
+ven en_src 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
+ren en_src en 100
+vcal cal 0 0
+vpol pol 0 0
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* DUT
+* A holds 0111 with all fine units, B starts at its reset code 1000 with none
+xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
++ hi lo lo lo lo lo lo lo lo lo lo lo
++ da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 donea db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 doneb pha begtwin_core
+.include spice/begtwin_core.spice
+.include spice/clkcore.spice
+.include spice/channel.spice
+
+* MEASURES
+.meas tran ivdd avg i(vdd) from={tmeas} to={tmeas+nrec*tck}
+.meas tran iref avg i(vref) from={tmeas} to={tmeas+nrec*tck}
+.meas tran vrefp_min min v(vrefp) from={tmeas} to={tmeas+nrec*tck}
+.meas tran power_mw param='-(vdd*ivdd+vref*iref)*1e3'
+.meas tran vrefp_droop_mv param='(vref-vrefp_min)*1e3'
+
+* PROBE
+.save v(xdut.phida) v(xdut.phidb) v(donea) v(doneb) v(vrefp) i(vdd) i(vref)
+.save v(da9) v(da8) v(da7) v(da6) v(da5) v(da4) v(da3) v(da2) v(da1) v(da0)
+.save v(db9) v(db8) v(db7) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0)
+
+.control
+tran 50p {tstop} 0 200p
+let phida = v(xdut.phida)
+let phidb = v(xdut.phidb)
+let donea = v(donea)
+let doneb = v(doneb)
+set wr_singlescale
+set wr_vecnames
+linearize phida phidb donea doneb da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
+wrdata adc_sine.txt phida phidb donea doneb da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
+.endc
+.end

@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+from begtwin import adc_sine, conversion, spectrum, waves, wakeup
+
+VDD = 1.2
+STEP = 20e-12
+
+
+# SPECTRUM
+
+def tone(count, cycles, amplitude, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count + phase)
+
+
+def test_sndr_of_two_tones_is_their_power_ratio():
+    record = 512 + tone(64, 15, 400) + tone(64, 7, 4)
+    assert spectrum.sndr_db(record, 15) == pytest.approx(40.0, abs=0.01)
+
+
+def test_sndr_tells_a_factor_of_two_in_the_error():
+    small = 512 + tone(64, 15, 400) + tone(64, 7, 4)
+    large = 512 + tone(64, 15, 400) + tone(64, 7, 8)
+    assert spectrum.sndr_db(small, 15) - spectrum.sndr_db(large, 15) == pytest.approx(6.02, abs=0.01)
+
+
+def test_ideal_ten_bit_sine_at_minus_one_dbfs():
+    record = np.round(511.5 + tone(64, 15, 512 * 10 ** (-1 / 20)))
+    assert 58 < spectrum.sndr_db(record, 15) < 64
+    assert spectrum.signal_dbfs(record, 15) == pytest.approx(-1, abs=0.05)
+
+
+def test_wrong_bin_and_garbage_fail():
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(np.full(64, 512.0), 15)
+    with pytest.raises(ValueError):
+        spectrum.sndr_db([1.0, 2.0, np.nan] * 8, 3)
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(np.arange(64.0), 40)
+
+
+# SYNTHETIC CONVERTER WAVEFORMS
+
+def square(time, starts, width):
+    volts = np.zeros_like(time)
+    for start in starts:
+        volts[(time >= start) & (time < start + width)] = VDD
+    return volts
+
+
+def synthetic(codes_a, codes_b, late=None, drop=None, swap_done=False):
+    """Two channels at 20 MS/s each, interleaved: A tracks 0 to 12.5 ns, B 25 to 37.5 ns, and so on.
+
+    Each DONE comes 30 ns after its sampling edge, so the margin is 7.5 ns; `late` = (channel, index, ns)
+    moves one DONE later, `drop` = (channel, index) removes one.
+    """
+    count = len(codes_a)
+    end = count * 50e-9 + 40e-9
+    time = np.arange(0, end, STEP)
+    table = {"time": time}
+    for name, offset, codes in (("a", 0.0, codes_a), ("b", 25e-9, codes_b)):
+        tracks = offset + 50e-9 * np.arange(count + 1)
+        table[f"phid{name}"] = square(time, tracks, 12.5e-9)
+        done_starts = []
+        for index in range(count):
+            delay = 30e-9
+            if late and late[0] == name and late[1] == index:
+                delay += late[2] * 1e-9
+            if drop and drop[0] == name and drop[1] == index:
+                continue
+            done_starts.append(tracks[index] + 12.5e-9 + delay)
+        table[f"done{name}"] = square(time, done_starts, 3e-9)
+        for bit in range(10):
+            volts = np.zeros_like(time)
+            for index, code in enumerate(codes):
+                begin = tracks[index] + 12.5e-9 + 30e-9
+                volts[(time >= begin) & (time < begin + 20e-9)] = VDD * ((code >> bit) & 1)
+            table[f"d{name}{bit}"] = volts
+    if swap_done:
+        table["donea"], table["doneb"] = table["doneb"], table["donea"]
+    return table
+
+
+def sine_codes(count=68, cycles=15, samples=64):
+    index = np.arange(count)
+    return np.round(511.5 + 512 * 10 ** (-1 / 20) * np.sin(2 * np.pi * cycles * index / samples + 0.2)).astype(int)
+
+
+# CONVERSIONS
+
+def test_codes_and_margin_of_a_clean_record():
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2])
+    figures, record, _ = adc_sine.measure(table, VDD / 2, 64, 15, 4)
+    assert list(record) == list(codes[4:68])
+    assert figures["conversion_margin_ns"] == pytest.approx(7.5, abs=0.05)
+    assert figures["sndr_db"] > 58
+
+
+def test_late_done_gives_negative_margin():
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2], late=("b", 5, 8.0))
+    figures, _, _ = adc_sine.measure(table, VDD / 2, 64, 15, 4)
+    assert figures["conversion_margin_ns"] == pytest.approx(-0.5, abs=0.05)
+
+
+@pytest.mark.parametrize("late_a, late_b", [(1.0, 3.0), (3.0, 1.0)])
+def test_least_margin_is_the_worst_in_either_order(late_a, late_b):
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2], late=("a", 3, late_a))
+    table["doneb"] = synthetic(codes[0::2], codes[1::2], late=("b", 7, late_b))["doneb"]
+    margin = adc_sine.measure(table, VDD / 2, 64, 15, 4)[0]["conversion_margin_ns"]
+    assert margin == pytest.approx(7.5 - max(late_a, late_b), abs=0.05)
+
+
+def test_missing_done_fails():
+    codes = sine_codes()
+    with pytest.raises(ValueError, match="no DONE"):
+        adc_sine.measure(synthetic(codes[0::2], codes[1::2], drop=("a", 10)), VDD / 2, 64, 15, 4)
+
+
+def test_too_few_conversions_fail():
+    codes = sine_codes(count=40)
+    with pytest.raises(ValueError):
+        adc_sine.measure(synthetic(codes[0::2], codes[1::2]), VDD / 2, 64, 15, 4)
+
+
+def test_channel_order_follows_sampling_instants():
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2])
+    time = table["time"]
+    reader = {name: (lambda when, n=name: waves.code_at(table, f"d{n}", when, VDD / 2)) for name in "ab"}
+    a = conversion.channel("A", time, table["phida"], table["donea"], reader["a"], VDD / 2)
+    b = conversion.channel("B", time, table["phidb"], table["doneb"], reader["b"], VDD / 2)
+    forward, _ = conversion.interleave(a, b)
+    backward, _ = conversion.interleave(b, a)
+    assert list(forward) == list(backward) == list(codes)
+
+
+def test_swapped_channel_codes_spoil_the_spectrum():
+    codes = sine_codes()
+    good = adc_sine.measure(synthetic(codes[0::2], codes[1::2]), VDD / 2, 64, 15, 4)[0]["sndr_db"]
+    swapped = adc_sine.measure(synthetic(codes[1::2], codes[0::2]), VDD / 2, 64, 15, 4)[0]["sndr_db"]
+    assert good > 58 and swapped < 20
+
+
+# WAKE-UP
+
+def test_wakeup_is_the_first_good_code():
+    count = 12
+    codes_a = np.full(count, 600)
+    codes_b = np.full(count, 601)
+    codes_a[0] = 300
+    table = synthetic(codes_a, codes_b)
+    table["en"] = np.where(table["time"] > 1e-9, VDD, 0.0)
+    figures = wakeup.measure(table, VDD / 2)
+    # B's first DONE: track 25 ns, sample 37.5 ns, DONE 67.5 ns; A's first good DONE is its second, at 92.5 ns
+    assert figures["wakeup_ns"] == pytest.approx(66.5, abs=0.05)
+    codes_b[0] = 900
+    table = synthetic(codes_a, codes_b)
+    table["en"] = np.where(table["time"] > 1e-9, VDD, 0.0)
+    assert wakeup.measure(table, VDD / 2)["wakeup_ns"] == pytest.approx(91.5, abs=0.05)
+
+
+def test_wakeup_without_enable_fails():
+    table = synthetic(np.full(12, 600), np.full(12, 600))
+    table["en"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError, match="EN"):
+        wakeup.measure(table, VDD / 2)
+
+
+# FILES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        waves.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 abc\n")
+    with pytest.raises(ValueError):
+        waves.read_table(path)
+    path.write_text("0 1\n1e-9 2\n")
+    with pytest.raises(ValueError):
+        waves.read_table(path)
+    path.write_text("time donea\n0 1 2\n1e-9 2 3\n")
+    with pytest.raises(ValueError):
+        waves.read_table(path)
+
+
+def test_missing_column_fails():
+    table = synthetic(np.full(40, 600), np.full(40, 600))
+    del table["da3"]
+    with pytest.raises(ValueError, match="da3"):
+        adc_sine.measure(table, VDD / 2, 64, 15, 4)
+
+
+def test_written_file_round_trip(tmp_path):
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2])
+    names = list(table)
+    path = tmp_path / "adc_sine.txt"
+    np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
+    assert adc_sine.main([str(path), "--vdd", str(VDD)]) == 0
