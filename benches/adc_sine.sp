@@ -1,24 +1,32 @@
-begtwin 64-sample coherent sine at -1 dBFS
+begtwin coherent sine at -1 dBFS, one segment of the 64-sample record
 
 * OPTIONS
-.option method=gear
+* trtol=20 takes a quarter off the run time; DONE moved by under 0.1 ns and no code changed against
+* the default in a 110 ns cut of the whole converter at typical.
+.option method=gear trtol=20
 
 * PARAMETERS
 .param vdd=1.2 vref=0.9
 .param rate=40e6 nrec=64 bin=15 fin={bin/nrec*rate}
 .param tck={1/rate} tedge=50p
 .param amplitude={vref*10**(-1/20)/2} common=0.5
-.param ten=5n preroll=4 tstop={ten+tck+(nrec+preroll+3)*tck}
+* The record is four segments of 16 samples, each its own run from wake-up with two samples of pre-roll.
+* Segment k starts the sine 16 k samples on, so the joined codes are one coherent record.
+.param segment=0 seglen=16 preroll=2
+.param phase={360*fin*segment*seglen*tck}
+.param ten=5n tstop={ten+tck+(seglen+preroll+3)*tck}
 .param tmeas={ten+tck+preroll*tck}
 
 * FORCE
-vdd vdd 0 {vdd}
-vddck vddck 0 {vdd}
-vref vref_src 0 {vref}
+* The supplies ramp up from zero and the run starts from uic: no operating point of the whole
+* converter converges, and a power-up start is what the converter sees anyway.
+vdd vdd 0 pwl(0 0 2n {vdd})
+vddck vddck 0 pwl(0 0 2n {vdd})
+vref vref_src 0 pwl(0 0 2n {vref})
 rref vref_src vref_l 1
 lref vref_l vrefp 1n
-vinp inp_src 0 sin({common} {amplitude} {fin} 0 0 20)
-vinn inn_src 0 sin({common} {-amplitude} {fin} 0 0 20)
+vinp inp_src 0 sin({common} {amplitude} {fin} 0 0 {phase})
+vinn inn_src 0 sin({common} {-amplitude} {fin} 0 0 {phase})
 rinp inp_src inp 50
 rinn inn_src inn 50
 vck ck_src 0 pulse(0 {vdd} {tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
@@ -40,9 +48,9 @@ xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
 .include spice/channel.spice
 
 * MEASURES
-.meas tran ivdd avg i(vdd) from={tmeas} to={tmeas+nrec*tck}
-.meas tran iref avg i(vref) from={tmeas} to={tmeas+nrec*tck}
-.meas tran vrefp_min min v(vrefp) from={tmeas} to={tmeas+nrec*tck}
+.meas tran ivdd avg i(vdd) from={tmeas} to={tmeas+seglen*tck}
+.meas tran iref avg i(vref) from={tmeas} to={tmeas+seglen*tck}
+.meas tran vrefp_min min v(vrefp) from={tmeas} to={tmeas+seglen*tck}
 .meas tran power_mw param='-(vdd*ivdd+vref*iref)*1e3'
 .meas tran vrefp_droop_mv param='(vref-vrefp_min)*1e3'
 
@@ -51,8 +59,10 @@ xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
 .save v(da9) v(da8) v(da7) v(da6) v(da5) v(da4) v(da3) v(da2) v(da1) v(da0)
 .save v(db9) v(db8) v(db7) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0)
 
+.tran 50p {tstop} 0 200p uic
+
 .control
-tran 50p {tstop} 0 200p
+run
 let phida = v(xdut.phida)
 let phidb = v(xdut.phidb)
 let donea = v(donea)

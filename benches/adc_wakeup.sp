@@ -1,18 +1,22 @@
 begtwin wake-up from EN to the first good code, DC input
 
 * OPTIONS
-.option method=gear
+* trtol=20 takes a quarter off the run time; DONE moved by under 0.1 ns and no code changed against
+* the default in a 110 ns cut of the whole converter at typical.
+.option method=gear trtol=20
 
 * PARAMETERS
 .param vdd=1.2 vref=0.9
 .param rate=40e6 tck={1/rate} tedge=50p
 .param vdiff=0.3137 common=0.5
-.param ten={3.5*tck+0.5n} tstop={ten+tck+12*tck}
+.param ten={1.5*tck+0.5n} tstop={ten+tck+11*tck}
 
 * FORCE
-vdd vdd 0 {vdd}
-vddck vddck 0 {vdd}
-vref vref_src 0 {vref}
+* The supplies ramp up from zero and the run starts from uic: no operating point of the whole
+* converter converges, and a power-up start is what the converter sees anyway.
+vdd vdd 0 pwl(0 0 2n {vdd})
+vddck vddck 0 pwl(0 0 2n {vdd})
+vref vref_src 0 pwl(0 0 2n {vref})
 rref vref_src vref_l 1
 lref vref_l vrefp 1n
 vinp inp_src 0 {common+vdiff/2}
@@ -21,7 +25,7 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 vck ck_src 0 pulse(0 {vdd} {tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
 xckbuf ck ck_src vddck 0 sg13g2_buf_4
-* EN rises 0.5 ns after the fourth CK rising edge, just too late for that edge
+* EN rises 0.5 ns after the second CK rising edge, just too late for that edge
 ven en_src 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
 ren en_src en 100
 vcal cal 0 0
@@ -42,8 +46,10 @@ xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
 .save v(da9) v(da8) v(da7) v(da6) v(da5) v(da4) v(da3) v(da2) v(da1) v(da0)
 .save v(db9) v(db8) v(db7) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0)
 
+.tran 50p {tstop} 0 200p uic
+
 .control
-tran 50p {tstop} 0 200p
+run
 let phida = v(xdut.phida)
 let phidb = v(xdut.phidb)
 let en = v(en)

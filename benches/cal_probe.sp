@@ -1,7 +1,9 @@
 begtwin calibration probe, CAL high, B at three coarse codes in both polarities
 
 * OPTIONS
-.option method=gear
+* trtol=20 takes a quarter off the run time; DONE moved by under 0.1 ns and no code changed against
+* the default in a 110 ns cut of the whole converter at typical.
+.option method=gear trtol=20
 
 * PARAMETERS
 .param vdd=1.2 vref=0.9
@@ -12,9 +14,11 @@ begtwin calibration probe, CAL high, B at three coarse codes in both polarities
 .param t4={start+4*segment+2n} t5={start+5*segment+2n}
 
 * FORCE
-vdd vdd 0 {vdd}
-vddck vddck 0 {vdd}
-vref vref_src 0 {vref}
+* The supplies ramp up from zero and the run starts from uic: no operating point of the whole
+* converter converges, and a power-up start is what the converter sees anyway.
+vdd vdd 0 pwl(0 0 2n {vdd})
+vddck vddck 0 pwl(0 0 2n {vdd})
+vref vref_src 0 pwl(0 0 2n {vref})
 rref vref_src vref_l 1
 lref vref_l vrefp 1n
 vinp inp_src 0 0.5
@@ -49,8 +53,10 @@ xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
 .save v(da9) v(da8) v(da7) v(da6) v(da5) v(da4) v(da3) v(da2) v(da1) v(da0)
 .save v(db9) v(db8) v(db7) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0)
 
+.tran 10p {tstop} 0 100p uic
+
 .control
-tran 10p {tstop} 0 100p
+run
 let phida = v(xdut.phida)
 let phidb = v(xdut.phidb)
 let donea = v(donea)

@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from begtwin import adc_sine, conversion, spectrum, waves, wakeup
+from begtwin import conversion, segments, spectrum, waves, wakeup
 
 VDD = 1.2
+CASES = Path(__file__).parent / "cases"
 STEP = 20e-12
 
 
@@ -91,7 +94,7 @@ def sine_codes(count=68, cycles=15, samples=64):
 def test_codes_and_margin_of_a_clean_record():
     codes = sine_codes()
     table = synthetic(codes[0::2], codes[1::2])
-    figures, record, _ = adc_sine.measure(table, VDD / 2, 64, 15, 4)
+    figures, record = segments.measure([table], VDD / 2, 64, 4, 15)
     assert list(record) == list(codes[4:68])
     assert figures["conversion_margin_ns"] == pytest.approx(7.5, abs=0.05)
     assert figures["sndr_db"] > 58
@@ -100,7 +103,7 @@ def test_codes_and_margin_of_a_clean_record():
 def test_late_done_gives_negative_margin():
     codes = sine_codes()
     table = synthetic(codes[0::2], codes[1::2], late=("b", 5, 8.0))
-    figures, _, _ = adc_sine.measure(table, VDD / 2, 64, 15, 4)
+    figures, _ = segments.measure([table], VDD / 2, 64, 4, 15)
     assert figures["conversion_margin_ns"] == pytest.approx(-0.5, abs=0.05)
 
 
@@ -109,20 +112,20 @@ def test_least_margin_is_the_worst_in_either_order(late_a, late_b):
     codes = sine_codes()
     table = synthetic(codes[0::2], codes[1::2], late=("a", 3, late_a))
     table["doneb"] = synthetic(codes[0::2], codes[1::2], late=("b", 7, late_b))["doneb"]
-    margin = adc_sine.measure(table, VDD / 2, 64, 15, 4)[0]["conversion_margin_ns"]
+    margin = segments.measure([table], VDD / 2, 64, 4, 15)[0]["conversion_margin_ns"]
     assert margin == pytest.approx(7.5 - max(late_a, late_b), abs=0.05)
 
 
 def test_missing_done_fails():
     codes = sine_codes()
     with pytest.raises(ValueError, match="no DONE"):
-        adc_sine.measure(synthetic(codes[0::2], codes[1::2], drop=("a", 10)), VDD / 2, 64, 15, 4)
+        segments.measure([synthetic(codes[0::2], codes[1::2], drop=("a", 10))], VDD / 2, 64, 4, 15)
 
 
 def test_too_few_conversions_fail():
     codes = sine_codes(count=40)
     with pytest.raises(ValueError):
-        adc_sine.measure(synthetic(codes[0::2], codes[1::2]), VDD / 2, 64, 15, 4)
+        segments.measure([synthetic(codes[0::2], codes[1::2])], VDD / 2, 64, 4, 15)
 
 
 def test_channel_order_follows_sampling_instants():
@@ -139,8 +142,8 @@ def test_channel_order_follows_sampling_instants():
 
 def test_swapped_channel_codes_spoil_the_spectrum():
     codes = sine_codes()
-    good = adc_sine.measure(synthetic(codes[0::2], codes[1::2]), VDD / 2, 64, 15, 4)[0]["sndr_db"]
-    swapped = adc_sine.measure(synthetic(codes[1::2], codes[0::2]), VDD / 2, 64, 15, 4)[0]["sndr_db"]
+    good = segments.measure([synthetic(codes[0::2], codes[1::2])], VDD / 2, 64, 4, 15)[0]["sndr_db"]
+    swapped = segments.measure([synthetic(codes[1::2], codes[0::2])], VDD / 2, 64, 4, 15)[0]["sndr_db"]
     assert good > 58 and swapped < 20
 
 
@@ -193,7 +196,7 @@ def test_missing_column_fails():
     table = synthetic(np.full(40, 600), np.full(40, 600))
     del table["da3"]
     with pytest.raises(ValueError, match="da3"):
-        adc_sine.measure(table, VDD / 2, 64, 15, 4)
+        segments.measure([table], VDD / 2, 64, 4, 15)
 
 
 def test_written_file_round_trip(tmp_path):
@@ -202,4 +205,41 @@ def test_written_file_round_trip(tmp_path):
     names = list(table)
     path = tmp_path / "adc_sine.txt"
     np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
-    assert adc_sine.main([str(path), "--vdd", str(VDD)]) == 0
+    again = waves.read_table(path)
+    assert segments.measure([again], VDD / 2, 64, 4, 15)[1].tolist() == codes[4:68].tolist()
+
+
+# SEGMENTS
+
+def test_segments_join_into_one_record():
+    codes = sine_codes(count=72)
+    tables = []
+    for segment in range(4):
+        part = codes[16 * segment:16 * segment + 20]
+        tables.append(synthetic(part[0::2], part[1::2]))
+    figures, record = segments.measure(tables, VDD / 2, 16, 2, 15)
+    assert record.tolist() == codes[2:66].tolist()
+    assert figures["sndr_db"] > 58
+
+
+def test_segment_with_a_missing_done_fails():
+    codes = sine_codes(count=72)
+    tables = [synthetic(codes[0::2][:10], codes[1::2][:10]) for _ in range(3)]
+    tables.append(synthetic(codes[0::2][:10], codes[1::2][:10], drop=("b", 4)))
+    with pytest.raises(ValueError, match="no DONE"):
+        segments.measure(tables, VDD / 2, 16, 2, 15)
+
+
+def test_segment_deck_sets_its_segment(tmp_path):
+    deck = segments.segment_deck(CASES / "segment_template.sp", "/h.spice", "/n.spice", 3)
+    assert ".param segment=3 seglen=16" in deck
+    assert ".include /h.spice\n.include /n.spice" in deck
+    assert f".include {segments.ROOT}/spice/begtwin_core.spice" in deck
+    assert deck.rstrip().endswith(".end") and deck.count("\n.end\n") == 1
+
+
+def test_segment_deck_without_a_segment_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text((CASES / "segment_template.sp").read_text().replace(".param segment=0 ", ".param part=0 "))
+    with pytest.raises(ValueError, match="segment"):
+        segments.segment_deck(broken, "/h.spice", "/n.spice", 1)

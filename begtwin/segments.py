@@ -1,0 +1,115 @@
+"""Run the sine record as segments side by side, each from wake-up, and join their codes.
+
+The whole 64-sample record takes over an hour of one ngspice thread, so each segment is its own run of the
+sine deck with the sine moved on by the samples before it. The runs include the corner's models and the
+cells from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and work in $SIGNOFF_DIR.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import conversion, spectrum, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+MEASURE = re.compile(r"(?m)^(power_mw|vrefp_droop_mv)\s*=\s*(\S+)")
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed")
+
+
+def segment_deck(template, header, netlist, segment):
+    """The sine deck for one segment, with the corner's models and the cells."""
+    lines = template.read_text().split("\n")
+    body = "\n".join(lines[1:])
+    body = re.sub(r"(?m)^\.end\s*$", "", body)
+    body = re.sub(r"(?m)^\.include\s+spice/", f".include {ROOT}/spice/", body)
+    body, count = re.subn(r"(?m)^\.param segment=0 ", f".param segment={segment} ", body)
+    if count != 1:
+        raise ValueError(f"{template} has no '.param segment=0' line to set the segment in")
+    return f"{lines[0]}, segment {segment}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def run_segments(template, header, netlist, folder, count):
+    processes = []
+    for segment in range(count):
+        place = folder / f"segment{segment}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "run.sp").write_text(segment_deck(template, header, netlist, segment))
+        log = open(place / "run.log", "w")
+        processes.append((place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log))
+    failures = []
+    for place, process, log in processes:
+        process.wait()
+        log.close()
+        text = (place / "run.log").read_text(errors="replace")
+        bad = [line.strip() for line in text.split("\n") if FAILURE.search(line) and "redefinition" not in line]
+        if process.returncode or bad or not (place / "adc_sine.txt").exists():
+            failures.append(f"{place.name}: exit {process.returncode}; {'; '.join(bad[:3]) or 'no waveforms written'}")
+    if failures:
+        raise RuntimeError("ngspice failed: " + " | ".join(failures))
+    return [folder / f"segment{segment}" for segment in range(count)]
+
+
+def segment_codes(table, threshold, length, preroll):
+    """Both channels of one segment, and its interleaved codes after the pre-roll."""
+    channels = [conversion.channel(name.upper(), table["time"], table[f"phid{name}"], table[f"done{name}"],
+                                   lambda when, n=name: waves.code_at(table, f"d{n}", when, threshold), threshold)
+                for name in ("a", "b")]
+    codes, _ = conversion.interleave(*channels)
+    if len(codes) < preroll + length:
+        raise ValueError(f"{len(codes)} conversions, fewer than {preroll} of pre-roll and {length} to keep")
+    return channels, codes[preroll:preroll + length]
+
+
+def measure(tables, threshold, length, preroll, signal_bin):
+    """SNDR of the joined record, and the least margin over every conversion of every segment."""
+    record, every = [], {"A": [], "B": []}
+    for table in tables:
+        channels, codes = segment_codes(table, threshold, length, preroll)
+        record.append(codes)
+        for one in channels:
+            every[one.name].append(one.margins)
+    for name, margins in every.items():
+        if sum(map(len, margins)) < conversion.LEAST_CONVERSIONS:
+            raise ValueError(f"channel {name} has {sum(map(len, margins))} conversions, fewer than {conversion.LEAST_CONVERSIONS}")
+    record = np.concatenate(record)
+    margin = min(np.concatenate(margins).min() for margins in every.values())
+    return {"sndr_db": spectrum.sndr_db(record, signal_bin), "signal_dbfs": spectrum.signal_dbfs(record, signal_bin),
+            "conversion_margin_ns": margin * 1e9}, record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--deck", default=str(ROOT / "benches/adc_sine.sp"))
+    parser.add_argument("--segments", type=int, default=4)
+    parser.add_argument("--length", type=int, default=16)
+    parser.add_argument("--preroll", type=int, default=2)
+    parser.add_argument("--bin", type=int, default=15)
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    places = run_segments(Path(args.deck), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, args.segments)
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+    tables = [waves.read_table(place / "adc_sine.txt") for place in places]
+    figures, record = measure(tables, threshold, args.length, args.preroll, args.bin)
+    np.savetxt(folder / "codes.txt", np.column_stack([np.arange(len(record)), record]), fmt="%d",
+               header="sample, code (joined segments)")
+    extra = {}
+    for place in places:
+        for name, value in MEASURE.findall((place / "run.log").read_text()):
+            extra.setdefault(name, []).append(float(value))
+    for name in ("power_mw", "vrefp_droop_mv"):
+        if len(extra.get(name, [])) != args.segments:
+            raise ValueError(f"{name} is missing from a segment's log")
+    figures["power_mw"] = float(np.mean(extra["power_mw"]))
+    figures["vrefp_droop_mv"] = float(np.max(extra["vrefp_droop_mv"]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
