@@ -1,0 +1,78 @@
+# begtwin datasheet
+
+begtwin converts one differential input at 40 MS/s with two 10-bit SAR channels that sample on alternate
+falling edges of a 40 MHz clock. It runs from 1.08 to 1.32 V and -20 to 85 C on IHP SG13G2 sg13_lv devices. A
+0.9 V reference from outside sets the full scale at 1.8 V peak to peak differential.
+
+Every figure here is from schematic simulation with estimated wire loads and names the bench that made it.
+The clock core is not drawn yet, so nothing is from an extracted layout, and the model is not built yet.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VREFP | reference | 0.9 V, full scale 1.8 V peak to peak differential |
+| INP, INN | analog in | common mode 0.5 V, 0.05 to 0.95 V per side |
+| CK | in | 40 MHz, the falling edge samples |
+| EN | in | asynchronous wake |
+| CAL, POL | in | calibration path on (signal switches off), edge polarity |
+| CA[3:0], FA[7:0] | in | channel A delay code, held at 0111 with all fine units |
+| CB[3:0], FB[7:0] | in | channel B delay code |
+| DA[9:0], DONEA, DB[9:0], DONEB | out | codes, each valid from its DONE to the next sampling edge of its channel |
+| PHA | out | the channel that samples on the next falling CK edge |
+
+## How the design was chosen for this kit
+
+**Rate.** Each channel has 50 ns a cycle, 12.5 ns to track and 37.5 ns to convert. The asynchronous loop needs
+about 3 ns a decision at the slow corner (1.08 V, -20 C), where the PMOS input pair of the comparator sits near
+threshold at the 0.5 V common mode, so ten decisions fit with margin only at 20 MS/s a channel. The channel
+bench at slow converts in 31.8 ns (schematic, benches/channel.sp), 5.7 ns before the next track phase.
+
+**Unit capacitor.** The CDAC unit is a cap_cmim of 1.5 um square, 3.615 fF at typical (benches/cdac.sp). Each
+binary weight is made of whole unit instances, never one larger instance and never m, because the kit's MIM
+capacitor carries about 40 aF/um of perimeter: a single 24 um square for the MSB is only 240 units. With whole
+units the cdac bench reads the MSB as 255.99 units at every corner. The kit's matching of 1 % over the square
+root of the area in square microns gives 0.15 LSB of DNL sigma at the MSB transition, and 512 units a side keep
+kT/C at 47 uV rms.
+
+**Switching.** Monotonic switching lets the first decision go with no capacitor switched and halves the array.
+The bottom plates sit at VREFP while the channel tracks, and each decision pulls one weight to VSS. The common
+mode falls during the conversion, which is why the comparator has a PMOS input pair.
+
+**Asynchronous control.** A clocked SAR would need a 400 MHz clock sized for the slow corner. The loop is instead
+timed by the comparator itself: its ready output clears the comparator, a delay cell holds the reset until the
+DAC has settled, and a one-hot chain steps to the next bit. The sequencer is built from sg13g2_stdcell cells.
+
+**DCDL range and step.** The delay line is an inverter that drives a node loaded by switched MOS capacitors, a
+4-bit binary array and an 8-unit thermometer array, then a restoring inverter. The coarse bits are made of the
+fine unit (7, 14, 28 and 56 copies), so a coarse step is seven fine units at every corner and the eight fine
+units always span it. The range must cover plus and minus four sigma of the mismatch skew at the fast corner,
+where the delay steps are smallest, and the fine step must stay under 1 ps at the slow corner, where they are
+largest.
+
+| Figure (benches/clkcore_dcdl.sp, schematic) | limit | typical | slow | fast |
+|---|---|---|---|---|
+| range (ps) | 64 or more | 87.8 | 104.1 | 72.3 |
+| least step (ps) | above 0 | 0.76 | 0.90 | 0.58 |
+| largest fine step (ps) | 1 or less | 0.82 | 0.96 | 0.66 |
+| fine span over largest coarse step | above 1 | 1.13 | 1.14 | 1.11 |
+
+The mismatch skew between the channels at equal codes is 5.69 ps sigma over 30 fixed-seed samples at typical
+(benches/clkcore_skew.sp), so the least range (72.3 ps at fast) covers eight sigma with 26.8 ps to spare.
+
+**Sampler.** Each channel side samples through a bootstrapped NMOS switch whose boost capacitor is a 16 um square
+cap_cmim. Ron is 63 to 81 ohm over the input range at typical and up to 114 ohm at slow, and a 32-sample
+-1 dBFS tone through the switch alone reads 73.6 dB SINAD at typical (benches/bootsw.sp).
+
+## Main figures
+
+The table of results in the README holds every row of the specification at every corner, from the sign-off
+run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png.
+
+## Known limits of this cut
+
+- The calibration edge crosses the top plate 200 to 490 ps after the sampling instant, far outside the window
+  from -30 to +100 ps, so channel A clips during calibration (benches/caledge.sp and cal_probe).
+- The cascode of the sampler's gate discharge sees up to 1.90 V at fast (doc/notes/boot-overstress.md).
+- The calibration engine, the output path and the real-number model are not built.

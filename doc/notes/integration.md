@@ -1,0 +1,28 @@
+# Whole-converter benches
+
+## No operating point for the whole converter
+- Case: the first adc_wakeup run at typical stopped after gmin and source stepping with "Transient op failed,
+  timestep too small".
+- Cause: the SAR latches, the comparator latch and the four boost capacitors give the converter no unique
+  operating point, and the CDAC top plates float behind open samplers.
+- Fix: adc_sine, adc_wakeup and cal_probe ramp VDD, the clock buffer's supply and VREFP from zero in 2 ns and
+  start with uic. That is the power-up the converter sees in the patch anyway.
+- Run: adc_wakeup at typical, wakeup_ns = 56.1 afterwards (signoff sim, schematic).
+
+## Run time of the 64-sample record
+- Case: a 110 ns cut of the whole converter (about four conversions) took 9.5 minutes of one thread at
+  typical with reltol 1e-4, and the 425 ns wake-up bench took 29.6 minutes. The whole 64-sample record would
+  take well over an hour a corner.
+- Cause: 20 ms a time step, nearly all of it in the 1400 PSP devices (sarlogic alone is 940 of them). The two
+  CDACs with 2048 cap_cmim units cost under 3 % of a step.
+- Fix: adc_sine runs four segments of 16 samples side by side, each from wake-up with two samples of
+  pre-roll and the sine moved on by the samples before it (begtwin/segments.py), and the converter benches set
+  trtol=20, which took a quarter off the 110 ns cut.
+
+## reltol 1e-3 moves the conversion timing
+- Case: the same 110 ns cut at reltol 1e-3 ran in 4 minutes in place of 9.5 and gave the same codes within one
+  LSB (695 against 694), but DONE came 6.6 ns later in every conversion.
+- Cause: not traced. The comparator's regeneration from a small input is the step most sensitive to the
+  Newton tolerance.
+- Fix: the benches keep reltol 1e-4. With trtol=20 or with trapezoidal integration the DONE times stayed within
+  70 ps of the default run and the codes agreed exactly.
