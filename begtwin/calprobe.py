@@ -37,9 +37,8 @@ def measure(table, threshold, start, segment, full_scale):
         ready = waves.code_at(table, f"d{name}", one.done_times + 0.2e-9, threshold)
         for index, setting in enumerate(SETTINGS):
             inside = (one.sample_times > start + index * segment) & (one.sample_times < start + (index + 1) * segment)
-            if inside.sum() < 2:
-                raise ValueError(f"channel {name.upper()} has fewer than two samples at {setting}")
-            # the first sample after a code change is left out
+            if not inside.any():
+                raise ValueError(f"channel {name.upper()} has no sample at {setting}")
             last = np.flatnonzero(inside)[-1]
             found[name, setting] = (one.sample_times[last], int(ready[last]))
     for pol, code in SETTINGS:
@@ -67,7 +66,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves", nargs="?", help="wrdata file (default $SIGNOFF_DIR/cal_probe.txt)")
     parser.add_argument("--start", type=float, default=40e-9, help="first segment start (s)")
-    parser.add_argument("--segment", type=float, default=100e-9, help="segment length (s)")
+    parser.add_argument("--segment", type=float, default=50e-9, help="segment length (s)")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--vref", type=float, default=None)
     args = parser.parse_args(argv)

@@ -14,7 +14,8 @@ begtwin coherent sine at -1 dBFS, one segment of the 64-sample record
 * Segment k starts the sine 16 k samples on, so the joined codes are one coherent record.
 .param segment=0 seglen=16 preroll=2
 .param phase={360*fin*segment*seglen*tck}
-.param ten=5n tstop={ten+tck+(seglen+preroll+3)*tck}
+* The first sample is taken 25 ns in, and the last needs its channel's next track start, 1.5 periods later.
+.param ten=5n tstop={(preroll+seglen+2)*tck}
 .param tmeas={ten+tck+preroll*tck}
 
 * FORCE

@@ -8,7 +8,8 @@ begtwin calibration probe, CAL high, B at three coarse codes in both polarities
 * PARAMETERS
 .param vdd=1.2 vref=0.9
 .param rate=40e6 tck={1/rate} tedge=50p
-.param ten=5n start=40n segment={4*tck} tstop={start+6*segment+tck}
+* Each setting holds for two periods, one sample of A and one of B; it changes while A tracks.
+.param ten=5n start=40n segment={2*tck} tstop={start+6*segment+2*tck}
 * code and polarity changes land 2 ns after a CK rising edge
 .param t1={start+segment+2n} t2={start+2*segment+2n} t3={start+3*segment+2n}
 .param t4={start+4*segment+2n} t5={start+5*segment+2n}

@@ -30,7 +30,12 @@ xclkgen ck en cal phia phib phis pha vddk 0 clkgen
 
 * loads: DCDL input stand-ins, signal switches, wire
 xdla phidab phia vdd 0 sg13g2_inv_1
-xdlb phidbb phib vdd 0 sg13g2_inv_1
+* B's DCDL at its longest code (CB 1111, all fine units) with one sampler, for the latest sampling edge
+vhi hi 0 {vdd}
+xdlb phib phidb hi hi hi hi hi hi hi hi hi hi hi hi vdd 0 dcdl
+cwdb phidb 0 25f
+xsbp inp topb phidb vdd 0 bootsw
+xctb topb 0 cap_cmim w=35.07u l=35.07u
 cwa phia 0 5f
 cwb phib 0 5f
 xssp inp vip phis vdd 0 bootsw
@@ -42,7 +47,7 @@ cwp pha 0 10f
 
 * MEASURES
 .control
-save v(vdd) v(ck) v(phia) v(phib) v(phis) v(pha) i(vddk)
+save v(vdd) v(ck) v(phia) v(phib) v(phis) v(pha) v(xsbp.gate) i(vddk)
 tran 10p 300n
 let vmid = v(vdd)[0] / 2
 let phmin = (v(phia) + v(phib) - abs(v(phia) - v(phib))) / 2
@@ -88,6 +93,9 @@ meas tran tck_b when v(ck)=$&vmid fall=1 from=189n
 meas tran tphia when v(phia)=$&vmid fall=1 from=$&tck_a
 meas tran tphib when v(phib)=$&vmid fall=1 from=$&tck_b
 meas tran tphis when v(phis)=$&vmid fall=1 from=$&tck_a
+let vlevel = vmid + 0.4
+meas tran tlate when v(xsbp.gate)=$&vlevel fall=1 from=$&tck_b
+meas tran tphisb when v(phis)=$&vmid fall=1 from=$&tck_b
 meas tran tckr when v(ck)=$&vmid rise=1 from=$&tck_a
 meas tran tphisr when v(phis)=$&vmid rise=1 from=$&tck_a
 meas tran idd avg i(vddk) from=52.5n to=252.5n
@@ -102,8 +110,10 @@ let phase_mismatch_ps = phia_delay_ps - phib_delay_ps
 let phis_fall_delay_ns = (tphis - tck_a) * 1e9
 let phis_rise_delay_ps = (tphisr - tckr) * 1e12
 let supply_current_ua = -idd * 1e6
+let phis_after_latest_ns = (tphisb - tlate) * 1e9
 print min_pulse_ns pulses_a pulses_b pha_errors overlap_peak_v idle_peak_v phis_cal_peak_v
 print phia_delay_ps phib_delay_ps phase_mismatch_ps phis_fall_delay_ns phis_rise_delay_ps supply_current_ua
+print phis_after_latest_ns
 .endc
 
 .end
