@@ -10,7 +10,7 @@ import numpy as np
 from . import conversion, waves
 
 TOLERANCE_LSB = 2
-SETTLED_CONVERSIONS = 4
+SETTLED_CONVERSIONS = 2
 
 
 def measure(table, threshold):

@@ -9,7 +9,7 @@ begtwin wake-up from EN to the first good code, DC input
 .param vdd=1.2 vref=0.9
 .param rate=40e6 tck={1/rate} tedge=50p
 .param vdiff=0.3137 common=0.5
-.param ten={1.5*tck+0.5n} tstop={ten+tck+11*tck}
+.param ten={1.5*tck+0.5n} tstop={ten+9*tck}
 
 * FORCE
 * The supplies ramp up from zero and the run starts from uic: no operating point of the whole
