@@ -72,5 +72,7 @@ set wr_singlescale
 set wr_vecnames
 linearize phida phidb donea doneb da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
 wrdata adc_sine.txt phida phidb donea doneb da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
+* in batch mode ngspice would run the .tran card a second time after the control block
+quit
 .endc
 .end

@@ -2,6 +2,7 @@ clock generator start-up, phase gates and signal-switch phase
 
 * OPTIONS
 * The boost nodes of the off signal switches have no DC path, so every node gets a 1e12 ohm shunt.
+* The run starts from uic, because the operating point failed with the added sampler.
 .options rshunt=1e12
 
 * PARAMETERS
@@ -48,7 +49,7 @@ cwp pha 0 10f
 * MEASURES
 .control
 save v(vdd) v(ck) v(phia) v(phib) v(phis) v(pha) v(xsbp.gate) i(vddk)
-tran 10p 300n
+tran 10p 300n 0 10p uic
 let vmid = v(vdd)[0] / 2
 let phmin = (v(phia) + v(phib) - abs(v(phia) - v(phib))) / 2
 meas tran overlap_peak max phmin from=20n
