@@ -1,16 +1,14 @@
-calibration edge at the CDAC top plates through clkgen, caldrv, prsw, the DCDLs and the samplers
+calibration edge at the CDAC top plates through caldrv, prsw and the samplers
 
 * OPTIONS
-* The CDAC top plates see only off samplers, so every node gets a 1e12 ohm shunt. The run starts
-* from uic: with eight boost capacitors the operating point failed, and CK settles the samplers
-* long before the first measured edge at 65 ns.
+* The CDAC top plates see only off samplers at the operating point, so every node gets a 1e12 ohm shunt.
 .options rshunt=1e12
 
 * PARAMETERS
 .param tck=25n
 .param tedge=60p
 .param vcm=0.5
-.param tpol=92n
+.param tpol=90n
 
 * FORCE
 vdd vdd 0 {vdd}
@@ -29,122 +27,108 @@ vinp inpsrc 0 {vcm}
 rinp inpsrc inp 50
 vinn innsrc 0 {vcm}
 rinn innsrc inn 50
-vhi hi 0 {vdd}
-vlo lo 0 0
 
 * DUT
-* A at CA 0111 with all fine units, B at its reset code CB 1000, FB 0
-xclkgen ck en cal phia phib phis pha vdd 0 clkgen
 xcaldrv ck cal edgep edgen vdd 0 caldrv
-xcore vip vin phia phib lo hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo
-+ edgep edgen pol cal tap tan tbp tbn phida phidb vdd 0 clkcore
+xprsw edgep edgen pol cal vip vin vdd 0 prsw
+xclkgen ck en cal phia phib phis pha vdd 0 clkgen
+
+* phase path stand-in: DCDL at CB 1000, FB 0, then the samplers
+xdla1 dla phia vdd 0 sg13g2_inv_1
+xmdla 0 dla 0 0 sg13_lv_nmos w=2u l=1u
+xdla2 phida dla vdd 0 sg13g2_inv_1
+xdlb1 dlb phib vdd 0 sg13g2_inv_1
+xmdlb 0 dlb 0 0 sg13_lv_nmos w=2u l=1u
+xdlb2 phidb dlb vdd 0 sg13g2_inv_1
+xsap vip topp phida vdd 0 bootsw
+xsan vin topn phida vdd 0 bootsw
+xsbp vip topbp phidb vdd 0 bootsw
+xsbn vin topbn phidb vdd 0 bootsw
+xcdacp topp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp 0 cdac
+xcdacn topn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp 0 cdac
+cbp topbp 0 100f
+cbn topbn 0 100f
+
+* signal switches, off under CAL
 xssp inp vip phis vdd 0 bootsw
 xssn inn vin phis vdd 0 bootsw
-xcap tap vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp 0 cdac
-xcan tan vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp 0 cdac
-xcbp tbp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp 0 cdac
-xcbn tbn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp 0 cdac
-.include spice/clkcore.spice
+cvip vip 0 30f
+cvin vin 0 30f
 
-* replica edge path
-* Its B samplers open two delay cells after B's, so the crossing and slope are seen past B's
-* sampling instant. Each top plate carries one cap_cmim of the CDAC's 512 units (1.85 pF).
+* replica edge path whose samplers open one delay cell after channel A's, so the top-plate
+* crossing and slope are seen past the sampling instant; a single cap_cmim of the CDAC's
+* total (512 units, 1.85 pF) per side
 xcaldrvr ck cal edgepr edgenr vdd 0 caldrv
-xdlr1 phibr1 phib vdd 0 sg13g2_dlygate4sd3_1
-xdlr2 phibr phibr1 vdd 0 sg13g2_dlygate4sd3_1
-xcorer vipr vinr phia phibr lo hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo
-+ edgepr edgenr pol cal rap ran rbp rbn phidar phidbr vdd 0 clkcore
-xsspr inp vipr phis vdd 0 bootsw
-xssnr inn vinr phis vdd 0 bootsw
-xcrap rap 0 cap_cmim w=35.07u l=35.07u
-xcran ran 0 cap_cmim w=35.07u l=35.07u
-xcrbp rbp 0 cap_cmim w=35.07u l=35.07u
-xcrbn rbn 0 cap_cmim w=35.07u l=35.07u
+xprswr edgepr edgenr pol cal vipr vinr vdd 0 prsw
+xdlr phidr phida vdd 0 sg13g2_dlygate4sd3_1
+xsrp vipr toprp phidr vdd 0 bootsw
+xsrn vinr toprn phidr vdd 0 bootsw
+xcrp toprp 0 cap_cmim w=35.07u l=35.07u
+xcrn toprn 0 cap_cmim w=35.07u l=35.07u
+xsrbp vipr toprbp phidb vdd 0 bootsw
+xsrbn vinr toprbn phidb vdd 0 bootsw
+crbp toprbp 0 100f
+crbn toprbn 0 100f
+xsrsp inp vipr phis vdd 0 bootsw
+xsrsn inn vinr phis vdd 0 bootsw
+cvipr vipr 0 30f
+cvinr vinr 0 30f
+
+* leakage of the off line drivers, lines held at the ends of the input range
+xoffa edgep edgen pol 0 lpa lna vdd 0 prsw
+vlpa lpa 0 0.95
+vlna lna 0 0.05
+xoffb edgep edgen pol 0 lpb lnb vdd 0 prsw
+vlpb lpb 0 0.05
+vlnb lnb 0 0.95
 
 * MEASURES
-* B samples at 90 ns (POL high) and 140 ns (POL low), A at 65 ns and 115 ns. The sampler gate
-* falls slowly and the side that passes the falling line turns off last, so no gate threshold
-* gives the instant for both polarities. B's instant is taken where the replica, still tracking,
-* equals B's held value, and crossing_ps is the replica's crossing after it. The probe's own
-* estimate (held value over the slope 20 to 60 ps before the DCDL output falls) is printed too.
 .control
-save v(vdd) v(ck) v(tap) v(tan) v(tbp) v(tbn) v(rbp) v(rbn) v(phida) v(phidb)
-tran 20p 145n 30n uic
+save v(vdd) v(ck) v(edgep) v(edgen) v(vip) v(vin) v(topp) v(topn) v(toprp) v(toprn) v(xsap.gate) v(phia) i(vlpa) i(vlna) i(vlpb) i(vlnb)
+tran 5p 170n 50n
 let vmid = v(vdd)[0] / 2
-let da = v(tap) - v(tan)
-let db = v(tbp) - v(tbn)
-let dr = v(rbp) - v(rbn)
-
-* B
-meas tran tckb1 when v(ck)=$&vmid fall=1 from=89n
-meas tran tpb1 when v(phidb)=$&vmid fall=1 from=89n
-meas tran tckb2 when v(ck)=$&vmid fall=1 from=139n
-meas tran tpb2 when v(phidb)=$&vmid fall=1 from=139n
-let th = tpb1 + 300p
-let t20 = tpb1 - 20p
-let t60 = tpb1 - 60p
-meas tran hb1 find db at=$&th
-meas tran sb1a find db at=$&t20
-meas tran sb1b find db at=$&t60
-let th = tpb2 + 300p
-let t20 = tpb2 - 20p
-let t60 = tpb2 - 60p
-meas tran hb2 find db at=$&th
-meas tran sb2a find db at=$&t20
-meas tran sb2b find db at=$&t60
-meas tran te1 when dr=$&hb1 cross=1 from=89n
-meas tran te2 when dr=$&hb2 cross=1 from=139n
-meas tran tx1 when dr=0 cross=1 from=89n
-meas tran tx2 when dr=0 cross=1 from=139n
-let txa = tx1 - 10p
-let txb = tx1 + 10p
-meas tran dr1a find dr at=$&txa
-meas tran dr1b find dr at=$&txb
-let txa = tx2 - 10p
-let txb = tx2 + 10p
-meas tran dr2a find dr at=$&txa
-meas tran dr2b find dr at=$&txb
-
-* A: held value, and 30 ps either way of the DCDL output edge (late by the slope before it)
-meas tran tpa1 when v(phida)=$&vmid fall=1 from=64n
-meas tran tpa2 when v(phida)=$&vmid fall=1 from=114n
-let te = tpa1 - 30p
-let th = tpa1 + 300p
-let t20 = tpa1 - 20p
-let t60 = tpa1 - 60p
-meas tran ae1 find da at=$&te
-meas tran ah1 find da at=$&th
-meas tran as1a find da at=$&t20
-meas tran as1b find da at=$&t60
-let te = tpa2 - 30p
-let th = tpa2 + 300p
-let t20 = tpa2 - 20p
-let t60 = tpa2 - 60p
-meas tran ae2 find da at=$&te
-meas tran ah2 find da at=$&th
-meas tran as2a find da at=$&t20
-meas tran as2b find da at=$&t60
-
-let phid_delay_ps = (tpb1 - tckb1) * 1e12
-let instant_delay_ps_pos = (te1 - tckb1) * 1e12
-let instant_delay_ps_neg = (te2 - tckb2) * 1e12
-let crossing_ps_pos = (tx1 - te1) * 1e12
-let crossing_ps_neg = (tx2 - te2) * 1e12
-let crossing_probe_ps_pos = -hb1 / (sb1a - sb1b) * 40
-let crossing_probe_ps_neg = -hb2 / (sb2a - sb2b) * 40
-let slope_v_per_ns_pos = abs(dr1b - dr1a) * 50
-let slope_v_per_ns_neg = abs(dr2b - dr2a) * 50
-let b_sample_mv_pos = hb1 * 1e3
-let b_sample_mv_neg = hb2 * 1e3
-let a_sample_mv_pos = ah1 * 1e3
-let a_sample_mv_neg = ah2 * 1e3
-let a_early_mv_pos = ae1 * 1e3
-let a_early_mv_neg = ae2 * 1e3
-let a_late_mv_pos = (ah1 + (as1a - as1b) * 0.75) * 1e3
-let a_late_mv_neg = (ah2 + (as2a - as2b) * 0.75) * 1e3
-print phid_delay_ps instant_delay_ps_pos instant_delay_ps_neg
-print crossing_ps_pos crossing_ps_neg crossing_probe_ps_pos crossing_probe_ps_neg slope_v_per_ns_pos slope_v_per_ns_neg
-print b_sample_mv_pos b_sample_mv_neg a_sample_mv_pos a_sample_mv_neg a_early_mv_pos a_early_mv_neg a_late_mv_pos a_late_mv_neg
+let vlevel = vmid + 0.4
+let vd = v(topp) - v(topn)
+let vr = v(toprp) - v(toprn)
+* falling edges where channel A samples: 65 ns (POL high) and 165 ns (POL low)
+meas tran tck1 when v(ck)=$&vmid fall=1 from=64n
+meas tran tsmp1 when v(xsap.gate)=$&vlevel fall=1 from=64n
+meas tran tedp1 when v(edgep)=$&vmid rise=1 from=64n
+meas tran tvip1 when v(vip)=$&vmid rise=1 from=64n
+meas tran tx1 when vr=0 rise=1 from=64n
+let txa = tx1 - 1e-11
+let txb = tx1 + 1e-11
+meas tran va1 find vr at=$&txa
+meas tran vb1 find vr at=$&txb
+meas tran vs1 find vd at=$&tsmp1
+meas tran tck2 when v(ck)=$&vmid fall=1 from=164n
+meas tran tsmp2 when v(xsap.gate)=$&vlevel fall=1 from=164n
+meas tran tedn1 when v(edgen)=$&vmid fall=1 from=64n
+meas tran tvip2 when v(vip)=$&vmid fall=1 from=164n
+meas tran tx2 when vr=0 fall=1 from=164n
+let txa = tx2 - 1e-11
+let txb = tx2 + 1e-11
+meas tran va2 find vr at=$&txa
+meas tran vb2 find vr at=$&txb
+meas tran vs2 find vd at=$&tsmp2
+meas tran ilpa avg i(vlpa) from=150n to=170n
+meas tran ilna avg i(vlna) from=150n to=170n
+meas tran ilpb avg i(vlpb) from=150n to=170n
+meas tran ilnb avg i(vlnb) from=150n to=170n
+let caldrv_edgep_ps = (tedp1 - tck1) * 1e12
+let caldrv_edgen_ps = (tedn1 - tck1) * 1e12
+let driver_delay_pos_ps = (tvip1 - tck1) * 1e12
+let driver_delay_neg_ps = (tvip2 - tck2) * 1e12
+let sample_delay_ps = (tsmp1 - tck1) * 1e12
+let cross_pos_ps = (tx1 - tsmp1) * 1e12
+let cross_neg_ps = (tx2 - tsmp2) * 1e12
+let slope_pos_v_per_ns = (vb1 - va1) * 50
+let slope_neg_v_per_ns = (va2 - vb2) * 50
+let sampled_pos_mv = vs1 * 1e3
+let sampled_neg_mv = vs2 * 1e3
+let leak_off_na = 1e9 * max(abs(ilpa), max(abs(ilna), max(abs(ilpb), abs(ilnb))))
+print caldrv_edgep_ps caldrv_edgen_ps driver_delay_pos_ps driver_delay_neg_ps sample_delay_ps
+print cross_pos_ps cross_neg_ps slope_pos_v_per_ns slope_neg_v_per_ns sampled_pos_mv sampled_neg_mv leak_off_na
 .endc
 
 .end

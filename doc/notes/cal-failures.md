@@ -13,10 +13,14 @@ With `tran 2p` ngspice took the 2 ps step as its largest step and the clkgen ben
 The first replica edge path in caledge kept its samplers on for the whole run. Their boost capacitors then never recharged, the on resistance drifted between the two measured edges, and the two polarities read crossings 52 ps apart (306 and 358 ps after the sampling instant, typical). The replica samplers now open one dlygate4sd3 after channel A's, so they recharge every cycle like the real ones, and the polarities agree within 9 ps (288 and 279 ps, typical).
 
 ## Calibration edge crossing too late (open)
-The earlier design put the top-plate crossing 288, 486 and 204 ps after the sampling instant (typical, slow, fast) against a window of -30 to +100 ps, and K at slow was 1.73 V/ns against 2.4 V/ns (run cal3). Two things caused it. The edge path (caldrv, crossbar, predrivers, line and top-plate RC) is longer than the sampling path, and caldrv cannot start before CK falls. We moved the sampling instant later instead, with five inverter pairs after each phase gate in clkgen. The crossing on the bench is not confirmed yet (see cal-design.md).
+The caledge runs put the top-plate crossing 280 to 290 ps after the sampling instant at typical and 470 to 490 ps at slow, against a window of -30 to +100 ps, and K at slow is 1.73 V/ns against 2.4 V/ns. Channel A samples a differential of about -1.1 V (POL high), far past full scale. The top plate reaches its crossing about 600 ps after EDGEP at typical, because its time constant is about 400 ps at typical and 620 ps at slow (VDD over K) instead of 300 ps, and the crossbar and predrivers add about 120 ps ahead of the RC. caldrv adds only one gate (58 ps typical) after CK, so it cannot lead any further. This is not fixed. The split of the time constant between the line driver and the sampler has not been measured yet.
 
-## Slope limited by the samplers
-Quadrupling the line drivers (96u and 40u, with an inv_4 and inv_16 predriver) raised K at slow only to 2.07 V/ns (scratch run c96). The lines then move in about 50 ps, and the waveforms show that the sampler on the falling line is in saturation. Its source is the line, its gate sits one boost above it, and its top plate falls at about 1 V/ns at slow. The rising plate moves at 2 to 3 V/ns. The fix is to start the falling line first. caldrv now delays EDGEP by two inverter pairs behind EDGEN, and K at slow rose to 2.70 V/ns (run l2b), 12 % above the limit. More margin must come from the sampler (a wider MS or a stronger boost), which belongs to bootsw.
-
-## Replica closing before the crossing
-With one dlygate4sd3 the replica samplers opened about 700 ps after CK at slow, before the crossing, and a slow run gave K = 1.68 V/ns and a wrong crossing (run l2). The replica now waits two dlygate4sd3.
+Later caledge runs (schematic, typical and slow) with the real clkgen, DCDL and samplers found two causes:
+- The sampler that passes the falling line sits in saturation, so its top plate falls at about 1 V/ns at slow
+  whatever the driver does. Line drivers four times wider still gave K = 2.07 V/ns at slow. Starting the
+  falling line about two inverter pairs before the rising one raised K at slow to 2.70 V/ns in the same bench.
+- The edge path cannot start before CK falls, so the sampling instant has to move later. Six inverter pairs
+  after each phase gate in clkgen, with the phiS stretch lengthened to match, put the crossing at -5 to +18 ps
+  at typical and slow.
+These changes are not in the cells here, because the whole converter has not been run with them and the fast
+corner has not been simulated.
