@@ -32,8 +32,8 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
        edge crosses 130 to 210 ps late and both channels clip.
      - caldrv leads the sampling instant by the crossing delay. The crossing lies from -30 to +100 ps of the
        sampling instant with K of at least 2.4 V/ns at every corner.
-     - cal_probe at every corner with rows on the crossing, the slope and A's codes. Built, see the table of
-       results for its state.
+     - cal_probe at every corner with rows on the crossing, the slope and A's margins. Built and unmet: the
+       crossing comes 200 to 490 ps late and K is 1.73 V/ns at slow (pending).
    * - R4
      - serious
      - At slow Vtn + abs(Vtp) exceeds 1.08 V, so a transmission gate is off at mid-rail, where both the input
@@ -105,15 +105,16 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
        8 ps or more off.
      - cal_probe requires A unclipped with its sampling instant moved 30 ps either way, at every corner. The
        model applies the initial skew to A as well as to B.
-     - cal_probe rows a_margin_early and a_margin_late. The model sweep is not built yet (pending).
+     - cal_probe rows cal_a_margin_early and cal_a_margin_late, built and unmet while the crossing comes
+       late (pending). The model sweep is not built yet (pending).
    * - D3
      - serious
      - Rows for the extracted clock core pass on the schematic while no extraction exists, and nothing runs
        DRC or LVS on the clock core.
      - A clkcore configuration of kind analog, built in every CI run, with the extracted rows pending until
        then.
-     - The clock core layout and its configuration are not built yet. The rows that name the extracted clock
-       core stay pending while they are judged on the schematic.
+     - The clock core layout and its configuration are not built yet. The pending row clkcore_layout names
+       sndr_typical, dcdl_range and dcdl_fine_step as judged on the clkcore schematic until then.
    * - D4
      - serious
      - With CAL falling and CALDONE rising on the same CK edge, the first word marked valid is the last

@@ -30,10 +30,37 @@ The clock core is both DCDLs, the four channel samplers and prsw. The calibratio
 ## Results
 
 All figures below are from schematic simulation (xschem netlists of the leaves with estimated wire loads on
-the long nets) in the `signoff run signoff/begtwin.toml` of this commit, build/signoff/begtwin/spec/table.md.
+the long nets), from one run of .ci/run on these circuits in a clean clone (its `signoff run
+signoff/begtwin.toml` writes build/signoff/begtwin/spec/table.md).
 No layout is drawn yet, so no figure is from an extracted netlist, and no figure comes from the model.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow | fast | Bench |
+|---|---|---|---|---|---|
+| sndr_typical, sndr_corners (dB) | 54 at typical, 50 at every corner | 43.7 | 35.7 | 49.8 | adc_sine |
+| conversion_margin (ns) | 0 or more | 18.1 | 14.3 | 10.3 | adc_sine |
+| power (mW) | 2.0 or less at typical | 0.30 | 0.28 | 0.40 | adc_sine |
+| VREFP droop (mV), project figure | 0.44 or less | 0.33 | 0.40 | 0.37 | adc_sine |
+| wakeup (ns) | 100 or less (stretch 50) | 56.7 | 68.8 | 51.4 | adc_wakeup |
+| dcdl_range (ps) | 64 or more | 87.8 | 104.1 | 72.3 | clkcore_dcdl |
+| dcdl_monotonic, least step (ps) | 0 or more | 0.76 | 0.90 | 0.58 | clkcore_dcdl |
+| dcdl_fine_step (ps) | 1 or less | 0.82 | 0.96 | 0.66 | clkcore_dcdl |
+| dcdl_fine_span | 1 or more | 1.13 | 1.14 | 1.11 | clkcore_dcdl |
+| skew_mismatch_sigma (ps), 30 seeds | stretch, 8 sigma inside the range | 5.69 | | | clkcore_skew |
+| cal_crossing (ps), project row | -30 to +100 | 290 late | 490 late | 200 late | caledge |
+| cal_slope (V/ns), project row | 2.4 or more | 3.0 | 1.73 | 4.5 | caledge |
+| cdac MSB weight (units), project row | 255.9 to 256.1 | 255.99 | 255.99 | 255.99 | cdac |
+| comparator noise (uV rms, .noise estimate), project row | 440 or less | 372 | 291 | 435 | comparator |
+| comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
+| shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
+
+The rows of the model and of begtwin_ctrl are not built and stand in signoff/pending, with the calibration
+edge rows, the two SNDR rows and the design rules that are not met yet. The 64 codes at typical miss 54 dB
+because the second decision (D8) goes wrong when the residue after the MSB step is small (767 for 779 and 256
+for 244), as if the MSB step had not settled. With those two codes set right the same record reads 53.5 dB,
+and its largest spur is the third harmonic at -60 dBc. At slow the same error hits four codes.
+The calibration edge figures are from the block bench benches/caledge.sp, because cal_probe ran into its
+30-minute limit in that run at every corner (its limit is now 90 minutes). doc/spectrum_typical.png is
+drawn by begtwin/plot.py from the codes of the typical adc_sine run.
 
 ## Sign-off
 
@@ -56,7 +83,19 @@ make test    # the measurement code's tests
 ## Run time
 
 One whole-converter transient costs about 20 ms of CPU a time step, nearly all in the 1400 PSP devices.
-CPU_TIMES
+Measured on this machine, one ngspice thread each, schematic, typical corner unless named:
+
+| Run | Simulated time | CPU |
+|---|---|---|
+| cut of four conversions, reltol 1e-4 | 110 ns | 9.5 min |
+| the same at reltol 1e-3 (DONE 6.6 ns late, codes within 1 LSB) | 110 ns | 4.0 min |
+| the same with trtol=20, as the benches run | 110 ns | 7.1 min |
+| one adc_sine segment (18 conversions with pre-roll) | 500 ns | about 33 min (typical) |
+| adc_wakeup, every corner | 263 ns | about 14 min |
+
+The cut was timed at typical, not at slow. The whole 64-sample record would take well over an hour of one
+thread a corner, so adc_sine runs as four 16-sample segments side by side, each with two conversions of
+pre-roll, and the whole sign-off takes about 85 minutes of wall time on 8 cores.
 
 ## References
 
