@@ -26,3 +26,22 @@
   Newton tolerance.
 - Fix: the benches keep reltol 1e-4. With trtol=20 or with trapezoidal integration the DONE times stayed within
   70 ps of the default run and the codes agreed exactly.
+
+## Every transient ran twice
+- Case: a typical adc_sine segment was still running after 55 minutes of CPU, although its waveforms and
+  measures had been written long before.
+- Cause: the converter decks give the transient as a .tran card and start it with run in the control block,
+  and ngspice in batch mode runs the .tran card once more after the control block.
+- Fix: the control blocks of adc_sine, adc_wakeup and cal_probe end with quit.
+- Run: the next whole sign-off took about 85 minutes on 8 cores, with each adc_sine segment about 33 minutes
+  of CPU at typical.
+
+## Second decision wrong on a small residue (open)
+- Case: the 64-sample record reads 43.7 dB at typical and 35.7 dB at slow. The wrong codes are 767 for 779
+  and 256 for 244 (two at typical, four at slow, in both channels at slow): D8 is decided against the residue
+  whenever that residue is within about 12 LSB at typical and 28 LSB at slow.
+- Cause: not traced in the waveforms yet. The pattern is that of an MSB step that has not settled, or of a
+  disturbance from it, when the second evaluation starts. A channel bench with a 10 um MSB pull-down gave the
+  same code 767, and one with a shorter loop delay did too (chan-failures.md).
+- Fix: none yet. The top plates, the MSB bottom plates and the comparator outputs around the second decision
+  are the next waveforms to read.
