@@ -38,8 +38,8 @@
 
 ## Second decision wrong on a small residue (open)
 - Case: the 64-sample record reads 43.7 dB at typical and 35.7 dB at slow. The wrong codes are 767 for 779
-  and 256 for 244 (two at typical, four at slow, in both channels at slow): D8 is decided against the residue
-  whenever that residue is within about 12 LSB at typical and 28 LSB at slow.
+  and 256 for 244 (two at typical, four at slow, in both channels at slow). In each of them D8 went against
+  a residue of about 12 LSB (typical) or 28 LSB (slow) after the MSB step.
 - Cause: not traced in the waveforms yet. The pattern is that of an MSB step that has not settled, or of a
   disturbance from it, when the second evaluation starts. A channel bench with a 10 um MSB pull-down gave the
   same code 767, and one with a shorter loop delay did too (chan-failures.md).
