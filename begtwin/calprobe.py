@@ -32,8 +32,7 @@ def measure(table, threshold, start, segment, full_scale):
     figures = {}
     found = {}
     for name in ("a", "b"):
-        one = conversion.channel(name.upper(), table["time"], table[f"phid{name}"], table[f"done{name}"],
-                                 lambda when, n=name: waves.code_at(table, f"d{n}", when, threshold), threshold, after=start)
+        one = conversion.from_table(table, name, threshold, after=start)
         ready = waves.code_at(table, f"d{name}", one.done_times + 0.2e-9, threshold)
         for index, setting in enumerate(SETTINGS):
             inside = (one.sample_times > start + index * segment) & (one.sample_times < start + (index + 1) * segment)

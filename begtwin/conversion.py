@@ -50,12 +50,10 @@ def channel(name, time, phase, done, bus_code, threshold, after=0.0):
     return Channel(name, np.array(samples), np.array(finished), tracks, bus_code(tracks) if len(tracks) else np.array([], dtype=int))
 
 
-def least_margin(channels, least=LEAST_CONVERSIONS):
-    """Least conversion margin over every conversion of every channel."""
-    for one in channels:
-        if len(one.margins) < least:
-            raise ValueError(f"channel {one.name} has {len(one.margins)} conversions, fewer than {least}")
-    return float(min(one.margins.min() for one in channels))
+def from_table(table, name, threshold, after=0.0):
+    """Channel NAME (a or b) of a waveform table with columns phidNAME, doneNAME and dNAME9..dNAME0."""
+    return channel(name.upper(), table["time"], table[f"phid{name}"], table[f"done{name}"],
+                   lambda when: waves.code_at(table, f"d{name}", when, threshold), threshold, after)
 
 
 def interleave(*channels):

@@ -56,9 +56,7 @@ def run_segments(template, header, netlist, folder, count):
 
 def segment_codes(table, threshold, length, preroll):
     """Both channels of one segment, and its interleaved codes after the pre-roll."""
-    channels = [conversion.channel(name.upper(), table["time"], table[f"phid{name}"], table[f"done{name}"],
-                                   lambda when, n=name: waves.code_at(table, f"d{n}", when, threshold), threshold)
-                for name in ("a", "b")]
+    channels = [conversion.from_table(table, name, threshold) for name in ("a", "b")]
     codes, _ = conversion.interleave(*channels)
     if len(codes) < preroll + length:
         raise ValueError(f"{len(codes)} conversions, fewer than {preroll} of pre-roll and {length} to keep")

@@ -21,8 +21,7 @@ def measure(table, threshold):
     candidates = []
     settled = {}
     for name in ("a", "b"):
-        one = conversion.channel(name.upper(), table["time"], table[f"phid{name}"], table[f"done{name}"],
-                                 lambda when, n=name: waves.code_at(table, f"d{n}", when, threshold), threshold, after=start)
+        one = conversion.from_table(table, name, threshold, after=start)
         if len(one.codes) <= SETTLED_CONVERSIONS:
             raise ValueError(f"channel {one.name} has {len(one.codes)} conversions after EN, too few to know the settled code")
         # DONE marks the code as ready; read it there, not at the capture edge.
