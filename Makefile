@@ -26,10 +26,20 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# main bench at the typical corner, with its spectrum plot
+# Main bench at the typical corner, with its spectrum plot. signoff sim exits non-zero when a row is
+# missed, so its verdict is printed and the plot is still drawn; only a run that left no codes fails.
+SINE := build/sine/spec/adc_sine/typical
 sine: setup netlists
-	signoff sim signoff/begtwin.toml adc_sine --corner typical --out build/sine -j 1
+	@rm -rf build/sine build/sine.log
+	@echo "adc_sine at typical: four 16-sample segments side by side, about 35 minutes"
+	@signoff sim signoff/begtwin.toml adc_sine --corner typical --out build/sine -j 1 >build/sine.log 2>&1 & sim=$$!; \
+	  seconds=0; while kill -0 $$sim 2>/dev/null; do sleep 10; seconds=$$((seconds + 10)); \
+	    if [ $$((seconds % 120)) -eq 0 ]; then \
+	      echo "adc_sine: $$((seconds / 60)) min, segments finished: $$(ls $(SINE)/segment*/adc_sine.txt 2>/dev/null | wc -l) of 4"; \
+	    fi; done; \
+	  wait $$sim; echo "signoff sim exit $$? (non-zero also when a row is missed)"; cat build/sine.log
 	$(PYTHON) -m begtwin.plot build/sine doc/spectrum_typical.png
+	@echo "wrote doc/spectrum_typical.png"
 
 signoff: netlists
 	signoff run signoff/begtwin.toml

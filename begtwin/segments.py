@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +22,7 @@ MEASURE = re.compile(r"(?m)^(power_mw|vrefp_droop_mv)\s*=\s*(\S+)")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed")
 
 
-def segment_deck(template, header, netlist, segment):
+def segment_deck(template, header, netlist, segment, signal_bin=None):
     """The sine deck for one segment, with the corner's models and the cells."""
     lines = template.read_text().split("\n")
     body = "\n".join(lines[1:])
@@ -30,21 +31,29 @@ def segment_deck(template, header, netlist, segment):
     body, count = re.subn(r"(?m)^\.param segment=0 ", f".param segment={segment} ", body)
     if count != 1:
         raise ValueError(f"{template} has no '.param segment=0' line to set the segment in")
+    if signal_bin is not None:
+        body, count = re.subn(r"(?m)^(\.param .*\bbin=)\d+\b", rf"\g<1>{signal_bin}", body)
+        if count != 1:
+            raise ValueError(f"{template} has no '.param ... bin=N' line to set the input bin in")
     return f"{lines[0]}, segment {segment}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
-def run_segments(template, header, netlist, folder, count):
+def run_segments(template, header, netlist, folder, count, signal_bin=None):
     processes = []
     for segment in range(count):
         place = folder / f"segment{segment}"
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(segment_deck(template, header, netlist, segment))
+        (place / "run.sp").write_text(segment_deck(template, header, netlist, segment, signal_bin))
         log = open(place / "run.log", "w")
         processes.append((place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log))
+    progress(f"{count} segments started side by side in {folder}")
+    started = time.monotonic()
     failures = []
-    for place, process, log in processes:
+    for done, (place, process, log) in enumerate(processes, 1):
         process.wait()
         log.close()
+        progress(f"{place.name} finished with exit {process.returncode} after {(time.monotonic() - started) / 60:.1f} min "
+                 f"({done} of {count})")
         text = (place / "run.log").read_text(errors="replace")
         bad = [line.strip() for line in text.split("\n") if FAILURE.search(line) and "redefinition" not in line]
         if process.returncode or bad or not (place / "adc_sine.txt").exists():
@@ -52,6 +61,11 @@ def run_segments(template, header, netlist, folder, count):
     if failures:
         raise RuntimeError("ngspice failed: " + " | ".join(failures))
     return [folder / f"segment{segment}" for segment in range(count)]
+
+
+def progress(message):
+    # on stderr, because every "name = number" line on stdout is a figure
+    print(f"adc_sine: {message}", file=sys.stderr, flush=True)
 
 
 def segment_codes(table, threshold, length, preroll):
@@ -89,7 +103,8 @@ def main(argv=None):
     parser.add_argument("--bin", type=int, default=15)
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
-    places = run_segments(Path(args.deck), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, args.segments)
+    places = run_segments(Path(args.deck), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, args.segments,
+                          args.bin)
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     tables = [waves.read_table(place / "adc_sine.txt") for place in places]
     figures, record = measure(tables, threshold, args.length, args.preroll, args.bin)

@@ -18,6 +18,9 @@ vdd vdd 0 pwl(0 0 2n {vdd})
 vddck vddck 0 pwl(0 0 2n {vdd})
 vref vref_src 0 pwl(0 0 2n {vref})
 rref vref_src vref_l 1
+* pad, ESD and landing of the reference line; without it vref_l has no capacitance and the
+* step control can stall there on an MSB step
+cpad vref_l 0 2p
 lref vref_l vrefp 1n
 vinp inp_src 0 {common+vdiff/2}
 vinn inn_src 0 {common-vdiff/2}

@@ -1,22 +1,29 @@
-clkcore skew bench: sampling skew between channels A and B at equal codes
+clkcore skew bench: sampling skew between channels A and B at equal codes, from clkgen's split
 
 * OPTIONS
-.options method=gear reltol=1e-4
+* The boost nodes of the off signal switches have no DC path, so every node gets a 1e12 ohm shunt.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * PARAMETERS
-.param slope=0.2e9
+.param tck=25n tedge=60p
+* The same ramp repeats every CK period, so A on one falling edge and B on the next see the same input
+* around their sampling instants, whatever delay clkgen puts ahead of them.
+.param slope=0.1e9 tramp=6n tlead=2.5n
 
 * FORCE
 vdd vdd 0 {vdd}
-vck ck 0 pulse(0 {vdd} 2.5n 80p 80p 2.42n 5n)
-xbuf phi ck vdd 0 sg13g2_buf_4
-vip vipsrc 0 pwl(0 0.2 8.5n 0.2 11.5n {0.2+3n*slope})
-vin vinsrc 0 pwl(0 0.8 8.5n 0.8 11.5n {0.8-3n*slope})
+vck cksrc 0 pulse(0 {vdd} 0 {tedge} {tedge} {tck/2-tedge} {tck})
+rck cksrc ckin 50
+xckbuf ck ckin vdd 0 sg13g2_buf_4
+ven ensrc 0 pwl(0 0 3n 0 3.06n {vdd})
+ren ensrc en 50
+vcal cal 0 0
+vpol pol 0 0
+vedge edge 0 0
+vip vipsrc 0 pulse(0.2 {0.2+slope*tramp} {tck/2-tlead} {tramp} 1n {tck-tramp-2n} {tck})
+vin vinsrc 0 pulse(0.8 {0.8-slope*tramp} {tck/2-tlead} {tramp} 1n {tck-tramp-2n} {tck})
 rvip vipsrc vip 50
 rvin vinsrc vin 50
-vedge edge 0 0
-vpol pol 0 0
-vcal cal 0 0
 
 * both channels at 0111 with all eight fine units
 vc3 c3 0 0
@@ -26,8 +33,10 @@ vc0 c0 0 {vdd}
 vf f 0 {vdd}
 
 * DUT
+* Each channel's path from the split: clkgen's phase gate and buffer, then its DCDL and samplers.
+xclkgen ck en cal phia phib phis pha vdd 0 clkgen
 .include spice/clkcore.spice
-xdut vip vin phi phi c3 c2 c1 c0 f f f f f f f f
+xdut vip vin phia phib c3 c2 c1 c0 f f f f f f f f
 + c3 c2 c1 c0 f f f f f f f f edge edge pol cal
 + topap topan topbp topbn phida phidb vdd 0 clkcore
 
@@ -39,19 +48,40 @@ xcbp topbp bot bot bot bot bot bot bot bot bot 0 cdac
 xcbn topbn bot bot bot bot bot bot bot bot bot 0 cdac
 xsara phida sara vdd 0 sg13g2_inv_1
 xsarb phidb sarb vdd 0 sg13g2_inv_1
+* signal switches, off with phiS low under no input
+xssp vip sigp phis vdd 0 bootsw
+xssn vin sign phis vdd 0 bootsw
+csigp sigp 0 1p
+csign sign 0 1p
 
 * MEASURES
-* The second falling edge at 10 ns samples the ramp. The first cycle charges the boost
-* capacitors from the uic start. A positive skew means A samples later than B.
+* The last sampling edge of each channel, then its held differential 5 ns later, before it tracks again.
+* The first pair after wake-up is left out: it read 1 ps apart from the later pairs at typical.
+* A positive skew means A samples later than B.
 .control
-save v(topap) v(topan) v(topbp) v(topbn)
-tran 10p 11.5n uic
-meas tran ap find v(topap) at=11.4n
-meas tran an find v(topan) at=11.4n
-meas tran bp find v(topbp) at=11.4n
-meas tran bn find v(topbn) at=11.4n
-let skew_ps = 1e12*((ap - an) - (bp - bn))/(2*0.2e9)
+save v(topap) v(topan) v(topbp) v(topbn) v(phida) v(phidb) v(vipsrc) v(vinsrc)
+tran 10p 125n uic
+let vhalf = maximum(v(phida)) / 2
+meas tran ta when v(phida)=$&vhalf fall=last
+meas tran tb when v(phidb)=$&vhalf fall=last
+let ra = ta + 5n
+let rb = tb + 5n
+let before = ta - 0.5n
+let after = ta + 0.5n
+meas tran ap find v(topap) at=$&ra
+meas tran an find v(topan) at=$&ra
+meas tran bp find v(topbp) at=$&rb
+meas tran bn find v(topbn) at=$&rb
+meas tran p0 find v(vipsrc) at=$&before
+meas tran p1 find v(vipsrc) at=$&after
+meas tran n0 find v(vinsrc) at=$&before
+meas tran n1 find v(vinsrc) at=$&after
+* differential slope of the source ramp around A's instant, in V/s
+let slope = ((p1 - n1) - (p0 - n0)) / 1n
 let sample_a = ap - an
-print sample_a skew_ps
+let sample_b = bp - bn
+let skew_ps = 1e12 * (sample_a - sample_b) / slope
+let edge_gap_ns = abs(tb - ta) * 1e9
+print sample_a sample_b edge_gap_ns skew_ps
 .endc
 .end

@@ -243,3 +243,17 @@ def test_segment_deck_without_a_segment_fails(tmp_path):
     broken.write_text((CASES / "segment_template.sp").read_text().replace(".param segment=0 ", ".param part=0 "))
     with pytest.raises(ValueError, match="segment"):
         segments.segment_deck(broken, "/h.spice", "/n.spice", 1)
+
+
+def test_segment_deck_sets_the_input_bin():
+    deck = segments.segment_deck(CASES / "segment_template.sp", "/h.spice", "/n.spice", 0, 23)
+    assert ".param rate=40e6 nrec=64 bin=23 fin={bin/nrec*rate}" in deck
+    kept = segments.segment_deck(CASES / "segment_template.sp", "/h.spice", "/n.spice", 0)
+    assert "bin=15 fin" in kept
+
+
+def test_segment_deck_without_a_bin_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text((CASES / "segment_template.sp").read_text().replace("bin=15", "tone=15"))
+    with pytest.raises(ValueError, match="bin"):
+        segments.segment_deck(broken, "/h.spice", "/n.spice", 0, 13)
