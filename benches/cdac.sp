@@ -61,5 +61,10 @@ let c_array_pf = 1e12*(abs(q8) + abs(q7) + abs(q6) + abs(q5) + abs(q4) + abs(q3)
 let c_top_pf = 1e12*abs(qtop)/0.1
 let parasitic_ratio = (c_top_pf - c_array_pf)/c_array_pf
 print c_unit_ff c_array_pf c_top_pf parasitic_ratio
+* MSB transition of this array against its mean unit; each unit draws its own mismatch
+let mean_unit = (abs(q8) + abs(q7) + abs(q6) + abs(q5) + abs(q4) + abs(q3) + abs(q2) + abs(q1) + abs(q0)) / 511
+let msb_dnl_lsb = (abs(q8) - abs(q7) - abs(q6) - abs(q5) - abs(q4) - abs(q3) - abs(q2) - abs(q1) - abs(q0)) / mean_unit - 1
+let msb1_dnl_lsb = (abs(q7) - abs(q6) - abs(q5) - abs(q4) - abs(q3) - abs(q2) - abs(q1) - abs(q0)) / mean_unit - 1
+print msb_dnl_lsb msb1_dnl_lsb
 .endc
 .end
