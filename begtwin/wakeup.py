@@ -34,14 +34,35 @@ def measure(table, threshold):
     return {"wakeup_ns": (min(candidates) - start) * 1e9, "settled_code_a": settled["a"], "settled_code_b": settled["b"]}
 
 
+def capture_delay(table, threshold):
+    """From EN rising to the synchroniser's output rising: under one CK period when EN made the edge."""
+    enable = waves.edges(table["time"], table["en"], threshold, rising=True)
+    synced = waves.edges(table["time"], table["ens"], threshold, rising=True)
+    synced = synced[synced > enable[0]] if len(enable) else synced
+    if not len(enable) or not len(synced):
+        raise ValueError("EN or the synchroniser output never rises")
+    return synced[0] - enable[0]
+
+
+def worse_phase(tables, threshold):
+    """Wake-up of each EN phase and the worse of them."""
+    figures = {}
+    for phase, table in tables.items():
+        figures[f"wakeup_{phase}_ns"] = measure(table, threshold)["wakeup_ns"]
+        figures[f"capture_{phase}_ns"] = capture_delay(table, threshold) * 1e9
+    figures["wakeup_ns"] = max(figures[f"wakeup_{phase}_ns"] for phase in tables)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waves", nargs="?", help="wrdata file (default $SIGNOFF_DIR/adc_wakeup.txt)")
+    parser.add_argument("folder", nargs="?", help="folder of adc_wakeup_make.txt and adc_wakeup_miss.txt (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
-    path = Path(args.waves or Path(os.environ["SIGNOFF_DIR"]) / "adc_wakeup.txt")
+    folder = Path(args.folder or os.environ["SIGNOFF_DIR"])
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    for name, value in measure(waves.read_table(path), vdd / 2).items():
+    tables = {phase: waves.read_table(folder / f"adc_wakeup_{phase}.txt") for phase in ("make", "miss")}
+    for name, value in worse_phase(tables, vdd / 2).items():
         print(f"{name} = {value:.4f}")
     return 0
 

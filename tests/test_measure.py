@@ -257,3 +257,32 @@ def test_segment_deck_without_a_bin_fails(tmp_path):
     broken.write_text((CASES / "segment_template.sp").read_text().replace("bin=15", "tone=15"))
     with pytest.raises(ValueError, match="bin"):
         segments.segment_deck(broken, "/h.spice", "/n.spice", 0, 13)
+
+
+def wakeup_table(codes_a, codes_b, enable_ns, synced_ns):
+    table = synthetic(codes_a, codes_b)
+    table["en"] = np.where(table["time"] > enable_ns * 1e-9, VDD, 0.0)
+    table["ens"] = np.where(table["time"] > synced_ns * 1e-9, VDD, 0.0)
+    return table
+
+
+def test_wakeup_takes_the_worse_phase_in_either_order():
+    codes = np.full(12, 600)
+    late = codes.copy()
+    late[0] = 300
+    early = wakeup_table(codes, codes, 1.0, 1.5)
+    missed = wakeup_table(late, codes, 1.0, 26.0)
+    forward = wakeup.worse_phase({"make": early, "miss": missed}, VDD / 2)
+    backward = wakeup.worse_phase({"make": missed, "miss": early}, VDD / 2)
+    assert forward["wakeup_ns"] == backward["wakeup_ns"] == pytest.approx(66.5, abs=0.05)
+    assert forward["wakeup_make_ns"] == pytest.approx(41.5, abs=0.05)
+    assert forward["wakeup_miss_ns"] == pytest.approx(66.5, abs=0.05)
+    assert forward["capture_make_ns"] == pytest.approx(0.5, abs=0.05)
+    assert forward["capture_miss_ns"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_wakeup_without_synchroniser_edge_fails():
+    table = wakeup_table(np.full(12, 600), np.full(12, 600), 1.0, 1.0)
+    table["ens"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError, match="synchroniser"):
+        wakeup.worse_phase({"make": table, "miss": table}, VDD / 2)
