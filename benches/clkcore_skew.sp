@@ -9,10 +9,12 @@ clkcore skew bench: sampling skew between channels A and B at equal codes, from 
 * The same ramp repeats every CK period, so A on one falling edge and B on the next see the same input
 * around their sampling instants, whatever delay clkgen puts ahead of them.
 .param slope=0.1e9 tramp=6n tlead=2.5n
+* CK first rises just after EN, so the synchroniser releases the divider on that edge
+.param tstart=5n
 
 * FORCE
 vdd vdd 0 {vdd}
-vck cksrc 0 pulse(0 {vdd} 0 {tedge} {tedge} {tck/2-tedge} {tck})
+vck cksrc 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tck/2-tedge} {tck})
 rck cksrc ckin 50
 xckbuf ck ckin vdd 0 sg13g2_buf_4
 ven ensrc 0 pwl(0 0 3n 0 3.06n {vdd})
@@ -20,8 +22,8 @@ ren ensrc en 50
 vcal cal 0 0
 vpol pol 0 0
 vedge edge 0 0
-vip vipsrc 0 pulse(0.2 {0.2+slope*tramp} {tck/2-tlead} {tramp} 1n {tck-tramp-2n} {tck})
-vin vinsrc 0 pulse(0.8 {0.8-slope*tramp} {tck/2-tlead} {tramp} 1n {tck-tramp-2n} {tck})
+vip vipsrc 0 pulse(0.2 {0.2+slope*tramp} {tstart+tck/2-tlead} {tramp} 1n {tck-tramp-2n} {tck})
+vin vinsrc 0 pulse(0.8 {0.8-slope*tramp} {tstart+tck/2-tlead} {tramp} 1n {tck-tramp-2n} {tck})
 rvip vipsrc vip 50
 rvin vinsrc vin 50
 
@@ -60,7 +62,7 @@ csign sign 0 1p
 * A positive skew means A samples later than B.
 .control
 save v(topap) v(topan) v(topbp) v(topbn) v(phida) v(phidb) v(vipsrc) v(vinsrc)
-tran 10p 125n uic
+tran 10p 100n uic
 let vhalf = maximum(v(phida)) / 2
 meas tran ta when v(phida)=$&vhalf fall=last
 meas tran tb when v(phidb)=$&vhalf fall=last
