@@ -45,3 +45,20 @@
   same code 767, and one with a shorter loop delay did too (chan-failures.md).
 - Fix: none yet. The top plates, the MSB bottom plates and the comparator outputs around the second decision
   are the next waveforms to read.
+
+## Reference line node without capacitance
+- Case: adc_sine with another coherent tone at typical stopped 336 ns into a segment, in the middle of a
+  channel B conversion, with "Timestep too small" and "trouble with node vref_l". The segment runner failed
+  the run, as it should.
+- Cause: the bench's reference line is 1 ohm, then 1 nH to VREFP. Its middle node vref_l carried no
+  capacitance, so the inductor current set its voltage directly, and an MSB step's charge pulse stalled the
+  step control there.
+- Fix: adc_sine and adc_wakeup put 2 pF on vref_l, about what a pad with its ESD and bond landing carries.
+- Run: adc_sine with bin 13 (8.125 MHz) at typical on the first-cut cells converged in all four segments
+  (SNDR 44.3 dB, margin 18.0 ns, schematic, `signoff sim` with the bin set through `--bin 13`).
+
+## First pair of samples after wake-up in the skew bench
+- Case: with clkgen in the path, the skew bench read -0.90 ps at typical from the first sample pair after
+  wake-up and 0.07 ps from the second (no mismatch, schematic).
+- Cause: the first sample of each channel follows its first track phase after EN, not a steady cycle.
+- Fix: the bench reads the second pair. CK starts with EN, so that pair is taken by 93 ns.
