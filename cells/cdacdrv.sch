@@ -6,7 +6,17 @@ S {}
 E {}
 T {Bottom-plate inverters between VREFP and VSS, Ck high puts BOTk at VSS} -600 -300 0 0 0.2 0.2 {}
 T {PMOS body on VREFP so the pull-up keeps its full drive with its source at 0.9 V} -600 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP8 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS holders at 0.094 um per unit of weight. Another weight's step drags the untouched bottom plates by up to 0.6 V, and the top plate must be within 0.25 LSB when the next evaluation starts, 1.2 ns after the step at slow and 0.65 ns at fast. That needs a time constant near 0.1 ns, four times faster than the first 0.023 um per unit.} -600 -240 0 0 0.2 0.2 {}
+T {holder 24u for 256 units} -60 -80 0 0 0.2 0.2 {}
+T {holder 12u for 128 units} 740 -80 0 0 0.2 0.2 {}
+T {holder 6u for 64 units} 1540 -80 0 0 0.2 0.2 {}
+T {holder 3u for 32 units} 2340 -80 0 0 0.2 0.2 {}
+T {holder 1.5u for 16 units} 3140 -80 0 0 0.2 0.2 {}
+T {holder 0.75u for 8 units} -60 320 0 0 0.2 0.2 {}
+T {holder at the 0.5u minimum, faster than its scaled width} 740 320 0 0 0.2 0.2 {}
+T {holder at the 0.5u minimum, faster than its scaled width} 1540 320 0 0 0.2 0.2 {}
+T {holder at the 0.5u minimum, faster than its scaled width} 2340 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP8 l=0.13u w=24u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l0 lab=BOT8}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=C8}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VREFP}
@@ -17,7 +27,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l4 lab=BOT8}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=C8}
 C {lab_pin.sym} 420 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP7 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP7 l=0.13u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l8 lab=BOT7}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=C7}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=VREFP}
@@ -27,7 +37,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l12 lab=BOT7}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=C7}
 C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l15 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP6 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l16 lab=BOT6}
 C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=C6}
 C {lab_pin.sym} 1620 -30 0 0 {name=l18 lab=VREFP}
@@ -37,7 +47,7 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l20 lab=BOT6}
 C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=C6}
 C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l23 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l24 lab=BOT5}
 C {lab_pin.sym} 2380 0 0 0 {name=l25 lab=C5}
 C {lab_pin.sym} 2420 -30 0 0 {name=l26 lab=VREFP}
@@ -47,7 +57,7 @@ C {lab_pin.sym} 2820 -30 0 0 {name=l28 lab=BOT5}
 C {lab_pin.sym} 2780 0 0 0 {name=l29 lab=C5}
 C {lab_pin.sym} 2820 30 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MP4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 0 {name=l32 lab=BOT4}
 C {lab_pin.sym} 3180 0 0 0 {name=l33 lab=C4}
 C {lab_pin.sym} 3220 -30 0 0 {name=l34 lab=VREFP}
@@ -57,7 +67,7 @@ C {lab_pin.sym} 3620 -30 0 0 {name=l36 lab=BOT4}
 C {lab_pin.sym} 3580 0 0 0 {name=l37 lab=C4}
 C {lab_pin.sym} 3620 30 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 3620 0 0 0 {name=l39 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l40 lab=BOT3}
 C {lab_pin.sym} -20 400 0 0 {name=l41 lab=C3}
 C {lab_pin.sym} 20 370 0 0 {name=l42 lab=VREFP}
