@@ -48,10 +48,10 @@ Each entry gives the case, its cause, the fix and the run that shows it. Runs ar
 - Fix: a print step of 200 ps, which gave 466 s. The channel still costs about 1 minute of CPU per conversion, which is recorded as an open issue.
 
 ## Missing codes next to the large carries
-- Case: the channel bench at typical converted +0.4653 V to 767 and -0.4653 V to 256, so the codes just above 767 and just below 256 were missing (slow gave the same two codes). channel_carry on the first cut reads a carry error of 6 LSB at typical (767 where the channel's own line gives 772, and 256 for 250) and a settling error of 25.4 LSB. Its inputs land up to 6 codes low on the first cut's compressed line, so only the input meant for 779 crosses the gap.
+- Case: the channel bench at typical converted +0.4653 V to 767 and -0.4653 V to 256, so the codes just above 767 and just below 256 were missing (slow gave the same two codes). channel_carry on the first cut reads a carry error of 6 LSB at typical (767 where the channel's own line gives 772, and 256 for 250) and a settling error of 25.4 LSB. Its inputs land up to 6 codes low on the first cut's compressed line, so only the inputs meant for 779 and 244 fall in the gap.
 - Cause: we read the waveforms of the channel bench at +-0.4653 V with the top plates, the bottom plates of bits 8 to 4, CLKN and the comparator nodes saved. The MSB step 1.3 ns after the sampling edge dragged BOTP7 and every other untouched P plate from 0.90 V to 0.30 V. They came back through their PMOS holders, first at about 0.8 V/ns and then with a time constant near 0.4 ns (0.5 ns at slow), and were still 90 mV low when the second evaluation started at 2.28 ns. TOPP - TOPN was then -10.7 mV against +22.4 mV settled, so D8 went wrong, and the last bits cannot recover a 33 mV error. A wider MSB pull-down only deepens the drag.
 - Fix: the holders scale at 0.094 um per unit of weight, four times the first cut (see Drivers in chan-design.md). The drag after the MSB step fell to about 0.15 V.
-- Run: channel bench copy at +-0.4653 V with the nodes saved (work/diag_typ, work/diag_slow), channel_carry on the first cut at typical (work/carry_x1_typ) and on the new holders at every corner (work/carry2_*).
+- Run: channel bench copy at +-0.4653 V with the nodes saved (work/diag_typ, work/diag_slow), channel_carry on the first cut at typical (work/carry2_x1_typ) and on the new holders at every corner (work/carry2_*).
 
 ## Channel gain read from unsettled codes
 - Case: the channel bench table gave a gain of 0.991 from its end points and put the code errors of up to 4 LSB down to 0.9 % of top-plate parasitics.
