@@ -6,8 +6,9 @@ channel codes on both sides of the two largest carries, and DAC settling at each
 * PARAMETERS
 .param vcm=0.5
 .param lsb={2 * vref / 1024}
-* Inputs are placed by code on a nominal line of 1.018 codes per LSB, because the
-* top-plate parasitics shrink the DAC steps by about 2 %. Each input then lands on its own side of the carry.
+* Inputs are placed by code on a line of 1.018 codes per LSB, near the channel's own
+* (1.014 to 1.019, the top-plate parasitics shrink the DAC steps), so that each input
+* lands on its own side of the carry.
 .param gnom=1.018
 * warm-up, the two line points, then 2, 5 and 11 LSB above 768, below 767, above 256, below 255
 .param k0=918 k1=106 k2=918
