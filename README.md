@@ -54,7 +54,7 @@ No layout is drawn yet, so no figure is from an extracted netlist, and no figure
 | shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
 
 The rows of the model and of begtwin_ctrl are not built and stand in signoff/pending, with the calibration
-edge rows, the two SNDR rows and the design rules that are not met yet. The 64 codes at typical miss 54 dB
+edge rows, the two SNDR rows, the sampler's device voltage and the design rules that are not met yet. The 64 codes at typical miss 54 dB
 because the second decision (D8) goes wrong when the residue after the MSB step is small (767 for 779 and 256
 for 244), as if the MSB step had not settled. With those two codes set right the same record reads 53.5 dB,
 and its largest spur is the third harmonic at -60 dBc. At slow the same error hits four codes.
