@@ -1,7 +1,8 @@
 bootsw stress: device voltages in signal, calibration and off operation, and the sampling delay
 
 * OPTIONS
-.options method=gear reltol=1e-4
+* The outputs of the holding samplers float at the operating point, so every node gets a 1e12 ohm shunt.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * PARAMETERS
 * PHI falls through mid-supply at 17.54 ns, then every 50 ns

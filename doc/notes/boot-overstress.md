@@ -16,11 +16,11 @@ benches/bootsw_stress.sp drives eight bootsw instances, each with its own sg13g2
 | rise, fall | VSS to VDD and VDD to VSS every 25 ns, crossing mid-rail 100 ps after PHI | the calibration lines as prsw drives them |
 | off | 0.5 V, PHI low, output side swung VSS to VDD | SP or SN under CAL |
 
-The first track phase starts from the operating point with the outputs at no held sample, so the bench keeps the run from 40 ns to 170 ns (three turn-on and three turn-off edges). It prints the worst drain-source, gate-source and gate-drain voltage of every device of every instance, the worst of every device over all instances (vmax_DEVICE_v), vmax_v, and overstress_mv (vmax_v less the corner's VDD). The sampling delay is taken from PHI at mid-supply to GATE 0.4 V above the input, on the first turn-off edge of the window. A run takes about 95 s of one core.
+Every node has a 1e12 ohm shunt, because the outputs of the holding samplers float at the operating point. The first track phase starts from the operating point with the outputs at no held sample, so the bench keeps the run from 40 ns to 170 ns (three turn-on and three turn-off edges). It prints the worst drain-source, gate-source and gate-drain voltage of every device of every instance, the worst of every device over all instances (vmax_DEVICE_v), vmax_v, and overstress_mv (vmax_v less the corner's VDD). The sampling delay is taken from PHI at mid-supply to GATE 0.4 V above the input, on the first turn-off edge of the window. A run takes about 95 s of one core.
 
 ## Figures of the present cell
 
-Schematic, `signoff sim work/boot.toml bootsw_stress --corner C` and `signoff sim work/boot.toml bootsw --corner C`, with work/boot.toml a private copy of signoff/begtwin.toml that also defines benches/bootsw.sp. Runs work/final_stress_C and work/final_sine_C.
+Schematic, `signoff sim work/boot.toml bootsw_stress --corner C` and `signoff sim work/boot.toml bootsw --corner C`, with work/boot.toml a private copy of signoff/begtwin.toml that also defines benches/bootsw.sp. Runs work/final2_stress_C and work/final_sine_C.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -32,7 +32,7 @@ Schematic, `signoff sim work/boot.toml bootsw_stress --corner C` and `signoff si
 | CPU time of bootsw.sp (s) | 37 | 45 | 37 |
 | CPU time of bootsw_stress.sp (s) | 99 | 113 | 94 |
 
-At fast the worst cases are these, read from the waveforms of a rerun of the same deck that writes every node:
+At fast the worst cases are these, read from the waveforms of a rerun of run work/final_stress_fast (the same deck before the node shunt was added, with the same figures) that writes every node:
 
 | Device | worst (V) | where |
 |---|---|---|
