@@ -1,75 +1,105 @@
-begtwin calibration probe, CAL high, B at three coarse codes in both polarities
+begtwin calibration probe: held differential of both channels on the clock path and the CDAC arrays, CAL high
 
 * OPTIONS
-* trtol=20 takes a quarter off the run time; DONE moved by under 0.1 ns and no code changed against
-* the default in a 110 ns cut of the whole converter at typical.
-.option method=gear trtol=20
+* The top plates see only off samplers between samples, and the boost capacitors leave the operating point
+* without a unique solution, so every node gets a 1e12 ohm shunt and the run starts from uic.
+.options rshunt=1e12
+.option trtol=20
 
 * PARAMETERS
-.param vdd=1.2 vref=0.9
-.param rate=40e6 tck={1/rate} tedge=50p
-* Each setting holds for two periods, one sample of A and one of B; it changes while A tracks.
-.param ten=5n start=40n segment={2*tck} tstop={start+6*segment+2*tck}
-* code and polarity changes land 2 ns after a CK rising edge
-.param t1={start+segment+2n} t2={start+2*segment+2n} t3={start+3*segment+2n}
-.param t4={start+4*segment+2n} t5={start+5*segment+2n}
+.param tck=25n tedge=60p vcm=0.5
+* One setting a window of two periods: A tracks from -2.5 ns and samples 10 ns into it, B tracks from 22.5 ns
+* and samples 35 ns in. POL changes 2 ns into the window, while A tracks.
+.param start=40n segment=50n tstop={start+6*segment-8n}
+.param tpol={start+3*segment+2n}
+* CB changes 1.5 ns into B's track. With PHIB low, switching in an uncharged load unit would pull the DCDL's
+* inner node down and could pulse PHIDB; while B tracks the node is low and a disturbance only delays the track.
+.param t1={start+segment+24n} t2={start+2*segment+24n} t3={start+3*segment+24n}
+.param t4={start+4*segment+24n} t5={start+5*segment+24n}
 
 * FORCE
-* The supplies ramp up from zero and the run starts from uic: no operating point of the whole
-* converter converges, and a power-up start is what the converter sees anyway.
 vdd vdd 0 pwl(0 0 2n {vdd})
-vddck vddck 0 pwl(0 0 2n {vdd})
 vref vref_src 0 pwl(0 0 2n {vref})
-rref vref_src vref_l 1
-lref vref_l vrefp 1n
-vinp inp_src 0 0.5
-vinn inn_src 0 0.5
+rref vref_src vref_line 1
+lref vref_line vrefp 1n
+* stands in for the reference decoupling of begtwin_core
+cdref vrefp 0 1.1n
+vinp inp_src 0 {vcm}
+vinn inn_src 0 {vcm}
 rinp inp_src inp 50
 rinn inn_src inn 50
 vck ck_src 0 pulse(0 {vdd} {tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
-xckbuf ck ck_src vddck 0 sg13g2_buf_4
-ven en_src 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
+rck ck_src ck_in 50
+xckbuf ck ck_in vdd 0 sg13g2_buf_4
+ven en_src 0 pwl(0 0 5n 0 5.06n {vdd})
 ren en_src en 100
 vcal cal 0 {vdd}
-* segments: POL 1 then 0, CB 0111, 1000, 1001 in each
-vpol pol 0 pwl(0 {vdd} {t3} {vdd} {t3+tedge} 0)
-vcb3 cb3 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4} 0 {t4+tedge} {vdd})
-vcb2 cb2 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0)
-vcb1 cb1 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0)
-vcb0 cb0 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t2} 0 {t2+tedge} {vdd} {t4} {vdd} {t4+tedge} 0 {t5} 0 {t5+tedge} {vdd})
 vhi hi 0 {vdd}
 vlo lo 0 0
 
+* settings: POL high at CB 0111, 1000, 1001, then POL low at the same codes
+vpol pol 0 pwl(0 {vdd} {tpol} {vdd} {tpol+tedge} 0)
+vcb3 cb3 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4} 0 {t4+tedge} {vdd})
+vcb2 cb2 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0)
+vcb1 cb1 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0)
+vcb0 cb0 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} {vdd}
++ {t4} {vdd} {t4+tedge} 0 {t5} 0 {t5+tedge} {vdd})
+
 * DUT
-xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
-+ cb3 cb2 cb1 cb0 lo lo lo lo lo lo lo lo
-+ da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 donea db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 doneb pha begtwin_core
-.include spice/begtwin_core.spice
+xclkgen ck en cal phia phib phis pha vdd 0 clkgen
+xcaldrv ck cal edgep edgen vdd 0 caldrv
+xsp inp vip phis vdd 0 bootsw
+xsn inn vin phis vdd 0 bootsw
+* A at 0111 with all fine units, B at the code under test with no fine unit
+xclkcore vip vin phia phib lo hi hi hi hi hi hi hi hi hi hi hi
++ cb3 cb2 cb1 cb0 lo lo lo lo lo lo lo lo edgep edgen pol cal
++ topap topan topbp topbn phida phidb vdd 0 clkcore
 .include spice/clkcore.spice
-.include spice/channel.spice
+
+* CDAC arrays with every driver input low, so each bottom plate sits at VREFP through its PMOS holder
+xcdacap topap botap8 botap7 botap6 botap5 botap4 botap3 botap2 botap1 botap0 0 cdac
+xcdacan topan botan8 botan7 botan6 botan5 botan4 botan3 botan2 botan1 botan0 0 cdac
+xcdacbp topbp botbp8 botbp7 botbp6 botbp5 botbp4 botbp3 botbp2 botbp1 botbp0 0 cdac
+xcdacbn topbn botbn8 botbn7 botbn6 botbn5 botbn4 botbn3 botbn2 botbn1 botbn0 0 cdac
+xdrvap lo lo lo lo lo lo lo lo lo botap8 botap7 botap6 botap5 botap4 botap3 botap2 botap1 botap0 vrefp vdd 0 cdacdrv
+xdrvan lo lo lo lo lo lo lo lo lo botan8 botan7 botan6 botan5 botan4 botan3 botan2 botan1 botan0 vrefp vdd 0 cdacdrv
+xdrvbp lo lo lo lo lo lo lo lo lo botbp8 botbp7 botbp6 botbp5 botbp4 botbp3 botbp2 botbp1 botbp0 vrefp vdd 0 cdacdrv
+xdrvbn lo lo lo lo lo lo lo lo lo botbn8 botbn7 botbn6 botbn5 botbn4 botbn3 botbn2 botbn1 botbn0 vrefp vdd 0 cdacdrv
+
+* comparators held in reset (CLKN high), their input pairs load the top plates
+xcompa topap topan vdd outpa outna rdya vdd 0 comparator
+xcompb topbp topbn vdd outpb outnb rdyb vdd 0 comparator
+
+* top-plate route of the channel, as in spice/channel.spice
+cwtopap topap 0 5f
+cwtopan topan 0 5f
+cwtopbp topbp 0 5f
+cwtopbn topbn 0 5f
 
 * PROBE
-.save v(xdut.phida) v(xdut.phidb) v(donea) v(doneb)
-.save v(xdut.topap) v(xdut.topan) v(xdut.topbp) v(xdut.topbn)
-.save v(da9) v(da8) v(da7) v(da6) v(da5) v(da4) v(da3) v(da2) v(da1) v(da0)
-.save v(db9) v(db8) v(db7) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0)
+* The sampling instant is taken where PHIDA or PHIDB falls through VDD/2. The sampler's turn-off delay after
+* that point is the same for both channels and every code, so it drops out of every figure.
+.save v(phida) v(phidb) v(topap) v(topan) v(topbp) v(topbn)
+.save v(ck) v(vip) v(vin) v(xclkcore.xsbp.gate) v(xclkcore.xsbn.gate)
 
-.tran 10p {tstop} 0 100p uic
+.tran 5p {tstop} 0 100p uic
 
 .control
 run
-let phida = v(xdut.phida)
-let phidb = v(xdut.phidb)
-let donea = v(donea)
-let doneb = v(doneb)
-let topap = v(xdut.topap)
-let topan = v(xdut.topan)
-let topbp = v(xdut.topbp)
-let topbn = v(xdut.topbn)
+let phida = v(phida)
+let phidb = v(phidb)
+let topap = v(topap)
+let topan = v(topan)
+let topbp = v(topbp)
+let topbn = v(topbn)
+let ck = v(ck)
+let vip = v(vip)
+let vin = v(vin)
+let gatebp = v(xclkcore.xsbp.gate)
+let gatebn = v(xclkcore.xsbn.gate)
 set wr_singlescale
 set wr_vecnames
-linearize phida phidb donea doneb topap topan topbp topbn da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
-wrdata cal_probe.txt phida phidb donea doneb topap topan topbp topbn da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
+wrdata cal_probe.txt phida phidb topap topan topbp topbn ck vip vin gatebp gatebn
 * in batch mode ngspice would run the .tran card a second time after the control block
 quit
 .endc

@@ -17,7 +17,8 @@ vddk vddk 0 {vdd}
 vck cksrc 0 pulse(0 {vdd} 2.5n {tedge} {tedge} {tck/2-tedge} {tck})
 rck cksrc ckin 50
 xckbuf ck ckin vdd 0 sg13g2_buf_4
-ven ensrc 0 pwl(0 0 3n 0 3.06n {vdd})
+* EN rises mid-way through a CKS high phase, well clear of the synchroniser's edge at every corner
+ven ensrc 0 pwl(0 0 8n 0 8.06n {vdd})
 ren ensrc en 50
 vcal calsrc 0 pwl(0 0 {tcal} 0 {tcal+0.1n} {vdd})
 rcal calsrc cal 50
@@ -48,14 +49,14 @@ cwp pha 0 10f
 
 * MEASURES
 .control
-save v(vdd) v(ck) v(phia) v(phib) v(phis) v(pha) v(xsbp.gate) i(vddk)
+save v(vdd) v(ck) v(xclkgen.cks) v(phia) v(phib) v(phis) v(pha) v(xsbp.gate) i(vddk)
 tran 10p 300n 0 10p uic
 let vmid = v(vdd)[0] / 2
 let phmin = (v(phia) + v(phib) - abs(v(phia) - v(phib))) / 2
 meas tran overlap_peak max phmin from=20n
-meas tran idle_peak_a max v(phia) to=27n
-meas tran idle_peak_b max v(phib) to=27n
-meas tran idle_peak_s max v(phis) to=27n
+meas tran idle_peak_a max v(phia) from=2n to=27n
+meas tran idle_peak_b max v(phib) from=2n to=27n
+meas tran idle_peak_s max v(phis) from=2n to=27n
 meas tran phis_cal_peak max v(phis) from=252n
 
 * shortest pulse and PHA at mid-pulse, every pulse of each phase
@@ -91,6 +92,7 @@ end
 * edge delays from CK at the A sampling edge of 215 ns and the B one of 190 ns
 meas tran tck_a when v(ck)=$&vmid fall=1 from=214n
 meas tran tck_b when v(ck)=$&vmid fall=1 from=189n
+meas tran tcks when v(xclkgen.cks)=$&vmid fall=1 from=$&tck_a
 meas tran tphia when v(phia)=$&vmid fall=1 from=$&tck_a
 meas tran tphib when v(phib)=$&vmid fall=1 from=$&tck_b
 meas tran tphis when v(phis)=$&vmid fall=1 from=$&tck_a
@@ -105,16 +107,18 @@ let min_pulse_ns = min_pulse * 1e9
 let overlap_peak_v = overlap_peak
 let idle_peak_v = max(idle_peak_a, max(idle_peak_b, idle_peak_s))
 let phis_cal_peak_v = phis_cal_peak
+let chain_delay_ps = (tcks - tck_a) * 1e12
 let phia_delay_ps = (tphia - tck_a) * 1e12
 let phib_delay_ps = (tphib - tck_b) * 1e12
 let phase_mismatch_ps = phia_delay_ps - phib_delay_ps
 let phis_fall_delay_ns = (tphis - tck_a) * 1e9
 let phis_rise_delay_ps = (tphisr - tckr) * 1e12
 let supply_current_ua = -idd * 1e6
-let phis_after_latest_ns = (tphisb - tlate) * 1e9
+let latest_edge_ns = (tlate - tck_b) * 1e9
+let phis_hold_ns = (tphisb - tlate) * 1e9
 print min_pulse_ns pulses_a pulses_b pha_errors overlap_peak_v idle_peak_v phis_cal_peak_v
-print phia_delay_ps phib_delay_ps phase_mismatch_ps phis_fall_delay_ns phis_rise_delay_ps supply_current_ua
-print phis_after_latest_ns
+print chain_delay_ps phia_delay_ps phib_delay_ps phase_mismatch_ps phis_fall_delay_ns phis_rise_delay_ps supply_current_ua
+print latest_edge_ns phis_hold_ns
 .endc
 
 .end

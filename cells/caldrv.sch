@@ -10,14 +10,23 @@ C {opin.sym} -800 -320 0 0 {name=p3 lab=EDGEP}
 C {opin.sym} -800 -280 0 0 {name=p4 lab=EDGEN}
 C {iopin.sym} -800 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -800 -200 0 0 {name=p6 lab=VSS}
-T {EDGE GATE} -300 -300 0 0 0.3 0.3 {}
-T {nand2_2, the only gate ahead of prsw: CK low with CAL high raises EDGEP, CAL low holds EDGEP high and EDGEN low} -300 -270 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} -200 -200 0 0 {name=xgate VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -260 -220 0 0 {name=l1 lab=CK}
-C {lab_pin.sym} -260 -180 0 0 {name=l2 lab=CAL}
-C {lab_pin.sym} -140 -200 0 0 {name=l3 lab=EDGEP}
-T {COMPLEMENTARY OUTPUT} 200 -300 0 0 0.3 0.3 {}
-T {EDGEN lags EDGEP by one inverter. Each polarity uses the rising EDGEP on one line and the falling EDGEN on the other, so the lag moves both polarities alike} 200 -270 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 -200 0 0 {name=xedgen VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 260 -200 0 0 {name=l4 lab=EDGEP}
-C {lab_pin.sym} 340 -200 0 0 {name=l5 lab=EDGEN}
+T {EDGE GATE} -400 -300 0 0 0.3 0.3 {}
+T {CK low with CAL high raises EDGEX; CAL low holds EDGEX high, so EDGEP stays high and EDGEN low} -400 -270 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -300 -200 0 0 {name=xgate VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -360 -220 0 0 {name=l1 lab=CK}
+C {lab_pin.sym} -360 -180 0 0 {name=l2 lab=CAL}
+C {lab_pin.sym} -240 -200 0 0 {name=l3 lab=EDGEX}
+T {nand2_1: three gate inputs} -360 -140 0 0 0.2 0.2 {}
+T {FALLING LINE FIRST} 0 -300 0 0 0.3 0.3 {}
+T {The sampler that passes the falling line saturates and slews its top plate, so EDGEN leaves one inverter after EDGEX} 0 -270 0 0 0.2 0.2 {}
+T {and EDGEP two buffers (two inverter pairs) later. The top plates then cross with both moving at full slope.} 0 -250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 100 -200 0 0 {name=xedgen VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 60 -200 0 0 {name=l4 lab=EDGEX}
+C {lab_pin.sym} 140 -200 0 0 {name=l5 lab=EDGEN}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 100 -100 0 0 {name=xlead1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 60 -100 0 0 {name=l6 lab=EDGEX}
+C {lab_pin.sym} 140 -100 0 0 {name=l7 lab=EDGED}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 260 -100 0 0 {name=xlead2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=EDGED}
+C {lab_pin.sym} 300 -100 0 0 {name=l9 lab=EDGEP}
+T {inv_2 and buf_1: each line drives two crossbar NAND inputs of prsw; the buffers set the lead (about 95 ps at typical)} 0 -40 0 0 0.2 0.2 {}

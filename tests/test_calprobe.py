@@ -2,72 +2,138 @@ import numpy as np
 import pytest
 
 from begtwin import calprobe, waves
-from test_measure import VDD, synthetic
+
+VDD = 1.2
+STEP = 1e-12
+START = 40e-9
+SEGMENT = 50e-9
+FULL_SCALE = 0.9
+COARSE = 5e-12           # instant step of one coarse code
 
 
-def with_edges(table, delay_b, slope_b, delay_a=0.0, slope_a=4e9):
-    """Top plates that follow a straight differential edge while their channel tracks, and hold after."""
-    time = table["time"]
-    for name, delay, slope in (("a", delay_a, slope_a), ("b", delay_b, slope_b)):
-        falls = waves.edges(time, table[f"phid{name}"], VDD / 2, rising=False)
+def instant_of(channel, index, code):
+    """A samples 10 ns into each window at its fixed code, B 35 ns in, moved by its coarse code."""
+    base = START + index * SEGMENT
+    if channel == "a":
+        return base + 10e-9 + 0.4e-12
+    return base + 35e-9 + (int(code, 2) - 8) * COARSE
+
+
+def probe_table(crossing_b, slope_b, held_a):
+    """Held top plates of both channels: B on a straight edge through crossing_b (s, from its instant at 1000)
+    with slope_b (V/s, POL high; POL low is its negative), A at the given held values, one a setting."""
+    time = np.arange(0, START + len(calprobe.SETTINGS) * SEGMENT, STEP)
+    table = {"time": time}
+    for channel in ("a", "b"):
+        phase = np.zeros_like(time)
         diff = np.zeros_like(time)
-        for fall in falls:
-            window = (time > fall - 12.5e-9) & (time <= fall)
-            diff[window] = np.clip(slope * (time[window] - fall - delay), -1.2, 1.2)
-            hold = (time > fall) & (time < fall + 30e-9)
-            diff[hold] = np.clip(slope * (-delay), -1.2, 1.2)
-        table[f"top{name}p"] = 0.6 + diff / 2
-        table[f"top{name}n"] = 0.6 - diff / 2
+        instants = [instant_of(channel, index, code) for index, (_, code) in enumerate(calprobe.SETTINGS)]
+        for index, ((pol, code), instant) in enumerate(zip(calprobe.SETTINGS, instants)):
+            # phase high for the 12.5 ns of track, 20 ps ramp centred on the instant
+            rise = (time > instant - 12.5e-9) & (time <= instant - 10e-12)
+            phase[rise] = VDD
+            ramp = (time > instant - 10e-12) & (time < instant + 10e-12)
+            phase[ramp] = VDD * (instant + 10e-12 - time[ramp]) / 20e-12
+            until = instants[index + 1] if index + 1 < len(instants) else time[-1] + STEP
+            hold = (time >= instant) & (time < until)
+            if channel == "a":
+                diff[hold] = held_a[index]
+            else:
+                sign = 1 if pol == "pos" else -1
+                reference = instant_of("b", index, "1000")
+                diff[hold] = sign * slope_b * (instant - reference - crossing_b)
+        table[f"phid{channel}"] = phase
+        table[f"top{channel}p"] = 0.6 + diff / 2
+        table[f"top{channel}n"] = 0.6 - diff / 2
     return table
 
 
-def probe_codes():
-    codes_a = np.arange(12) + 500
-    codes_b = np.arange(12) + 700
-    return codes_a, codes_b
+def measure(table):
+    return calprobe.measure(table, VDD / 2, START, SEGMENT, FULL_SCALE)
 
 
-def test_crossing_slope_and_codes():
-    codes_a, codes_b = probe_codes()
-    table = with_edges(synthetic(codes_a, codes_b), delay_b=50e-12, slope_b=4e9)
-    figures = calprobe.measure(table, VDD / 2, 0.0, 50e-9, 0.9)
-    assert figures["crossing_ps_pos"] == pytest.approx(50, abs=1)
-    assert figures["slope_v_per_ns_pos"] == pytest.approx(4, rel=0.01)
-    # one sample of each channel a setting, in the order of SETTINGS
-    assert figures["code_a_pos_0111"] == 500 and figures["code_b_pos_0111"] == 700
-    assert figures["code_a_neg_1001"] == 505 and figures["code_b_neg_1001"] == 705
+# CROSSING AND SLOPE
+
+@pytest.mark.parametrize("crossing_ps", [50.0, 2.5, -20.0])
+def test_crossing_and_slope_of_a_known_edge(crossing_ps):
+    figures = measure(probe_table(crossing_ps * 1e-12, 3e9, [0.1] * 6))
+    for pol in ("pos", "neg"):
+        assert figures[f"crossing_ps_{pol}"] == pytest.approx(crossing_ps, abs=0.2)
+        assert figures[f"slope_v_per_ns_{pol}"] == pytest.approx(3.0, rel=0.01)
 
 
-@pytest.mark.parametrize("delay", [-20e-12, 80e-12])
-def test_crossing_sign_follows_the_edge(delay):
-    codes_a, codes_b = probe_codes()
-    table = with_edges(synthetic(codes_a, codes_b), delay_b=delay, slope_b=-3e9)
-    figures = calprobe.measure(table, VDD / 2, 0.0, 50e-9, 0.9)
-    assert figures["crossing_ps_pos"] == pytest.approx(delay * 1e12, abs=1)
-    assert figures["slope_v_per_ns_neg"] == pytest.approx(3, rel=0.01)
+def test_held_values_keep_their_sign():
+    figures = measure(probe_table(50e-12, 3e9, [0.1] * 6))
+    # B at 1000 samples 50 ps before the crossing, so POL high holds -150 mV and POL low +150 mV
+    assert figures["held_b_pos_1000_mv"] == pytest.approx(-150, abs=0.5)
+    assert figures["held_b_neg_1000_mv"] == pytest.approx(150, abs=0.5)
 
 
-def test_a_margins_see_a_clipping_sample():
-    codes_a, codes_b = probe_codes()
-    # A samples 150 ps before its crossing at 4 V/ns: -0.6 V held, -0.72 V 30 ps earlier, -0.48 V 30 ps later
-    table = with_edges(synthetic(codes_a, codes_b), 0.0, 4e9, delay_a=150e-12, slope_a=4e9)
-    figures = calprobe.measure(table, VDD / 2, 0.0, 50e-9, 0.9)
-    assert figures["a_margin_early_mv"] == pytest.approx(900 - 720, abs=5)
-    assert figures["a_margin_late_mv"] == pytest.approx(900 - 480, abs=5)
-    table = with_edges(synthetic(codes_a, codes_b), 0.0, 4e9, delay_a=-220e-12, slope_a=4e9)
-    figures = calprobe.measure(table, VDD / 2, 0.0, 50e-9, 0.9)
-    assert figures["a_margin_late_mv"] < 0 < figures["a_margin_early_mv"]
+def test_crossing_ignores_the_order_of_the_points():
+    instants = [0.0, 5e-12, 10e-12]
+    values = [-0.0225, -0.0075, 0.0075]
+    forward = calprobe.crossing(instants, values)
+    backward = calprobe.crossing(instants[::-1], values[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward[0] == pytest.approx(7.5e-12)
+    assert forward[1] == pytest.approx(3e9)
 
 
-def test_missing_edge_fails():
-    codes_a, codes_b = probe_codes()
-    table = with_edges(synthetic(codes_a, codes_b), 0.0, 0.0)
+# A MARGINS
+
+@pytest.mark.parametrize("held_a", [[0.2, 0.5, 0.3, -0.1, -0.2, -0.3], [-0.3, -0.2, -0.1, 0.3, 0.5, 0.2]])
+def test_a_margin_is_the_worst_setting_in_either_order(held_a):
+    figures = measure(probe_table(0.0, 4e9, held_a))
+    # 30 ps at 4 V/ns moves the held value by 120 mV; the worst is 0.5 V in whichever polarity holds it
+    worst = 500.0
+    pol_of_worst = "pos" if held_a[1] == 0.5 else "neg"
+    sign = 1 if pol_of_worst == "pos" else -1
+    assert figures["a_margin_late_mv"] == pytest.approx(900 - (worst + sign * 120), abs=0.5)
+    assert figures["a_margin_early_mv"] == pytest.approx(900 - (worst - sign * 120), abs=0.5)
+
+
+def test_a_past_full_scale_has_negative_margin():
+    figures = measure(probe_table(0.0, 4e9, [0.85] * 3 + [-0.85] * 3))
+    assert figures["a_margin_late_mv"] == pytest.approx(900 - 970, abs=0.5)
+    assert figures["a_margin_early_mv"] == pytest.approx(900 - 730, abs=0.5)
+
+
+# BROKEN INPUT
+
+def test_flat_edge_fails():
     with pytest.raises(ValueError, match="no calibration edge"):
-        calprobe.measure(table, VDD / 2, 0.0, 50e-9, 0.9)
+        measure(probe_table(0.0, 0.0, [0.1] * 6))
+
+
+def test_missing_column_fails():
+    table = probe_table(0.0, 3e9, [0.1] * 6)
+    del table["topbn"]
+    with pytest.raises(ValueError, match="topbn"):
+        measure(table)
+
+
+def test_missing_sampling_edge_fails():
+    table = probe_table(0.0, 3e9, [0.1] * 6)
+    window = (table["time"] > START + 4 * SEGMENT) & (table["time"] < START + 5 * SEGMENT)
+    table["phidb"][window] = 0.0
+    with pytest.raises(ValueError, match="0 sampling edges"):
+        measure(table)
 
 
 def test_short_record_fails():
-    codes_a, codes_b = probe_codes()
-    table = with_edges(synthetic(codes_a[:4], codes_b[:4]), 0.0, 4e9)
-    with pytest.raises(ValueError, match="no sample"):
-        calprobe.measure(table, VDD / 2, 0.0, 50e-9, 0.9)
+    table = probe_table(0.0, 3e9, [0.1] * 6)
+    cut = table["time"] < instant_of("b", 5, "1001") + 1e-9
+    with pytest.raises(ValueError, match="ends before"):
+        measure({name: values[cut] for name, values in table.items()})
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "cal_probe.txt"
+    path.write_text("time phida phidb topap topan topbp topbn\n0 0 0 0.6 0.6 0.6 0.6\n1e-12 0 0 0.6 nonsense\n")
+    with pytest.raises(ValueError):
+        waves.read_table(path)
+
+
+def test_nan_points_fail():
+    with pytest.raises(ValueError, match="finite"):
+        calprobe.crossing([0.0, 5e-12, np.nan], [0.1, 0.2, 0.3])
