@@ -9,7 +9,8 @@ import numpy as np
 
 from . import waves
 
-SETTINGS = [("pos", "0111"), ("pos", "1000"), ("pos", "1001"), ("neg", "0111"), ("neg", "1000"), ("neg", "1001")]
+CODES = ["0100", "0111", "1000", "1001", "1100"]
+SETTINGS = [("pos", code) for code in CODES] + [("neg", code) for code in CODES]
 RESET_CODE = "1000"
 HOLD_S = 3e-9             # the held differential is read this long after the sampling instant
 SHIFT_S = 30e-12          # A must stay unclipped with its sampling instant moved this far either way

@@ -9,11 +9,11 @@ begtwin codes of both channels under CAL, whole converter, B at three coarse cod
 .param tck=25n tedge=50p
 * B's codes are first, first+1 and first+2 with no fine unit, around the code nearest the crossing
 .param first=7
-* One setting a window of two periods from start: A samples 10 ns in and B 35 ns in. POL changes 2 ns into
-* the window while A tracks, CB 1.5 ns into B's track (see benches/cal_probe.sp). The run ends once B's
-* last conversion is done.
+* One setting a window of two periods from start: A samples 10 ns in and B 35 ns in. POL changes 10 ns
+* before the window, between B's sample and A's track, and CB 1.5 ns into B's track (see benches/cal_probe.sp).
+* The run ends once B's last conversion is done.
 .param start=40n segment=50n tstop={start+5*segment+35n+32n}
-.param tpol={start+3*segment+2n}
+.param tpol={start+3*segment-10n}
 .param t1={start+segment+24n} t2={start+2*segment+24n} t3={start+3*segment+24n}
 .param t4={start+4*segment+24n} t5={start+5*segment+24n}
 .param c0={first} c1={first+1} c2={first+2}

@@ -2,20 +2,21 @@ begtwin calibration probe: held differential of both channels on the clock path 
 
 * OPTIONS
 * The top plates see only off samplers between samples, and the boost capacitors leave the operating point
-* without a unique solution, so every node gets a 1e12 ohm shunt and the run starts from uic.
+* without a unique solution, so every node gets a 1e12 ohm shunt and the run starts from uic. The default
+* trtol and a 20 ps largest step keep the sampling instants within a fraction of a picosecond.
 .options rshunt=1e12
-.option trtol=20
 
 * PARAMETERS
 .param tck=25n tedge=60p vcm=0.5
 * One setting a window of two periods: A tracks from -2.5 ns and samples 10 ns into it, B tracks from 22.5 ns
-* and samples 35 ns in. POL changes 2 ns into the window, while A tracks.
-.param start=40n segment=50n tstop={start+6*segment-8n}
-.param tpol={start+3*segment+2n}
+* and samples 35 ns in. POL changes 10 ns before the window, after B's last sample and before A's track.
+.param start=40n segment=50n tstop={start+10*segment-8n}
+.param tpol={start+5*segment-10n}
 * CB changes 1.5 ns into B's track. With PHIB low, switching in an uncharged load unit would pull the DCDL's
 * inner node down and could pulse PHIDB; while B tracks the node is low and a disturbance only delays the track.
 .param t1={start+segment+24n} t2={start+2*segment+24n} t3={start+3*segment+24n}
-.param t4={start+4*segment+24n} t5={start+5*segment+24n}
+.param t4={start+4*segment+24n} t5={start+5*segment+24n} t6={start+6*segment+24n}
+.param t7={start+7*segment+24n} t8={start+8*segment+24n} t9={start+9*segment+24n}
 
 * FORCE
 vdd vdd 0 pwl(0 0 2n {vdd})
@@ -37,13 +38,13 @@ vcal cal 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* settings: POL high at CB 0111, 1000, 1001, then POL low at the same codes
+* settings: POL high at CB 0100, 0111, 1000, 1001 and 1100, then POL low at the same codes
 vpol pol 0 pwl(0 {vdd} {tpol} {vdd} {tpol+tedge} 0)
-vcb3 cb3 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4} 0 {t4+tedge} {vdd})
-vcb2 cb2 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0)
-vcb1 cb1 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0)
-vcb0 cb0 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} {vdd}
-+ {t4} {vdd} {t4+tedge} 0 {t5} 0 {t5+tedge} {vdd})
+vcb3 cb3 0 pwl(0 0 {t2} 0 {t2+tedge} {vdd} {t5} {vdd} {t5+tedge} 0 {t7} 0 {t7+tedge} {vdd})
+vcb2 cb2 0 pwl(0 {vdd} {t2} {vdd} {t2+tedge} 0 {t4} 0 {t4+tedge} {vdd} {t7} {vdd} {t7+tedge} 0 {t9} 0 {t9+tedge} {vdd})
+vcb1 cb1 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t6} 0 {t6+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
+vcb0 cb0 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0
++ {t6} 0 {t6+tedge} {vdd} {t7} {vdd} {t7+tedge} 0 {t8} 0 {t8+tedge} {vdd} {t9} {vdd} {t9+tedge} 0)
 
 * DUT
 xclkgen ck en cal phia phib phis pha vdd 0 clkgen
@@ -82,7 +83,7 @@ cwtopbn topbn 0 5f
 .save v(phida) v(phidb) v(topap) v(topan) v(topbp) v(topbn)
 .save v(ck) v(vip) v(vin) v(xclkcore.xsbp.gate) v(xclkcore.xsbn.gate)
 
-.tran 5p {tstop} 0 100p uic
+.tran 5p {tstop} 0 20p uic
 
 .control
 run

@@ -51,38 +51,62 @@ T {split-gate tristate: one PMOS and one NMOS on each line, both held at Vgs = 0
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 250 -360 0 0 {name=xpgp VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 190 -380 0 0 {name=l23 lab=DP}
 C {lab_pin.sym} 190 -340 0 0 {name=l24 lab=CAL}
-C {lab_pin.sym} 310 -360 0 0 {name=l25 lab=GPP}
+C {lab_pin.sym} 310 -360 0 0 {name=l25 lab=GPPX}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 250 -260 0 0 {name=xpgn VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 190 -280 0 0 {name=l26 lab=DP}
 C {lab_pin.sym} 190 -240 0 0 {name=l27 lab=CALB}
-C {lab_pin.sym} 310 -260 0 0 {name=l28 lab=GNP}
+C {lab_pin.sym} 310 -260 0 0 {name=l28 lab=GNPX}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 250 -140 0 0 {name=xngp VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 190 -160 0 0 {name=l29 lab=DN}
 C {lab_pin.sym} 190 -120 0 0 {name=l30 lab=CAL}
-C {lab_pin.sym} 310 -140 0 0 {name=l31 lab=GPN}
+C {lab_pin.sym} 310 -140 0 0 {name=l31 lab=GPNX}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 250 -40 0 0 {name=xngn VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 190 -60 0 0 {name=l32 lab=DN}
 C {lab_pin.sym} 190 -20 0 0 {name=l33 lab=CALB}
-C {lab_pin.sym} 310 -40 0 0 {name=l34 lab=GNN}
-T {x2 cells: each gate drives one output device of about 15 to 35 fF} 250 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -360 0 0 {name=MPP l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 310 -40 0 0 {name=l34 lab=GNNX}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 370 -360 0 0 {name=xbuf0a VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 330 -360 0 0 {name=l101 lab=GPPX}
+C {lab_pin.sym} 410 -360 0 0 {name=l102 lab=GPPY}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 450 -320 0 0 {name=xbuf0b VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 410 -320 0 0 {name=l103 lab=GPPY}
+C {lab_pin.sym} 490 -320 0 0 {name=l104 lab=GPP}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 370 -260 0 0 {name=xbuf1a VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 330 -260 0 0 {name=l105 lab=GNPX}
+C {lab_pin.sym} 410 -260 0 0 {name=l106 lab=GNPY}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 450 -220 0 0 {name=xbuf1b VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 410 -220 0 0 {name=l107 lab=GNPY}
+C {lab_pin.sym} 490 -220 0 0 {name=l108 lab=GNP}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 370 -140 0 0 {name=xbuf2a VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 330 -140 0 0 {name=l109 lab=GPNX}
+C {lab_pin.sym} 410 -140 0 0 {name=l110 lab=GPNY}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 450 -100 0 0 {name=xbuf2b VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 410 -100 0 0 {name=l111 lab=GPNY}
+C {lab_pin.sym} 490 -100 0 0 {name=l112 lab=GPN}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 370 -40 0 0 {name=xbuf3a VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 330 -40 0 0 {name=l113 lab=GNNX}
+C {lab_pin.sym} 410 -40 0 0 {name=l114 lab=GNNY}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 450 0 0 0 {name=xbuf3b VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 410 0 0 0 {name=l115 lab=GNNY}
+C {lab_pin.sym} 490 0 0 0 {name=l116 lab=GNN}
+T {nand2_2 or nor2_2, inv_2, then inv_8 for a PMOS gate (about 110 fF) or inv_4 for an NMOS gate (about 30 fF), a fan-out near four a stage; equal stage counts switch the PMOS and the NMOS of a line together} 250 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -360 0 0 {name=MPP l=0.13u w=72u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l35 lab=VIP}
 C {lab_pin.sym} 480 -360 0 0 {name=l36 lab=GPP}
 C {lab_pin.sym} 520 -390 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 520 -360 0 0 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -260 0 0 {name=MNP l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -260 0 0 {name=MNP l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -290 0 0 {name=l39 lab=VIP}
 C {lab_pin.sym} 480 -260 0 0 {name=l40 lab=GNP}
 C {lab_pin.sym} 520 -230 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 520 -260 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -360 0 0 {name=MPN l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -360 0 0 {name=MPN l=0.13u w=72u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 670 -330 0 0 {name=l43 lab=VIN}
 C {lab_pin.sym} 630 -360 0 0 {name=l44 lab=GPN}
 C {lab_pin.sym} 670 -390 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 670 -360 0 0 {name=l46 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -260 0 0 {name=MNN l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -260 0 0 {name=MNN l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 -290 0 0 {name=l47 lab=VIN}
 C {lab_pin.sym} 630 -260 0 0 {name=l48 lab=GNN}
 C {lab_pin.sym} 670 -230 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 670 -260 0 0 {name=l50 lab=VSS}
-T {Wn 10u, Wp 24u: about 70 ohm on, below the sampler's own on resistance; off, the pair adds about 30 fF and under 1 nA (typical) to each line} 500 -180 0 0 0.2 0.2 {}
+T {Wp 72u: the rising line charges a 2 pF array through the sampler and the holders, and a 24u PMOS ran in saturation at about 1.2 V/ns at slow, three times its sampler's voltage drop; Wn 20u sinks the falling sampler's saturation current with under 0.1 V. Off, the pair adds an estimated 60 fF of drain and overlap to each line} 500 -180 0 0 0.2 0.2 {}

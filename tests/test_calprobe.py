@@ -56,14 +56,14 @@ def measure(table):
 
 @pytest.mark.parametrize("crossing_ps", [50.0, 2.5, -20.0])
 def test_crossing_and_slope_of_a_known_edge(crossing_ps):
-    figures = measure(probe_table(crossing_ps * 1e-12, 3e9, [0.1] * 6))
+    figures = measure(probe_table(crossing_ps * 1e-12, 3e9, [0.1] * 10))
     for pol in ("pos", "neg"):
         assert figures[f"crossing_ps_{pol}"] == pytest.approx(crossing_ps, abs=0.2)
         assert figures[f"slope_v_per_ns_{pol}"] == pytest.approx(3.0, rel=0.01)
 
 
 def test_held_values_keep_their_sign():
-    figures = measure(probe_table(50e-12, 3e9, [0.1] * 6))
+    figures = measure(probe_table(50e-12, 3e9, [0.1] * 10))
     # B at 1000 samples 50 ps before the crossing, so POL high holds -150 mV and POL low +150 mV
     assert figures["held_b_pos_1000_mv"] == pytest.approx(-150, abs=0.5)
     assert figures["held_b_neg_1000_mv"] == pytest.approx(150, abs=0.5)
@@ -81,19 +81,20 @@ def test_crossing_ignores_the_order_of_the_points():
 
 # A MARGINS
 
-@pytest.mark.parametrize("held_a", [[0.2, 0.5, 0.3, -0.1, -0.2, -0.3], [-0.3, -0.2, -0.1, 0.3, 0.5, 0.2]])
+@pytest.mark.parametrize("held_a", [[0.2, 0.5, 0.3, 0.25, 0.1, -0.1, -0.2, -0.3, -0.15, -0.2],
+                                    [-0.3, -0.2, -0.1, -0.15, -0.2, 0.3, 0.5, 0.2, 0.25, 0.1]])
 def test_a_margin_is_the_worst_setting_in_either_order(held_a):
     figures = measure(probe_table(0.0, 4e9, held_a))
     # 30 ps at 4 V/ns moves the held value by 120 mV; the worst is 0.5 V in whichever polarity holds it
     worst = 500.0
-    pol_of_worst = "pos" if held_a[1] == 0.5 else "neg"
+    pol_of_worst = "pos" if 0.5 in held_a[:5] else "neg"
     sign = 1 if pol_of_worst == "pos" else -1
     assert figures["a_margin_late_mv"] == pytest.approx(900 - (worst + sign * 120), abs=0.5)
     assert figures["a_margin_early_mv"] == pytest.approx(900 - (worst - sign * 120), abs=0.5)
 
 
 def test_a_past_full_scale_has_negative_margin():
-    figures = measure(probe_table(0.0, 4e9, [0.85] * 3 + [-0.85] * 3))
+    figures = measure(probe_table(0.0, 4e9, [0.85] * 5 + [-0.85] * 5))
     assert figures["a_margin_late_mv"] == pytest.approx(900 - 970, abs=0.5)
     assert figures["a_margin_early_mv"] == pytest.approx(900 - 730, abs=0.5)
 
@@ -102,18 +103,18 @@ def test_a_past_full_scale_has_negative_margin():
 
 def test_flat_edge_fails():
     with pytest.raises(ValueError, match="no calibration edge"):
-        measure(probe_table(0.0, 0.0, [0.1] * 6))
+        measure(probe_table(0.0, 0.0, [0.1] * 10))
 
 
 def test_missing_column_fails():
-    table = probe_table(0.0, 3e9, [0.1] * 6)
+    table = probe_table(0.0, 3e9, [0.1] * 10)
     del table["topbn"]
     with pytest.raises(ValueError, match="topbn"):
         measure(table)
 
 
 def test_missing_sampling_edge_fails():
-    table = probe_table(0.0, 3e9, [0.1] * 6)
+    table = probe_table(0.0, 3e9, [0.1] * 10)
     window = (table["time"] > START + 4 * SEGMENT) & (table["time"] < START + 5 * SEGMENT)
     table["phidb"][window] = 0.0
     with pytest.raises(ValueError, match="0 sampling edges"):
@@ -121,8 +122,8 @@ def test_missing_sampling_edge_fails():
 
 
 def test_short_record_fails():
-    table = probe_table(0.0, 3e9, [0.1] * 6)
-    cut = table["time"] < instant_of("b", 5, "1001") + 1e-9
+    table = probe_table(0.0, 3e9, [0.1] * 10)
+    cut = table["time"] < instant_of("b", len(calprobe.SETTINGS) - 1, "1100") + 1e-9
     with pytest.raises(ValueError, match="ends before"):
         measure({name: values[cut] for name, values in table.items()})
 
