@@ -7,8 +7,8 @@ begtwin codes of both channels under CAL, whole converter, B at three coarse cod
 
 * PARAMETERS
 .param tck=25n tedge=50p
-* B's codes are first, first+1 and first+2 with no fine unit, around the code nearest the crossing
-.param first=7
+* B's codes are first, first+step and first+2*step with no fine unit, around the code nearest the crossing
+.param first=7 step=1
 * One setting a window of two periods from start: A samples 10 ns in and B 35 ns in. POL changes 10 ns
 * before the window, between B's sample and A's track, and CB 1.5 ns into B's track (see benches/cal_probe.sp).
 * The run ends once B's last conversion is done.
@@ -16,7 +16,7 @@ begtwin codes of both channels under CAL, whole converter, B at three coarse cod
 .param tpol={start+3*segment-10n}
 .param t1={start+segment+24n} t2={start+2*segment+24n} t3={start+3*segment+24n}
 .param t4={start+4*segment+24n} t5={start+5*segment+24n}
-.param c0={first} c1={first+1} c2={first+2}
+.param c0={first} c1={first+step} c2={first+2*step}
 
 * FORCE
 * The supplies ramp up from zero and the run starts from uic: no operating point of the whole
