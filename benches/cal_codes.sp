@@ -8,7 +8,7 @@ begtwin codes of both channels under CAL, whole converter, B at three coarse cod
 * PARAMETERS
 .param tck=25n tedge=50p
 * B's codes are first, first+step and first+2*step with no fine unit, around the code nearest the crossing
-.param first=7 step=1
+.param first=6 step=2
 * One setting a window of two periods from start: A samples 10 ns in and B 35 ns in. POL changes 10 ns
 * before the window, between B's sample and A's track, and CB 1.5 ns into B's track (see benches/cal_probe.sp).
 * The run ends once B's last conversion is done.

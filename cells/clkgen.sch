@@ -15,8 +15,8 @@ C {iopin.sym} -1200 -120 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -1200 -80 0 0 {name=p9 lab=VSS}
 T {COMMON DELAY CHAIN} -900 -760 0 0 0 0.3 0.3 {}
 T {CK to CKS, shared by both phase gates, so it delays the sampling instants of A and B alike and adds no skew} -900 -730 0 0 0 0.2 0.2 {}
-T {inv_1 stages at fan-out one track the sampling path over the corners; their count sets the calibration crossing} -900 -710 0 0 0 0.2 0.2 {}
-T {(doc/notes/cal-design.md), and the inv_2 at the end drives the eight gate inputs on CKS} -900 -690 0 0 0 0.2 0.2 {}
+T {inv_1 stages at fan-out one track the sampling path over the corners; fourteen put the calibration crossing near B's reset code at slow} -900 -710 0 0 0 0.2 0.2 {}
+T {with the holders frozen at 24u for the MSB, and the inv_2 at the end drives the eight gate inputs on CKS} -900 -690 0 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -860 -620 0 0 {name=xch1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -900 -620 0 0 {name=l1 lab=CK}
 C {lab_pin.sym} -820 -620 0 0 {name=l2 lab=CKC1}
@@ -50,9 +50,15 @@ C {lab_pin.sym} -460 -540 0 0 {name=l20 lab=CKC10}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -380 -540 0 0 {name=xch11 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -420 -540 0 0 {name=l21 lab=CKC10}
 C {lab_pin.sym} -340 -540 0 0 {name=l22 lab=CKC11}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} -260 -540 0 0 {name=xch12 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -260 -540 0 0 {name=xch12 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -300 -540 0 0 {name=l23 lab=CKC11}
-C {lab_pin.sym} -220 -540 0 0 {name=l24 lab=CKS}
+C {lab_pin.sym} -220 -540 0 0 {name=l24 lab=CKC12}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -860 -460 0 0 {name=xch13 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -900 -460 0 0 {name=l200 lab=CKC12}
+C {lab_pin.sym} -820 -460 0 0 {name=l201 lab=CKC13}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -740 -460 0 0 {name=xch14 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -780 -460 0 0 {name=l202 lab=CKC13}
+C {lab_pin.sym} -700 -460 0 0 {name=l203 lab=CKS}
 T {ENABLE SYNCHRONISER} -900 -400 0 0 0 0.3 0.3 {}
 T {one flop on the CKS rising edge, cleared while EN is low; ENS rises while CKS is high} -900 -370 0 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -800 -300 0 0 {name=xsync VDD=VDD VSS=VSS prefix=sg13g2_ }
