@@ -11,8 +11,8 @@ begtwin codes of both channels under CAL, whole converter, B at three coarse cod
 .param first=6 step=2
 * One setting a window of two periods from start: A samples 10 ns in and B 35 ns in. POL changes 10 ns
 * before the window, between B's sample and A's track, and CB 1.5 ns into B's track (see benches/cal_probe.sp).
-* The run ends once B's last conversion is done.
-.param start=40n segment=50n tstop={start+5*segment+35n+32n}
+* The run ends 40 ns after B's last sample; a conversion under CAL takes 31 ns at slow.
+.param start=40n segment=50n tstop={start+5*segment+35n+40n}
 .param tpol={start+3*segment-10n}
 .param t1={start+segment+24n} t2={start+2*segment+24n} t3={start+3*segment+24n}
 .param t4={start+4*segment+24n} t5={start+5*segment+24n}
