@@ -46,20 +46,22 @@ No layout is drawn yet, so no figure is from an extracted netlist, and no figure
 | dcdl_fine_step (ps) | 1 or less | 0.82 | 0.96 | 0.66 | clkcore_dcdl |
 | dcdl_fine_span | 1 or more | 1.13 | 1.14 | 1.11 | clkcore_dcdl |
 | skew_mismatch_sigma (ps), 30 seeds | stretch, 8 sigma inside the range | 5.69 | | | clkcore_skew |
-| cal_crossing (ps), project row | -30 to +100 | 290 late | 490 late | 200 late | caledge |
-| cal_slope (V/ns), project row | 2.4 or more | 3.0 | 1.73 | 4.5 | caledge |
+| cal_crossing (ps), project row, POL high and low | -30 to +100 | -1.8, 3.5 | 0.6, 7.7 | 2.6, 6.4 | cal_probe |
+| cal_slope (V/ns), project row, POL high and low | 2.4 or more | 3.21, 3.22 | 2.03, 2.01 | 4.77, 4.72 | cal_probe |
+| cal_a_margin (mV), project row, early and late | 0 or more | 794, 795 | 825, 838 | 730, 767 | cal_probe |
 | cdac MSB weight (units), project row | 255.9 to 256.1 | 255.99 | 255.99 | 255.99 | cdac |
 | comparator noise (uV rms, .noise estimate), project row | 440 or less | 372 | 291 | 435 | comparator |
 | comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
 | shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
 
 The rows of the model and of begtwin_ctrl are not built and stand in signoff/pending, with the calibration
-edge rows, the two SNDR rows, the sampler's device voltage and the design rules that are not met yet. The 64 codes at typical miss 54 dB
+edge slope at slow, the two SNDR rows, the sampler's device voltage and the design rules that are not met yet. The 64 codes at typical miss 54 dB
 because the second decision (D8) goes wrong when the residue after the MSB step is small (767 for 779 and 256
 for 244), as if the MSB step had not settled. With those two codes set right the same record reads 53.5 dB,
 and its largest spur is the third harmonic at -60 dBc. At slow the same error hits four codes.
-The calibration edge figures are from the block bench benches/caledge.sp, because cal_probe ran into its
-30-minute limit in that run at every corner (its limit is now 90 minutes). doc/spectrum_typical.png is
+The calibration edge figures are from `signoff sim` runs of cal_probe on the present cells, not from that
+whole run (doc/notes/cal-design.md). cal_probe now runs on the clock path and the CDAC arrays rather than
+the whole converter. doc/spectrum_typical.png is
 drawn by begtwin/plot.py from the codes of the typical adc_sine run.
 
 ## Sign-off

@@ -1,59 +1,75 @@
 # Clock generation and calibration edge path
 
 ## clkgen
-The enable synchroniser is one sg13g2_dfrbp_1 clocked on the CK rising edge and cleared while EN is low. Its output ENS releases the divider flop, which is clocked by the inverted CK, so Q toggles on the CK falling edge while CK is low. ENS rises while CK is high and the divider still holds Q low, so the first track phase (channel B) is shortened by the flop delay and never becomes a runt.
+clkgen runs from CKS, which is CK through a chain of inverters. The chain is common to both phase gates, so it delays the sampling instants of A and B alike and adds no skew between them. Its only purpose is to make the sampling path longer than the calibration edge path, which takes CK ahead of the chain (see caldrv below).
 
-The phase gates are two identical nand3_1 and inv_2 pairs (CK, ENS and Q or QN), with CK on the same pin and equal loads. PHA is Q, buffered from QN. phiS is (CK or CKD) and ENS and not CAL, where CKD is CK through a dlygate4sd1 and a dlygate4sd3, which sets the falling-edge stretch.
+The enable synchroniser is one sg13g2_dfrbp_1 clocked on the CKS rising edge and cleared while EN is low. Its output ENS releases the divider flop, which is clocked by the inverted CKS, so Q toggles on the CKS falling edge while CKS is low and the phase gates never see Q move under a high CKS. ENS rises while CKS is high and the divider still holds Q low, so the first track phase (channel B) is shortened by the flop delay and never becomes a runt.
+
+The phase gates are two identical nand3_1 and inv_2 pairs (CKS, ENS and Q or QN), with CKS on the same pin and equal loads. PHA is Q, buffered from QN. phiS is (CKS or CKSD) and ENS and not CAL, where CKSD is CKS through three dlygate4sd3 cells. They set the falling-edge stretch of phiS past the latest sampling edge. The delay cell loses less of its delay at fast than an inverter does, and fast is where that margin is thinnest.
 
 | Port | Direction | Function |
 |---|---|---|
 | CK | in | 40 MHz master clock, falling edge samples |
-| EN | in | asynchronous wake, synchronised on CK rising |
+| EN | in | asynchronous wake, synchronised on the CKS rising edge |
 | CAL | in | forces PHIS low |
-| PHIA, PHIB | out | CK and Q, CK and not Q |
+| PHIA, PHIB | out | CKS and Q, CKS and not Q |
 | PHIS | out | signal switch phase |
 | PHA | out | Q, the channel that samples on the next falling CK edge (1 = A) |
 
+| Part | Cells | Reason |
+|---|---|---|
+| delay chain | 13 inv_1 and one inv_2 | fan-out one stages track the phase gates and the DCDL over the corners; the inv_2 drives the eight gate inputs on CKS |
+| phiS stretch | 3 dlygate4sd3, nor2_1, nand2_1, nor2_2 | phiS falls at least 0.5 ns after the latest sampling edge at every corner |
+| phase gates | nand3_1, inv_2 | one DCDL input and its wire, about 10 fF |
+
 ## caldrv
-caldrv is one nand2_2 (CK, CAL) giving EDGEP and an inv_2 giving EDGEN. With CAL low EDGEP holds high and EDGEN low. EDGEP rises after every CK falling edge and falls after every CK rising edge. caldrv has no further delay stage, because the edge path already reaches the top plate too late (see below). The delay can be raised later by a larger load or a weaker gate at EDGEP, or by a loaded inverter pair ahead of the gate.
+caldrv takes CK ahead of clkgen's chain. A nand2_1 of CK and CAL gives EDGEX, which rises on every CK falling edge while CAL is high. EDGEN is EDGEX through one inv_2, and EDGEP is EDGEX through three buf_1, so on each CK falling edge EDGEN falls first and EDGEP rises three buffers later. With CAL low EDGEP holds high and EDGEN low.
+
+The falling line starts first because the sampler that passes it saturates. Its gate sits one boost above the falling input, so it carries a fixed current and slews its top plate at about 0.7 V/ns at slow whatever the driver does. Started early, that plate has done most of its swing when the rising plate starts, and the two top plates cross early in the rising edge, where its slope is highest. The lead was tried with two, three and four buffers at slow (see the results). Three put the crossing at B's reset code with fourteen chain stages, and the slope at the crossing was the same as with two.
 
 ## prsw
-The crossbar is two identical NAND-NAND multiplexers (edge on pin A, POL or its inverse on pin B) giving DP and DN. Each line driver is a split-gate tristate: a nand2_2 (DP, CAL) drives the gate of one PMOS (24u, 8 fingers) and a nor2_2 (DP, not CAL) drives one NMOS (10u, 4 fingers). With CAL low both output devices sit at Vgs = 0, so each line carries only two drains. No transmission gate is in the path. VIP follows EDGEP and VIN follows EDGEN with POL high, and the edges swap with POL low, always through the same two drivers.
+The crossbar is two identical NAND-NAND multiplexers (edge on pin A, POL or its inverse on pin B) giving DP and DN. Each line driver is a split-gate tristate. A nand2_2 (DP, CAL), an inv_2 and an inv_8 drive the gate of one PMOS (72u, 24 fingers), and a nor2_2 (DP, not CAL), an inv_2 and an inv_4 drive one NMOS (20u, 8 fingers). Both gate paths have three stages, so the two devices of a line switch together. With CAL low both output devices sit at Vgs = 0, so each line carries only their drains. No transmission gate is in the path. VIP follows EDGEP and VIN follows EDGEN with POL high, and the edges swap with POL low, always through the same two drivers.
+
+The rising line charges a 2 pF array through the sampler and the PMOS holders of cdacdrv. With the first 24u PMOS the driver ran in saturation near 2.4 mA at slow and dropped three times the sampler's voltage, which held the rising top plate to about 1.2 V/ns. The 20u NMOS sinks the falling sampler's saturation current with under 0.1 V.
 
 ## Benches
-- benches/clkgen.sp: CK through 50 ohm and sg13g2_buf_4, EN asserted 0.5 ns after a CK rising edge, CAL raised at 250 ns, PHIA and PHIB loaded by an inv_1 and 5 fF each, PHIS by two bootsw and 10 fF. clkgen has its own supply for the current figure.
-- benches/caledge.sp: caldrv and prsw drive, through bootsw, one cdac per line. The samplers are clocked by clkgen's PHIA through a stand-in of the DCDL at its reset code (inv_1, a 2u x 1u NMOS gate load, inv_1). The sampling instant is taken where the sampler gate falls through vdd/2 + 0.4 V. A replica edge path (own caldrv and prsw, samplers opened one dlygate4sd3 later, a single cap_cmim of 1.85 pF per side) gives the crossing time and slope K past the sampling instant. Two prsw copies with CAL low and their lines held at 0.05 and 0.95 V give the off-state leakage.
-- Both benches set rshunt to 1e12 ohm because the off samplers leave nodes without a DC path.
+- benches/clkgen.sp: CK through 50 ohm and sg13g2_buf_4, EN raised in the middle of a CKS high phase, CAL raised at 250 ns, PHIA loaded by an inv_1 and 5 fF, PHIB by B's DCDL at its longest code (CB 1111, all fine units) with one sampler and 25 fF, PHIS by two bootsw and 10 fF. clkgen has its own supply for the current figure. phis_hold_ns is phiS falling through VDD/2 less the gate of that sampler falling through VDD/2 + 0.4 V (the latest sampling edge).
+- benches/cal_probe.sp: clkgen, caldrv, the signal switches and clkcore (both DCDLs, the four samplers, prsw and the wire loads), with the four cdac arrays, their cdacdrv held so that every bottom plate sits at VREFP, a comparator on each channel held in reset as the load of the top plates, VREFP through 1 ohm and 1 nH with 1.1 nF standing in for the core's decoupling, and CAL high. A holds 0111 with all fine units. B steps through CB 0100, 0111, 1000, 1001 and 1100 with no fine unit, with POL high and then low, one setting every two periods. begtwin/calprobe.py reads each channel's held differential 3 ns after its sampling instant. The instant is taken where PHIDA or PHIDB falls through VDD/2. The sampler opens about 190 ps later at slow, but that delay is the same for both channels and every code, so it drops out of every figure. The crossing is where B's held differential changes sign, interpolated against B's instants and given from B's instant at CB 1000. K is the change of held differential over the change of instant between those two codes. A's margin is vref less A's held differential moved by K times 30 ps either way, the worst of every setting.
+- benches/cal_codes.sp: the whole converter (spice/begtwin_core.spice) under CAL at a 0.5 V DC input, B at CB 0110, 1000 and 1010 in both polarities. begtwin/calcodes.py prints each channel's code at each setting, B's polarity difference (code with POL high less code with POL low) at each CB, and sign_change, which is 1 when those differences take both signs. The codes are two coarse steps apart so that they bracket the crossing at typical and at slow.
+- clkgen and cal_probe set rshunt to 1e12 ohm because the off samplers leave nodes without a DC path. cal_probe and cal_codes ramp the supplies from zero and start from uic.
 
 ## Results
-All figures are schematic simulations run with `signoff sim work/cal.toml BENCH --corner C`.
+All figures are schematic simulations run with `signoff sim` on a copy of signoff/begtwin.toml under work/, with the cdacdrv holders frozen on the channel branch (24u PMOS on the MSB, scaled down to 0.5u) and the present bootsw.
+
+### Calibration edge (benches/cal_probe.sp)
+Runs work/p3_typical, work/pl3c14_slow and work/p3_fast, POL high and low.
+
+| Figure | limit | typical | slow | fast |
+|---|---|---|---|---|
+| crossing after B's instant at CB 1000 (ps) | -30 to +100 | -1.8 and 3.5 | 0.6 and 7.7 | 2.6 and 6.4 |
+| K at the crossing (V/ns) | 2.4 or more | 3.21 and 3.22 | 2.03 and 2.01 | 4.77 and 4.72 |
+| A's margin, instant 30 ps early (mV) | 0 or more | 794 | 825 | 730 |
+| A's margin, instant 30 ps late (mV) | 0 or more | 795 | 838 | 767 |
+| A's held differential (mV) | | 4 to 9 and 9 | -4 to 1 and 14 | -12 to -10 and 28 |
+
+The crossing lies at B's reset code at every corner, and A samples within a few millivolts of it, so A is far from clipping. K misses at slow. The two polarities are not exact negatives. At slow the held differentials of POL high and POL low at the same code add to about 14 mV in both channels, which puts the crossings of the two polarities 7 ps apart. The sum is common to A and B, so it drops out of DA - DB.
+
+The slope at slow was tried four ways, each a cal_probe run at slow with the frozen holders:
+
+| Attempt | Run | crossing (ps) | K (V/ns) |
+|---|---|---|---|
+| 24u / 10u line drivers, two-buffer lead, 12-stage chain | work/probe4x_slow | 149 and 179 | 1.69 and 1.47, 150 ps ahead of the crossing |
+| 72u / 20u drivers, two-buffer lead, 12-stage chain | work/p4x_slow | 33 and 39 | 2.03 and 2.07 |
+| 72u / 20u drivers, three-buffer lead, 14-stage chain (kept) | work/pl3c14_slow | 0.6 and 7.7 | 2.03 and 2.01 |
+| 72u / 20u drivers, four-buffer lead, 14-stage chain | work/pl4c14_slow | 50 and 58 | 2.32 and 2.30, 50 ps ahead of the crossing |
+
+Read at the crossing, the slope stays near 2.0 V/ns at slow whatever the lead, because the falling top plate is held by its own sampler. The sampler that passes the falling line saturates with one boost of gate drive, and the holders pull the dragged bottom plates back with only the 0.9 V of VREFP as gate drive. The four-buffer lead reads a higher slope only because it is read ahead of a crossing that lies beyond B's coarse range at slow. A faster falling plate needs a stronger sampler or holders, which are outside these cells.
+
+### Calibration codes (benches/cal_codes.sp)
+CODES_RESULTS
 
 ### clkgen (benches/clkgen.sp)
+CLKGEN_RESULTS
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| shortest phiA or phiB pulse (ns) | 12.195 | 12.003 | 12.284 |
-| phiA and phiB pulses in 300 ns | 5 and 5 | 5 and 5 | 5 and 5 |
-| PHA errors at mid-pulse | 0 | 0 | 0 |
-| phiA and phiB overlap, peak of the lower (mV) | 1.6 | 1.4 | 1.9 |
-| phase gate delay, CK falling to phiA or phiB falling (ps) | 78.6 | 125 | 54.9 |
-| phiA minus phiB delay (ps) | 0 | 0 | 0 |
-| phiS falling delay after CK falling (ns) | 0.638 | 0.922 | 0.500 |
-| clkgen supply current (uA) | 9.03 | 7.82 | 10.69 |
-
-The shortest pulse is the first phiB pulse after EN, shortened by the synchroniser delay. phiA, phiB and phiS stay below 8 mV before the synchroniser releases and phiS stays below 8 mV under CAL.
-
-### Calibration edge (benches/caledge.sp)
-
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| caldrv delay, CK falling to EDGEP rising (ps) | 57.7 | 88.9 | 41.6 |
-| caldrv delay, CK falling to EDGEN falling (ps) | 110.1 | 172.4 | 78.4 |
-| CK falling to VIP at VDD/2, POL high and low (ps) | 379 and 372 | 587 and 585 | 274 and 268 |
-| CK falling to the sampling instant (ps) | 362 | 563 | 260 |
-| top-plate crossing after the sampling instant, POL high and low (ps) | 288 and 279 | 486 and 471 | 204 and 197 |
-| K at the crossing, POL high and low (V/ns) | 3.01 and 2.99 | 1.73 and 1.72 | 4.54 and 4.51 |
-| differential sampled by channel A, POL high and low (mV) | -1106 and 1106 | -1019 and 1020 | -1206 and 1201 |
-| off-state line leakage, largest (nA) | 0.83 | 0.005 | 78 |
-
-The crossing window (-30 to +100 ps) is missed at every corner and K is missed at slow. The off-state leakage at fast flows from the 50 ohm input source and moves VIP by about 4 uV. Each caledge run takes about 10 minutes of one core, most of it in the two 512-unit CDACs.
+### Cost
+A cal_probe run takes 10 to 14 minutes of one core, a cal_codes run about 22 minutes at slow, and a clkgen run about 3 minutes.

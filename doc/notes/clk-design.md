@@ -22,6 +22,10 @@ The delay that matters is the sampling instant. The clkcore_dcdl bench measures 
 
 clkcore holds dcdl A and B, the samplers AP, AN (PHIDA) and BP, BN (PHIDB), and prsw on VIP and VIN. The two paths are identical instances. Wire loads are plain capacitors estimated from the floorplan: 40 fF on VIP and VIN, 25 fF on PHIDA and PHIDB, and 50 fF on each top plate. They go away when the extracted layout replaces this level.
 
+prsw now drives VIP and VIN with 72u PMOS and 20u NMOS devices (doc/notes/cal-design.md). With CAL low they sit at Vgs = 0, and their drains and overlap add an estimated 60 fF to each line, outside the top plates.
+
+The phase edges reach the DCDLs from clkgen's CKS, which is CK through a chain of fourteen inverters common to both channels. The chain moves both sampling instants later by the same amount (the twelve-stage chain measured 343 ps at typical, 539 ps at slow and 245 ps at fast in the clkgen runs work/clkgen1_*), so it changes no skew figure. The DCDL delays below are measured from the DCDL input and do not include it.
+
 The clkcore benches start from uic. With four boost capacitors the operating point has no unique solution, and every gmin and source stepping attempt failed, so the benches run settling cycles first.
 
 ## Results
