@@ -16,6 +16,8 @@ The phase gates are two identical nand3_1 and inv_2 pairs (CKS, ENS and Q or QN)
 | PHIS | out | signal switch phase |
 | PHA | out | Q, the channel that samples on the next falling CK edge (1 = A) |
 
+The chain also moves the synchroniser's edge. benches/adc_wakeup.sp raises EN 0.5 ns after a CK rising edge, which with fourteen stages lands close to the CKS rising edge at slow, so that bench no longer places EN where it means to. It has not been run with the chain.
+
 | Part | Cells | Reason |
 |---|---|---|
 | delay chain | 13 inv_1 and one inv_2 | fan-out one stages track the phase gates and the DCDL over the corners; the inv_2 drives the eight gate inputs on CKS |
@@ -36,6 +38,7 @@ The rising line charges a 2 pF array through the sampler and the PMOS holders of
 - benches/clkgen.sp: CK through 50 ohm and sg13g2_buf_4, EN raised in the middle of a CKS high phase, CAL raised at 250 ns, PHIA loaded by an inv_1 and 5 fF, PHIB by B's DCDL at its longest code (CB 1111, all fine units) with one sampler and 25 fF, PHIS by two bootsw and 10 fF. clkgen has its own supply for the current figure. phis_hold_ns is phiS falling through VDD/2 less the gate of that sampler falling through VDD/2 + 0.4 V (the latest sampling edge).
 - benches/cal_probe.sp: clkgen, caldrv, the signal switches and clkcore (both DCDLs, the four samplers, prsw and the wire loads), with the four cdac arrays, their cdacdrv held so that every bottom plate sits at VREFP, a comparator on each channel held in reset as the load of the top plates, VREFP through 1 ohm and 1 nH with 1.1 nF standing in for the core's decoupling, and CAL high. A holds 0111 with all fine units. B steps through CB 0100, 0111, 1000, 1001 and 1100 with no fine unit, with POL high and then low, one setting every two periods. begtwin/calprobe.py reads each channel's held differential 3 ns after its sampling instant. The instant is taken where PHIDA or PHIDB falls through VDD/2. The sampler opens about 190 ps later at slow, but that delay is the same for both channels and every code, so it drops out of every figure. The crossing is where B's held differential changes sign, interpolated against B's instants and given from B's instant at CB 1000. K is the change of held differential over the change of instant between those two codes. A's margin is vref less A's held differential moved by K times 30 ps either way, the worst of every setting.
 - benches/cal_codes.sp: the whole converter (spice/begtwin_core.spice) under CAL at a 0.5 V DC input, B at CB 0110, 1000 and 1010 in both polarities. begtwin/calcodes.py prints each channel's code at each setting, B's polarity difference (code with POL high less code with POL low) at each CB, and sign_change, which is 1 when those differences take both signs. The codes are two coarse steps apart so that they bracket the crossing at typical and at slow.
+- benches/caledge.sp, the earlier edge bench, ties the bottom plates straight to VREFP and stands in for the DCDL, so it reads the crossing early and K high. It is no longer run.
 - clkgen and cal_probe set rshunt to 1e12 ohm because the off samplers leave nodes without a DC path. cal_probe and cal_codes ramp the supplies from zero and start from uic.
 
 ## Results
