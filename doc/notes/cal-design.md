@@ -5,7 +5,7 @@ clkgen runs from CKS, which is CK through a chain of inverters. The chain is com
 
 The enable synchroniser is one sg13g2_dfrbp_1 clocked on the CKS rising edge and cleared while EN is low. Its output ENS releases the divider flop, which is clocked by the inverted CKS, so Q toggles on the CKS falling edge while CKS is low and the phase gates never see Q move under a high CKS. ENS rises while CKS is high and the divider still holds Q low, so the first track phase (channel B) is shortened by the flop delay and never becomes a runt.
 
-The phase gates are two identical nand3_1 and inv_2 pairs (CKS, ENS and Q or QN), with CKS on the same pin and equal loads. PHA is Q, buffered from QN. phiS is (CKS or CKSD) and ENS and not CAL, where CKSD is CKS through three dlygate4sd3 cells. They set the falling-edge stretch of phiS past the latest sampling edge. The delay cell loses less of its delay at fast than an inverter does, and fast is where that margin is thinnest.
+The phase gates are two identical nand3_1 and inv_2 pairs (CKS, ENS and Q or QN), with CKS on the same pin and equal loads. PHA is Q, buffered from QN. phiS is (CKS or CKSD) and ENS and not CAL, where CKSD is CKS through three dlygate4sd3 cells. They set the falling-edge stretch of phiS past the latest sampling edge. The delay cell loses less of its delay at fast than an inverter does (one cell took 360, 480 and 307 ps at typical, slow and fast against 25, 41 and 18 ps for an inv_1 at fan-out one, runs work/chainchar_*), and fast is where that margin is thinnest.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -36,7 +36,7 @@ The rising line charges a 2 pF array through the sampler and the PMOS holders of
 
 ## Benches
 - benches/clkgen.sp: CK through 50 ohm and sg13g2_buf_4, EN raised in the middle of a CKS high phase, CAL raised at 250 ns, PHIA loaded by an inv_1 and 5 fF, PHIB by B's DCDL at its longest code (CB 1111, all fine units) with one sampler and 25 fF, PHIS by two bootsw and 10 fF. clkgen has its own supply for the current figure. phis_hold_ns is phiS falling through VDD/2 less the gate of that sampler falling through VDD/2 + 0.4 V (the latest sampling edge).
-- benches/cal_probe.sp: clkgen, caldrv, the signal switches and clkcore (both DCDLs, the four samplers, prsw and the wire loads), with the four cdac arrays, their cdacdrv held so that every bottom plate sits at VREFP, a comparator on each channel held in reset as the load of the top plates, VREFP through 1 ohm and 1 nH with 1.1 nF standing in for the core's decoupling, and CAL high. A holds 0111 with all fine units. B steps through CB 0100, 0111, 1000, 1001 and 1100 with no fine unit, with POL high and then low, one setting every two periods. begtwin/calprobe.py reads each channel's held differential 3 ns after its sampling instant. The instant is taken where PHIDA or PHIDB falls through VDD/2. The sampler opens about 190 ps later at slow, but that delay is the same for both channels and every code, so it drops out of every figure. The crossing is where B's held differential changes sign, interpolated against B's instants and given from B's instant at CB 1000. K is the change of held differential over the change of instant between those two codes. A's margin is vref less A's held differential moved by K times 30 ps either way, the worst of every setting.
+- benches/cal_probe.sp: clkgen, caldrv, the signal switches and clkcore (both DCDLs, the four samplers, prsw and the wire loads), with the four cdac arrays, their cdacdrv held so that every bottom plate sits at VREFP, a comparator on each channel held in reset as the load of the top plates, VREFP through 1 ohm and 1 nH with 1.1 nF standing in for the core's decoupling, and CAL high. A holds 0111 with all fine units. B steps through CB 0100, 0111, 1000, 1001 and 1100 with no fine unit, with POL high and then low, one setting every two periods. begtwin/calprobe.py reads each channel's held differential 3 ns after its sampling instant. The instant is taken where PHIDA or PHIDB falls through VDD/2. The sampler opens about 190 ps later at slow, but that delay is the same for both channels and every code, so it drops out of every figure. The crossing is where B's held differential changes sign, interpolated against B's instants and given from B's instant at CB 1000. K is the change of held differential over the change of instant between those two codes. Where no two codes change sign, the crossing is extrapolated from the adjacent pair nearest zero. A's margin is vref less A's held differential moved by B's K of the same polarity times 30 ps either way, the worst of every setting. A and B sample the same lines through matched samplers and arrays, and the straight line overstates the swing away from the crossing.
 - benches/cal_codes.sp: the whole converter (spice/begtwin_core.spice) under CAL at a 0.5 V DC input, B at CB 0110, 1000 and 1010 in both polarities. begtwin/calcodes.py prints each channel's code at each setting, B's polarity difference (code with POL high less code with POL low) at each CB, and sign_change, which is 1 when those differences take both signs. The codes are two coarse steps apart so that they bracket the crossing at typical and at slow.
 - benches/caledge.sp, the earlier edge bench, ties the bottom plates straight to VREFP and stands in for the DCDL, so it reads the crossing early and K high. It is no longer run.
 - clkgen and cal_probe set rshunt to 1e12 ohm because the off samplers leave nodes without a DC path. cal_probe and cal_codes ramp the supplies from zero and start from uic.
