@@ -5,7 +5,7 @@ clkgen runs from CKS, which is CK through a chain of inverters. The chain is com
 
 The enable synchroniser is one sg13g2_dfrbp_1 clocked on the CKS rising edge and cleared while EN is low. Its output ENS releases the divider flop, which is clocked by the inverted CKS, so Q toggles on the CKS falling edge while CKS is low and the phase gates never see Q move under a high CKS. ENS rises while CKS is high and the divider still holds Q low, so the first track phase (channel B) is shortened by the flop delay and never becomes a runt.
 
-The phase gates are two identical nand3_1 and inv_2 pairs (CKS, ENS and Q or QN), with CKS on the same pin and equal loads. PHA is Q, buffered from QN. phiS is (CKS or CKSD) and ENS and not CAL, where CKSD is CKS through three dlygate4sd3 cells. They set the falling-edge stretch of phiS past the latest sampling edge. The delay cell loses less of its delay at fast than an inverter does (one cell took 360, 480 and 307 ps at typical, slow and fast against 25, 41 and 18 ps for an inv_1 at fan-out one, runs work/chainchar_*), and fast is where that margin is thinnest.
+The phase gates are two identical nand3_1 and inv_2 pairs (CKS, ENS and Q or QN), with CKS on the same pin and equal loads. PHA is Q, buffered from QN. phiS is (CKS or CKSD) and ENS and not CAL, where CKSD is CKS through three dlygate4sd3 cells. They set the falling-edge stretch of phiS past the latest sampling edge. The delay cell loses less of its delay at fast than an inverter does (one cell took about 360, 480 and 307 ps at typical, slow and fast against 25, 41 and 18 ps for an inv_1 at fan-out one, runs work/chainchar_*, read at 0.6 V), and fast is where that margin is thinnest.
 
 | Port | Direction | Function |
 |---|---|---|
