@@ -69,7 +69,18 @@ The slope at slow was tried four ways, each a cal_probe run at slow with the fro
 Read at the crossing, the slope stays near 2.0 V/ns at slow whatever the lead, because the falling top plate is held by its own sampler. The sampler that passes the falling line saturates with one boost of gate drive, and the holders pull the dragged bottom plates back with only the 0.9 V of VREFP as gate drive. The four-buffer lead reads a higher slope only because it is read ahead of a crossing that lies beyond B's coarse range at slow. A faster falling plate needs a stronger sampler or holders, which are outside these cells.
 
 ### Calibration codes (benches/cal_codes.sp)
-CODES_RESULTS
+Runs work/codes_typical and work/codes_slow2, whole converter, 0.5 V DC input. The typical run ended at 357 ns, the slow run at 365 ns.
+
+| Figure | typical | slow |
+|---|---|---|
+| B at CB 0110, POL high and low | 513, 520 | 514, 517 |
+| B at CB 1000, POL high and low | 535, 499 | 528, 501 |
+| B at CB 1010, POL high and low | 556, 478 | 544, 488 |
+| B's polarity difference at 0110, 1000, 1010 | -7, 36, 78 | -3, 27, 56 |
+| A, POL high and low (after the first sample) | 533 to 536, 497 to 498 | 530 to 531, 500 to 501 |
+| sign_change (row cal_codes_sign_change, 1 needed) | 1 | 1 |
+
+The difference changes sign between CB 0110 and 1000 at both corners, and it steps by about 21 codes a coarse step at typical and 15 at slow, which agrees with K from cal_probe (two polarities, two LSB of 1.76 mV each). On the whole converter the crossing lies about 10 ps (typical) to 15 ps (slow) ahead of where cal_probe puts it against B's instant, and A sits after the crossing by a similar amount (A's polarity difference is +36 at typical). The shift is common to both channels and its cause is not traced. The first A sample after wake-up read 522 at slow against 530 for the next ones.
 
 ### clkgen (benches/clkgen.sp)
 CLKGEN_RESULTS
