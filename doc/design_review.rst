@@ -32,8 +32,8 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
        edge crosses 130 to 210 ps late and both channels clip.
      - caldrv leads the sampling instant by the crossing delay. The crossing lies from -30 to +100 ps of the
        sampling instant with K of at least 2.4 V/ns at every corner.
-     - cal_probe at every corner with rows on the crossing, the slope and A's margins. Built and unmet: the
-       crossing comes 200 to 490 ps late and K is 1.73 V/ns at slow (pending).
+     - cal_probe at every corner with rows on the crossing, the slope and A's margins. Built. The crossing
+       (-1.8 to 7.7 ps) and A's margins are met at every corner; K is 2.0 V/ns at slow (pending).
    * - R4
      - serious
      - At slow Vtn + abs(Vtp) exceeds 1.08 V, so a transmission gate is off at mid-rail, where both the input

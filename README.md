@@ -53,6 +53,8 @@ No layout is drawn yet, so no figure is from an extracted netlist, and no figure
 | comparator noise (uV rms, .noise estimate), project row | 440 or less | 372 | 291 | 435 | comparator |
 | comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
 | shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
+| phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
+| B's polarity code difference changes sign (cal_codes), project row | 1 | 1 | 1 | row not set at fast | cal_codes |
 
 The rows of the model and of begtwin_ctrl are not built and stand in signoff/pending, with the calibration
 edge slope at slow, the two SNDR rows, the sampler's device voltage and the design rules that are not met yet. The 64 codes at typical miss 54 dB

@@ -75,9 +75,8 @@ run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png
 - SNDR of the 64-sample record is 43.7 dB at typical, 35.7 dB at slow and 49.8 dB at fast (adc_sine,
   schematic), against 54 and 50 dB. The second decision goes wrong when the residue after the MSB step is
   small, as if that step had not settled.
-- phiS falls 0.21 to 0.34 ns after the latest sampling edge (CB 1111 with all fine units) in the clkgen bench,
-  against 0.5 ns.
-- The calibration edge crosses the top plate 200 to 490 ps after the sampling instant, far outside the window
-  from -30 to +100 ps, so channel A clips during calibration (benches/caledge.sp and cal_probe).
+- The calibration edge crosses within 8 ps of B's sampling instant at its reset code at every corner, but its
+  slope at slow is 2.0 V/ns against 2.4 V/ns, so a fine step moves B's code by less than one LSB there
+  (cal_probe, schematic, doc/notes/cal-design.md).
 - The cascode of the sampler's gate discharge sees up to 1.90 V at fast (doc/notes/boot-overstress.md).
 - The calibration engine, the output path and the real-number model are not built.

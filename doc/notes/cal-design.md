@@ -83,7 +83,20 @@ Runs work/codes_typical and work/codes_slow2, whole converter, 0.5 V DC input. T
 The difference changes sign between CB 0110 and 1000 at both corners, and it steps by about 21 codes a coarse step at typical and 15 at slow, which agrees with K from cal_probe (two polarities, two LSB of 1.76 mV each). On the whole converter the crossing lies about 10 ps (typical) to 15 ps (slow) ahead of where cal_probe puts it against B's instant, and A sits after the crossing by a similar amount (A's polarity difference is +36 at typical). The shift is common to both channels and its cause is not traced. The first A sample after wake-up read 522 at slow against 530 for the next ones.
 
 ### clkgen (benches/clkgen.sp)
-CLKGEN_RESULTS
+Runs work/clkgen2_typical, work/clkgen2_slow and work/clkgen2_fast, fourteen-stage chain.
+
+| Figure | limit | typical | slow | fast |
+|---|---|---|---|---|
+| shortest phiA or phiB pulse (ns) | 10 or more | 12.194 | 12.003 | 12.284 |
+| phiS fall after the latest sampling edge (ns) | 0.5 or more | 0.834 | 1.087 | 0.731 |
+| CK falling to CKS falling (ps) | | 397 | 624 | 283 |
+| CK falling to phiA falling (ps) | | 482 | 760 | 342 |
+| CK falling to the latest sampling edge (ns) | | 0.795 | 1.218 | 0.576 |
+| phiA and phiB pulses in 300 ns, PHA errors | | 5, 5, 0 | 5, 5, 0 | 5, 5, 0 |
+| phiA, phiB and phiS before the synchroniser releases and phiS under CAL, peak (mV) | | 5.5 | 4.3 | 7.7 |
+| clkgen supply current (uA) | | 16.2 | 14.0 | 19.2 |
+
+phiB falls 4.6 ps (fast) to 8.1 ps (slow) after phiA in this bench because phiB drives a whole DCDL and phiA an inv_1. In the core both drive identical DCDLs. The twelve-stage chain gave the same pulse and phiS figures (work/clkgen1_*).
 
 ### Cost
 A cal_probe run takes 10 to 14 minutes of one core, a cal_codes run about 22 minutes at slow, and a clkgen run about 3 minutes.

@@ -24,7 +24,7 @@ clkcore holds dcdl A and B, the samplers AP, AN (PHIDA) and BP, BN (PHIDB), and 
 
 prsw now drives VIP and VIN with 72u PMOS and 20u NMOS devices (doc/notes/cal-design.md). With CAL low they sit at Vgs = 0, and their drains and overlap add an estimated 60 fF to each line, outside the top plates.
 
-The phase edges reach the DCDLs from clkgen's CKS, which is CK through a chain of fourteen inverters common to both channels. The chain moves both sampling instants later by the same amount (the twelve-stage chain measured 343 ps at typical, 539 ps at slow and 245 ps at fast in the clkgen runs work/clkgen1_*), so it changes no skew figure. The DCDL delays below are measured from the DCDL input and do not include it.
+The phase edges reach the DCDLs from clkgen's CKS, which is CK through a chain of fourteen inverters common to both channels. The chain moves both sampling instants later by the same amount (397 ps at typical, 624 ps at slow and 283 ps at fast in the clkgen runs work/clkgen2_*), so it changes no skew figure. The DCDL delays below are measured from the DCDL input and do not include it.
 
 The clkcore benches start from uic. With four boost capacitors the operating point has no unique solution, and every gmin and source stepping attempt failed, so the benches run settling cycles first.
 
