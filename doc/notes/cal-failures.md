@@ -37,3 +37,12 @@ The first cal_probe runs with that chain, the falling line two buffers ahead and
 - Cause: linear interpolation of PHIDB between time points 15 to 30 ps apart.
 - Fix: cal_probe runs with the default trtol and a 20 ps largest step, and B steps through five codes (0100, 0111, 1000, 1001, 1100). In work/p4x_slow the instants of the two polarities agree within 0.4 ps at every code.
 
+## Whole-converter run too short at slow
+- Case: the first cal_codes run at slow (work/codes_slow) failed in its post with no DONE after B's last sample.
+- Cause: a conversion under CAL takes about 31 ns at slow, because the comparator's PMOS pair starts near threshold at the 0.54 V common mode of the edge, and the run ended 31 ns after that sample.
+- Fix: the run ends 40 ns after B's last sample. work/codes_slow2 read every setting.
+
+## Crossing of the whole converter against cal_probe (open)
+- Case: cal_codes puts the sign change of B's polarity difference between CB 0110 and 1000, about 10 ps (typical) and 15 ps (slow) ahead of B's reset instant, where cal_probe puts the crossing within 8 ps after it (work/codes_typical, work/codes_slow2, work/p3_typical, work/pl3c14_slow).
+- Cause: not traced. The shift is common to A and B, so it does not bias the skew, and both benches agree on the slope.
+- Fix: none yet. The probes of the whole converter (PHIDB, the sampler gates and the top plates) are the next waveforms to read.
