@@ -13,10 +13,10 @@ C {opin.sym} -1200 -200 0 0 {name=p6 lab=PHIS}
 C {opin.sym} -1200 -160 0 0 {name=p7 lab=PHA}
 C {iopin.sym} -1200 -120 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -1200 -80 0 0 {name=p9 lab=VSS}
-T {COMMON DELAY CHAIN} -900 -760 0 0 0 0.3 0.3 {}
-T {CK to CKS, shared by both phase gates, so it delays the sampling instants of A and B alike and adds no skew} -900 -730 0 0 0 0.2 0.2 {}
-T {inv_1 stages at fan-out one track the sampling path over the corners; fourteen put the calibration crossing near B's reset code at slow} -900 -710 0 0 0 0.2 0.2 {}
-T {with the holders frozen at 24u for the MSB, and the inv_2 at the end drives the eight gate inputs on CKS} -900 -690 0 0 0 0.2 0.2 {}
+T {COMMON DELAY CHAIN} -900 -760 0 0 0.3 0.3 {}
+T {CK to CKS, shared by both phase gates, so it delays the sampling instants of A and B alike and adds no skew} -900 -730 0 0 0.2 0.2 {}
+T {inv_1 stages at fan-out one track the sampling path over the corners; fourteen put the calibration crossing at B's reset code} -900 -710 0 0 0.2 0.2 {}
+T {with the cdacdrv holders of 24u on the MSB; the inv_2 at the end drives the eight gate inputs on CKS} -900 -690 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -860 -620 0 0 {name=xch1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -900 -620 0 0 {name=l1 lab=CK}
 C {lab_pin.sym} -820 -620 0 0 {name=l2 lab=CKC1}
@@ -59,16 +59,16 @@ C {lab_pin.sym} -820 -460 0 0 {name=l201 lab=CKC13}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -740 -460 0 0 {name=xch14 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -780 -460 0 0 {name=l202 lab=CKC13}
 C {lab_pin.sym} -700 -460 0 0 {name=l203 lab=CKS}
-T {ENABLE SYNCHRONISER} -900 -400 0 0 0 0.3 0.3 {}
-T {one flop on the CKS rising edge, cleared while EN is low; ENS rises while CKS is high} -900 -370 0 0 0 0.2 0.2 {}
+T {ENABLE SYNCHRONISER} -900 -400 0 0 0.3 0.3 {}
+T {one flop on the CKS rising edge, cleared while EN is low; ENS rises while CKS is high} -900 -370 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -800 -300 0 0 {name=xsync VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -890 -320 0 0 {name=l25 lab=CKS}
 C {lab_pin.sym} -890 -300 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} -890 -280 0 0 {name=l27 lab=EN}
 C {lab_pin.sym} -710 -320 0 0 {name=l28 lab=ENS}
 C {lab_pin.sym} -710 -300 0 0 {name=l29 lab=ENSB}
-T {DIVIDER} -900 -200 0 0 0 0.3 0.3 {}
-T {Q toggles on the CKS falling edge, while CKS is low, so the phase gates never see Q move under a high CKS} -900 -170 0 0 0 0.2 0.2 {}
+T {DIVIDER} -900 -200 0 0 0.3 0.3 {}
+T {Q toggles on the CKS falling edge, while CKS is low, so the phase gates never see Q move under a high CKS} -900 -170 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -960 -100 0 0 {name=xcksb VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -1000 -100 0 0 {name=l30 lab=CKS}
 C {lab_pin.sym} -920 -100 0 0 {name=l31 lab=CKSB}
@@ -81,8 +81,8 @@ C {lab_pin.sym} -710 -100 0 0 {name=l36 lab=QN}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -100 0 0 {name=xpha VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -640 -100 0 0 {name=l37 lab=QN}
 C {lab_pin.sym} -560 -100 0 0 {name=l38 lab=PHA}
-T {PHASE GATES} 0 -400 0 0 0 0.3 0.3 {}
-T {identical cells and loads for A and B, CKS on pin A of both; ENS keeps both low with EN low} 0 -370 0 0 0 0.2 0.2 {}
+T {PHASE GATES} 0 -400 0 0 0.3 0.3 {}
+T {identical cells and loads for A and B, CKS on pin A of both; ENS keeps both low with EN low} 0 -370 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand3_1.sym} 100 -300 0 0 {name=xga VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 40 -340 0 0 {name=l39 lab=CKS}
 C {lab_pin.sym} 40 -300 0 0 {name=l40 lab=ENS}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 160 -180 0 0 {name=l48 lab=NPHIB}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 250 -180 0 0 {name=xbb VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 210 -180 0 0 {name=l49 lab=NPHIB}
 C {lab_pin.sym} 290 -180 0 0 {name=l50 lab=PHIB}
-T {inv_2: one DCDL input and wire, about 10 fF} 100 -120 0 0 0 0.2 0.2 {}
-T {SIGNAL SWITCH PHASE} 0 -60 0 0 0 0.3 0.3 {}
-T {three dlygate4sd3 stretch the falling edge of phiS past the latest sampling edge (CB 1111, all fine units) by at} 0 -30 0 0 0 0.2 0.2 {}
-T {least 0.5 ns; the cell's delay falls less than an inverter's at fast, where that margin is thinnest} 0 -10 0 0 0 0.2 0.2 {}
+T {inv_2: one DCDL input and wire, about 10 fF} 100 -120 0 0 0.2 0.2 {}
+T {SIGNAL SWITCH PHASE} 0 -60 0 0 0.3 0.3 {}
+T {three dlygate4sd3 stretch the falling edge of phiS past the latest sampling edge (CB 1111, all fine units) by at} 0 -30 0 0 0.2 0.2 {}
+T {least 0.5 ns; the cell's delay falls less than an inverter's at fast, where that margin is thinnest} 0 -10 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -80 60 0 0 {name=xdly1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -120 60 0 0 {name=l51 lab=CKS}
 C {lab_pin.sym} -40 60 0 0 {name=l52 lab=CKD1}
@@ -127,4 +127,4 @@ C {sg13g2_stdcells/sg13g2_nor2_2.sym} 480 110 0 0 {name=xphs VDD=VDD VSS=VSS pre
 C {lab_pin.sym} 420 90 0 0 {name=l65 lab=NCKS}
 C {lab_pin.sym} 420 130 0 0 {name=l66 lab=NSEN}
 C {lab_pin.sym} 540 110 0 0 {name=l67 lab=PHIS}
-T {nor2_2: two bootsw PHI inputs and wire, about 25 fF} 400 180 0 0 0 0.2 0.2 {}
+T {nor2_2: two bootsw PHI inputs and wire, about 25 fF} 400 180 0 0 0.2 0.2 {}
