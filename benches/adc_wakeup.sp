@@ -65,7 +65,7 @@ xmiss vdd 0 vrefp inp inn ck en_miss cal pol lo hi hi hi hi hi hi hi hi hi hi hi
 * FIND THE CKS EDGE
 * CK rises at 12.5 ns and 37.5 ns; EN is aimed at the CKS edge that follows the second. The flop takes
 * EN 0.3 ns ahead of that edge and misses it 0.1 ns after it; post prints which edge each one took.
-tran 10p 45n uic
+tran 20p 44n uic
 let vh = maximum(v(xmake.xclkgen.cks)) / 2
 meas tran tcks when v(xmake.xclkgen.cks)=$&vh rise=2
 let make = tcks - 0.3n

@@ -122,3 +122,90 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
      - DVALID rises with the first captured code whose sample was taken after CAL fell, the second capture
        after that edge. engine_bench checks that word against the input.
      - Not built yet (pending, with the rule in begtwin_ctrl's description).
+
+Review of the first cut
+-----------------------
+
+The first cut was read again from its netlists and from the waveforms of a channel run at typical, and the
+changed plan went to one more reviewer with the specification. R15 replaces the fix of R3, which could not be
+built as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, state
+   * - R14
+     - serious
+     - A channel converts +0.4653 V to 767 and -0.4653 V to 256, so codes 768 to 777 and 247 to 255 are
+       missing. The MSB step drags the untouched bottom plates of that side from 0.90 V to 0.30 V, and their
+       3 um PMOS holders bring them back with a time constant near 0.45 ns, so the second evaluation starts
+       with the top-plate difference of the wrong sign.
+     - Every PMOS holder of cdacdrv scales with its weight at 0.094 um per unit, four times the first cut.
+       The drag after the MSB step falls to about 0.15 V.
+     - channel_carry (code error at 2, 5 and 11 LSB either side of the two largest carries) at every
+       corner, and adc_sine. Built and met: 0 LSB at every corner, against 6 LSB on the first cut.
+   * - R15
+     - serious
+     - The calibration edge crosses the top plate 600 to 900 ps after CK falls, while the sampling path from
+       the same edge takes 250 to 400 ps, so the crossing comes 200 to 490 ps late and A clips.
+     - clkgen runs from CKS, a delay chain after CK that is common to both channels, and caldrv takes CK
+       ahead of it. The falling line starts first.
+     - cal_probe rows at every corner. Built. The crossing lies from -1.8 to +7.7 ps of B's instant at every
+       corner in both polarities, and A keeps at least 730 mV to full scale with its instant moved 30 ps
+       either way (met). K at slow is 2.03 and 2.01 V/ns against 2.4 (pending).
+   * - R16
+     - serious
+     - The edge charges the array through the sampler and the PMOS holders in series, so resizing the holders
+       moves the slow crossing by about 0.4 ns, and a cal_probe without cdacdrv reads the crossing early and
+       K high.
+     - The holders were sized first and the chain after them. cal_probe carries cdacdrv forced to VREFP and
+       reads the held differential a few nanoseconds after each sampling instant.
+     - cal_probe, cal_codes at typical and slow. Built. The chain (13 inv_1 and one inv_2 from CK to CKS)
+       was set after the holders. In cal_codes B's polarity difference changes sign across the code
+       nearest the crossing at typical and slow (met). The whole converter puts the crossing 10 to 15 ps
+       earlier than cal_probe, alike for both channels; the cause is not traced.
+   * - R17
+     - serious
+     - Under calibration the line drivers swing VIP and VIN from VSS to VDD. At fast the boosted gates reach
+       about 2.5 V and the gate-discharge cascode of bootsw 1.90 V.
+     - bootsw keeps every device within VDD with its input anywhere from VSS to VDD. Line drivers on VREFP
+       halve the slope and are not used.
+     - bootsw_stress at every corner (row bootsw_overstress). Built and unmet: the present cell exceeds VDD
+       by 552, 587 and 540 mV at typical, slow and fast, the cascode MC worst. Three recorded attempts failed
+       (pending).
+   * - R18
+     - minor
+     - adc_wakeup puts EN 0.5 ns after a CK rising edge. With the synchroniser on CKS, EN at slow lands in the
+       flop's window, and the worst phase is never measured.
+     - A first short run finds the CKS edge at the synchroniser. Two converters then get EN 0.3 ns before
+       and 0.1 ns after it, and the bench reports the worse wake-up.
+     - adc_wakeup at every corner. Built. A shortened run at fast showed the early EN taken on that CKS edge
+       (0.46 ns to the synchroniser output) and the late one on the next (25.06 ns).
+   * - R19
+     - minor
+     - A holder time constant of one sixth of the reset leaves 0.49 LSB of the measured drag, and carry
+       points at 2, 5 and 11 LSB cannot see 0.5 LSB.
+     - The settling budget is 0.25 LSB at the top plate when the next evaluation starts, read where CLKN
+       starts to fall, before the comparator's own kick reaches the top plates.
+     - Row dac_settling on channel_carry at every corner. Built and met: 0.135, 0.102 and 0.204 LSB at
+       typical, slow and fast. Fast is the tightest corner, because the reset shrinks with VDD while the
+       holders' gate drive stays at VREFP.
+   * - R20
+     - minor
+     - adc_sine's 12 segment jobs of about 27 minutes take two waves on 8 cores, 54 of the 77 minutes of
+       CI, and extraction and the model's block runs come on top.
+     - Each bench's CPU time and the whole sign-off's wall time are recorded in the README.
+     - The CI time in the README. The extraction's slowdown is not measured, because no layout exists.
+   * - R21
+     - minor
+     - In sarlogic DP rises two gate delays after OUTP and RDYN falls three gate delays after it, so a stage
+       could be armed before RDY rises.
+     - The margin was measured at fast, and sarlogic is unchanged.
+     - A channel run at fast with the arm gates saved. DP or DN rises up to 39 ps before RDYN falls on bits 6
+       to 1, but the arm gate's output dips no lower than 1.03 V, so no arm latch is set early, and every
+       stage is armed at least 142 ps after RDYN rises again.
