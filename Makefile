@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists test sine signoff clean
+.PHONY: all setup netlists test sine wakeup-phases signoff clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -40,6 +40,14 @@ sine: setup netlists
 	  wait $$sim; echo "signoff sim exit $$? (non-zero also when a row is missed)"; cat build/sine.log
 	$(PYTHON) -m begtwin.plot build/sine doc/spectrum_typical.png
 	@echo "wrote doc/spectrum_typical.png"
+
+# Wake-up with EN just ahead of the synchroniser's CKS edge and just after it, at every corner. The sign-off
+# runs only the later phase, which waits one more period; this takes about an hour of one core a corner.
+wakeup-phases: setup netlists
+	for corner in typical slow fast; do \
+	  signoff sim signoff/begtwin.toml adc_wakeup --corner $$corner --at lead=-3e-10,1e-10 --out build/wakeup-$$corner -j 2 \
+	    || echo "adc_wakeup at $$corner: a row missed or the run failed, see build/wakeup-$$corner"; \
+	done
 
 signoff: netlists
 	signoff run signoff/begtwin.toml

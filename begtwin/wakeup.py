@@ -44,25 +44,17 @@ def capture_delay(table, threshold):
     return synced[0] - enable[0]
 
 
-def worse_phase(tables, threshold):
-    """Wake-up of each EN phase and the worse of them."""
-    figures = {}
-    for phase, table in tables.items():
-        figures[f"wakeup_{phase}_ns"] = measure(table, threshold)["wakeup_ns"]
-        figures[f"capture_{phase}_ns"] = capture_delay(table, threshold) * 1e9
-    figures["wakeup_ns"] = max(figures[f"wakeup_{phase}_ns"] for phase in tables)
-    return figures
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="folder of adc_wakeup_make.txt and adc_wakeup_miss.txt (default $SIGNOFF_DIR)")
+    parser.add_argument("waves", nargs="?", help="wrdata file (default $SIGNOFF_DIR/adc_wakeup.txt)")
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
-    folder = Path(args.folder or os.environ["SIGNOFF_DIR"])
+    path = Path(args.waves or Path(os.environ["SIGNOFF_DIR"]) / "adc_wakeup.txt")
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    tables = {phase: waves.read_table(folder / f"adc_wakeup_{phase}.txt") for phase in ("make", "miss")}
-    for name, value in worse_phase(tables, vdd / 2).items():
+    table = waves.read_table(path)
+    figures = measure(table, vdd / 2)
+    figures["capture_ns"] = capture_delay(table, vdd / 2) * 1e9
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
 

@@ -62,7 +62,7 @@ csign sign 0 1p
 * A positive skew means A samples later than B.
 .control
 save v(topap) v(topan) v(topbp) v(topbn) v(phida) v(phidb) v(vipsrc) v(vinsrc)
-tran 10p 100n uic
+tran 100p 100n uic
 let vhalf = maximum(v(phida)) / 2
 meas tran ta when v(phida)=$&vhalf fall=last
 meas tran tb when v(phidb)=$&vhalf fall=last

@@ -50,7 +50,7 @@ crb rdyb 0 10f
 * input at the first P of each ramp, so a positive offset needs TOPP above TOPN by that much.
 .control
 save v(vd) v(xa.q) v(xb.q) v(half)
-tran 20p 430n
+tran 100p 430n
 let vh = v(half)[0]
 let t1 = 10n
 let t3 = 220n

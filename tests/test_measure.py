@@ -266,23 +266,16 @@ def wakeup_table(codes_a, codes_b, enable_ns, synced_ns):
     return table
 
 
-def test_wakeup_takes_the_worse_phase_in_either_order():
+def test_capture_delay_tells_which_edge_took_enable():
     codes = np.full(12, 600)
-    late = codes.copy()
-    late[0] = 300
-    early = wakeup_table(codes, codes, 1.0, 1.5)
-    missed = wakeup_table(late, codes, 1.0, 26.0)
-    forward = wakeup.worse_phase({"make": early, "miss": missed}, VDD / 2)
-    backward = wakeup.worse_phase({"make": missed, "miss": early}, VDD / 2)
-    assert forward["wakeup_ns"] == backward["wakeup_ns"] == pytest.approx(66.5, abs=0.05)
-    assert forward["wakeup_make_ns"] == pytest.approx(41.5, abs=0.05)
-    assert forward["wakeup_miss_ns"] == pytest.approx(66.5, abs=0.05)
-    assert forward["capture_make_ns"] == pytest.approx(0.5, abs=0.05)
-    assert forward["capture_miss_ns"] == pytest.approx(25.0, abs=0.05)
+    made = wakeup_table(codes, codes, 1.0, 1.5)
+    missed = wakeup_table(codes, codes, 1.0, 26.0)
+    assert wakeup.capture_delay(made, VDD / 2) == pytest.approx(0.5e-9, abs=0.05e-9)
+    assert wakeup.capture_delay(missed, VDD / 2) == pytest.approx(25.0e-9, abs=0.05e-9)
 
 
 def test_wakeup_without_synchroniser_edge_fails():
     table = wakeup_table(np.full(12, 600), np.full(12, 600), 1.0, 1.0)
     table["ens"] = np.zeros_like(table["time"])
     with pytest.raises(ValueError, match="synchroniser"):
-        wakeup.worse_phase({"make": table, "miss": table}, VDD / 2)
+        wakeup.capture_delay(table, VDD / 2)

@@ -11,10 +11,10 @@ digitally controlled delay line (DCDL) trims the skew.
 ## Block diagram
 
 ```
-  CK ──► clkgen ──phiA──► dcdl A ──► samplers AP, AN ──► channel A (CDAC, drivers, comparator, SAR logic) ──► DA, DONEA
-  EN ──►   │     ──phiB──► dcdl B ──► samplers BP, BN ──► channel B                                    ──► DB, DONEB
-           │     ──phiS──► signal switches SP, SN ◄── INP, INN
-           └──► caldrv ──► prsw (crossbar by POL, line drivers on CAL) ──► VIP, VIN (the samplers' input)
+  CK ──► clkgen (chain to CKS) ──phiA──► dcdl A ──► samplers AP, AN ──► channel A (CDAC, drivers, comparator, SAR logic) ──► DA, DONEA
+  EN ──►                       ──phiB──► dcdl B ──► samplers BP, BN ──► channel B                                    ──► DB, DONEB
+                               ──phiS──► signal switches SP, SN ◄── INP, INN
+  CK ──► caldrv (ahead of the chain) ──► prsw (crossbar by POL, line drivers on CAL) ──► VIP, VIN (the samplers' input)
 ```
 
 The clock core is both DCDLs, the four channel samplers and prsw. The calibration engine and output path
@@ -82,7 +82,9 @@ make sine    # adc_sine at the typical corner, and doc/spectrum_typical.png
 make test    # the measurement code's tests
 ```
 
-`make signoff` runs the whole sign-off, and .ci/run is what CI runs.
+`make sine` runs the four segments side by side (about 35 minutes on an idle machine), says every two minutes
+how many have finished, then prints the figures and the rows with their verdict and draws the plot. It fails
+only when the bench could not run. `make signoff` runs the whole sign-off, and .ci/run is what CI runs.
 
 ## Run time
 
