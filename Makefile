@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists test sine wakeup-phases signoff clean
+.PHONY: all setup netlists test sine wakeup-phases cal-codes signoff clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -47,6 +47,13 @@ wakeup-phases: setup netlists
 	for corner in typical slow fast; do \
 	  signoff sim signoff/begtwin.toml adc_wakeup --corner $$corner --at lead=-3e-10,1e-10 --out build/wakeup-$$corner -j 2 \
 	    || echo "adc_wakeup at $$corner: a row missed or the run failed, see build/wakeup-$$corner"; \
+	done
+
+# Codes of both channels under CAL on the whole converter, at typical and slow, outside the sign-off.
+cal-codes: setup netlists
+	for corner in typical slow; do \
+	  signoff sim benches/cal_codes.toml cal_codes --corner $$corner --out build/cal-codes-$$corner -j 1 \
+	    || echo "cal_codes at $$corner: the row missed or the run failed, see build/cal-codes-$$corner"; \
 	done
 
 signoff: netlists
