@@ -29,42 +29,52 @@ The clock core is both DCDLs, the four channel samplers and prsw. The calibratio
 
 ## Results
 
-All figures below are from schematic simulation (xschem netlists of the leaves with estimated wire loads on
-the long nets), from one run of .ci/run on these circuits in a clean clone (its `signoff run
-signoff/begtwin.toml` writes build/signoff/begtwin/spec/table.md).
-No layout is drawn yet, so no figure is from an extracted netlist, and no figure comes from the model.
+All figures are from schematic simulation (xschem netlists of the leaves with estimated wire loads on the long
+nets). No layout is drawn yet, so no figure is from an extracted netlist, and no figure comes from the model.
+Unless a row names another run, a figure comes from one run of .ci/run in a clean clone on these circuits
+(its `signoff run signoff/begtwin.toml` writes build/signoff/begtwin/spec/table.md), called the sign-off run
+below. That run still had the wake-up bench with two converters and the calibration codes bench inside the
+sign-off, and it was stopped before every bench had finished; rows marked (block run) come from `signoff sim`
+runs of the same bench on the same cells.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| sndr_typical, sndr_corners (dB) | 54 at typical, 50 at every corner | 43.7 | 35.7 | 49.8 | adc_sine |
-| conversion_margin (ns) | 0 or more | 18.1 | 14.3 | 10.3 | adc_sine |
-| power (mW) | 2.0 or less at typical | 0.30 | 0.28 | 0.40 | adc_sine |
-| VREFP droop (mV), project figure | 0.44 or less | 0.33 | 0.40 | 0.37 | adc_sine |
-| wakeup (ns) | 100 or less (stretch 50) | 56.7 | 68.8 | 51.4 | adc_wakeup |
+| sndr_typical, sndr_corners (dB) | 54 at typical, 50 at every corner | 55.9 | SNDR_SLOW | 50.4 | adc_sine |
+| conversion_margin (ns) | 0 or more | 18.1 | MARGIN_SLOW | 12.4 | adc_sine |
+| power (mW) | 2.0 or less at typical | 0.32 | POWER_SLOW | POWER_FAST | adc_sine |
+| VREFP droop (mV), project figure | 0.44 or less | 0.38 | DROOP_SLOW | DROOP_FAST | adc_sine |
+| wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | WAKE_TYP | 68.7 | WAKE_FAST | adc_wakeup |
+| the same, EN just before the CKS edge (outside the sign-off) | | WAKEM_TYP | 44.0 | WAKEM_FAST | adc_wakeup |
 | dcdl_range (ps) | 64 or more | 87.8 | 104.1 | 72.3 | clkcore_dcdl |
-| dcdl_monotonic, least step (ps) | 0 or more | 0.76 | 0.90 | 0.58 | clkcore_dcdl |
+| dcdl_monotonic, least step (ps) | 0 or more | 0.76 | 0.90 | 0.60 | clkcore_dcdl |
 | dcdl_fine_step (ps) | 1 or less | 0.82 | 0.96 | 0.66 | clkcore_dcdl |
 | dcdl_fine_span | 1 or more | 1.13 | 1.14 | 1.11 | clkcore_dcdl |
-| skew_mismatch_sigma (ps), 30 seeds | stretch, 8 sigma inside the range | 5.69 | | | clkcore_skew |
-| cal_crossing (ps), project row, POL high and low | -30 to +100 | -1.8, 3.5 | 0.6, 7.7 | 2.6, 6.4 | cal_probe |
-| cal_slope (V/ns), project row, POL high and low | 2.4 or more | 3.21, 3.22 | 2.03, 2.01 | 4.77, 4.72 | cal_probe |
-| cal_a_margin (mV), project row, early and late | 0 or more | 794, 795 | 825, 838 | 730, 767 | cal_probe |
+| skew_mismatch_sigma (ps), 30 seeds, through clkgen's phase gates | stretch, 8 sigma inside the range | SKEW | | | clkcore_skew |
+| channel_carry (LSB), project row (block run) | 1 or less | 0 | 0 | 0 | channel_carry |
+| dac_settling (LSB), project row (block run) | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
+| cal_crossing (ps), project row, POL high and low (block run) | -30 to +100 | -1.8, 3.5 | 0.6, 7.7 | 2.6, 6.4 | cal_probe |
+| cal_slope (V/ns), project row, POL high and low (block run) | 2.4 or more | 3.21, 3.22 | 2.03, 2.01 | 4.77, 4.72 | cal_probe |
+| cal_a_margin (mV), project row, early and late (block run) | 0 or more | 794, 795 | 825, 838 | 730, 767 | cal_probe |
+| B's polarity difference changes sign (outside the sign-off, block run) | 1 | 1 | 1 | not run | cal_codes |
+| bootsw_overstress (mV), project row (block run) | 0 or less | 552 | 587 | 540 | bootsw_stress |
 | cdac MSB weight (units), project row | 255.9 to 256.1 | 255.99 | 255.99 | 255.99 | cdac |
+| cdac_msb_dnl (LSB), sigma of 30 seeds, stretch (block run) | 0.25 or less | 0.173 | | | cdac |
+| comparator offset sigma (mV), A and B at 0.5 V, 30 seeds (block run) | 2.4 or less | 2.13, 2.68 | | | comparator_offset |
+| comparator offset sigma (mV), A and B at VDD/2, 30 seeds (block run) | 2.4 or less | 1.77, 2.12 | | | comparator_offset |
 | comparator noise (uV rms, .noise estimate), project row | 440 or less | 372 | 291 | 435 | comparator |
 | comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
-| shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
-| phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
-| B's polarity code difference changes sign (cal_codes), project row | 1 | 1 | 1 | row not set at fast | cal_codes |
+| shortest phiA or phiB pulse (ns), project row (block run) | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
+| phiS fall after the latest sampling edge (ns), project row (block run) | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
 
-The rows of the model and of begtwin_ctrl are not built and stand in signoff/pending, with the calibration
-edge slope at slow, the two SNDR rows, the sampler's device voltage and the design rules that are not met yet. The 64 codes at typical miss 54 dB
-because the second decision (D8) goes wrong when the residue after the MSB step is small (767 for 779 and 256
-for 244), as if the MSB step had not settled. With those two codes set right the same record reads 53.5 dB,
-and its largest spur is the third harmonic at -60 dBc. At slow the same error hits four codes.
-The calibration edge figures are from `signoff sim` runs of cal_probe on the present cells, not from that
-whole run (doc/notes/cal-design.md). cal_probe now runs on the clock path and the CDAC arrays rather than
-the whole converter. doc/spectrum_typical.png is
-drawn by begtwin/plot.py from the codes of the typical adc_sine run.
+The block runs are listed in doc/notes/chan-design.md (channel_carry), doc/notes/cal-design.md (cal_probe,
+cal_codes, clkgen), doc/notes/boot-overstress.md (bootsw_stress) and doc/notes/integration.md (cdac and
+comparator_offset). The comparator rows were last run on the first cut, whose comparator is unchanged.
+
+The model and begtwin_ctrl are not built and their rows stand in signoff/pending, with the slope of the
+calibration edge at slow, the sampler's device voltage, channel B's comparator offset and the clock core
+layout. The record at typical reads 55.9 dB now that the PMOS holders of cdacdrv are sized for the drag that
+another weight's step puts on their bottom plates (doc/notes/chan-failures.md). doc/spectrum_typical.png is
+drawn by begtwin/plot.py from the codes of the typical adc_sine run of the sign-off run.
 
 ## Sign-off
 

@@ -62,3 +62,28 @@
   wake-up and 0.07 ps from the second (no mismatch, schematic).
 - Cause: the first sample of each channel follows its first track phase after EN, not a steady cycle.
 - Fix: the bench reads the second pair. CK starts with EN, so that pair is taken by 93 ns.
+
+## Mismatch runs
+All at typical with 30 fixed seeds, schematic, `signoff sim signoff/begtwin.toml BENCH --corner typical`.
+
+| Figure | sigma | bench |
+|---|---|---|
+| channel A's comparator offset at 0.5 V | 2.13 mV | comparator_offset |
+| channel B's comparator offset at 0.5 V | 2.68 mV | comparator_offset |
+| channel A's comparator offset at VDD/2 | 1.77 mV | comparator_offset |
+| channel B's comparator offset at VDD/2 | 2.12 mV | comparator_offset |
+| offset difference A - B at 0.5 V | 3.81 mV | comparator_offset |
+| offset difference A - B at VDD/2 | 3.12 mV | comparator_offset |
+| change of that difference between the two common modes | 0.96 mV (2.0 mV at most) | comparator_offset |
+| one array's DNL at the MSB transition | 0.173 LSB | cdac |
+| sampling skew A - B at equal codes, through clkgen's phase gates | 6.74 ps (27 of 30 seeds) | clkcore_skew |
+
+The offset bench puts two comparators (one for each channel, each with its own draw) on one slow ramp over
+1.9 pF inputs, once at 0.5 V and once at VDD/2, and takes the input at the first P decision less half a ramp
+step. Channel B's sigma at 0.5 V is over the 2.4 mV budget, while the other three are under it. The offset
+difference moves by 0.96 mV sigma between the two common modes, which the model must take from both (D1).
+
+The skew figure comes from the sign-off run, which still read the held samples with a 10 ps print step; the
+bench now uses 100 ps (-0.14 ps against +0.07 ps at nominal). It is 1 ps above the 5.69 ps of the first cut,
+whose bench drove both DCDLs from one buffer, because each channel's phase gate and buffer now draw their own
+mismatch. Eight sigma (54 ps) still fits inside the least range, 72.3 ps at fast.
