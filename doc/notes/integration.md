@@ -84,6 +84,7 @@ step. Channel B's sigma at 0.5 V is over the 2.4 mV budget, while the other thre
 difference moves by 0.96 mV sigma between the two common modes, which the model must take from both (D1).
 
 The skew figure comes from the sign-off run, which still read the held samples with a 10 ps print step; the
-bench now uses 100 ps (-0.14 ps against +0.07 ps at nominal). It is 1 ps above the 5.69 ps of the first cut,
+bench now uses 100 ps to halve its cost. With no mismatch the 100 ps step reads -0.14 ps on the present cells;
+the 10 ps step was not run at nominal on them (it read +0.07 ps before the clock chain was added). It is 1 ps above the 5.69 ps of the first cut,
 whose bench drove both DCDLs from one buffer, because each channel's phase gate and buffer now draw their own
 mismatch. Eight sigma (54 ps) still fits inside the least range, 72.3 ps at fast.
