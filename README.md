@@ -39,10 +39,10 @@ runs of the same bench on the same cells.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| sndr_typical, sndr_corners (dB) | 54 at typical, 50 at every corner | 55.9 | SNDR_SLOW | 50.4 | adc_sine |
-| conversion_margin (ns) | 0 or more | 18.1 | MARGIN_SLOW | 12.4 | adc_sine |
-| power (mW) | 2.0 or less at typical | 0.32 | POWER_SLOW | POWER_FAST | adc_sine |
-| VREFP droop (mV), project figure | 0.44 or less | 0.38 | DROOP_SLOW | DROOP_FAST | adc_sine |
+| sndr_typical, sndr_corners (dB) | 54 at typical, 50 at every corner | 55.9 | 61.5 | 50.4 | adc_sine |
+| conversion_margin (ns) | 0 or more | 18.1 | 10.5 | 12.4 | adc_sine |
+| power (mW) | 2.0 or less at typical | 0.32 | 0.29 | 0.41 | adc_sine |
+| VREFP droop (mV), project figure | 0.44 or less | 0.38 | 0.42 | 0.36 | adc_sine |
 | wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | WAKE_TYP | 68.7 | WAKE_FAST | adc_wakeup |
 | the same, EN just before the CKS edge (outside the sign-off) | | WAKEM_TYP | 44.0 | WAKEM_FAST | adc_wakeup |
 | dcdl_range (ps) | 64 or more | 87.8 | 104.1 | 72.3 | clkcore_dcdl |
