@@ -27,7 +27,8 @@ The clock core is not drawn yet, so nothing is from an extracted layout, and the
 **Rate.** Each channel has 50 ns a cycle, 12.5 ns to track and 37.5 ns to convert. The asynchronous loop needs
 about 3 ns a decision at the slow corner (1.08 V, -20 C), where the PMOS input pair of the comparator sits near
 threshold at the 0.5 V common mode, so ten decisions fit with margin only at 20 MS/s a channel. The channel
-bench at slow converts in 31.8 ns (schematic, benches/channel.sp), 5.7 ns before the next track phase.
+bench at slow converts in 31.4 ns (schematic, benches/channel.sp with the present holders), and the least
+margin over the 64-sample record at slow is 10.5 ns (adc_sine, sign-off run).
 
 **Unit capacitor.** The CDAC unit is a cap_cmim of 1.5 um square, 3.615 fF at typical (benches/cdac.sp). Each
 binary weight is made of whole unit instances, never one larger instance and never m, because the kit's MIM
@@ -58,8 +59,9 @@ largest.
 | largest fine step (ps) | 1 or less | 0.82 | 0.96 | 0.66 |
 | fine span over largest coarse step | above 1 | 1.13 | 1.14 | 1.11 |
 
-The mismatch skew between the channels at equal codes is 5.69 ps sigma over 30 fixed-seed samples at typical
-(benches/clkcore_skew.sp), so the least range (72.3 ps at fast) covers eight sigma with 26.8 ps to spare.
+The mismatch skew between the channels at equal codes is 6.74 ps sigma over 27 of 30 fixed-seed samples at
+typical, with each channel's phase gate and buffer in the path (benches/clkcore_skew.sp, sign-off run), so
+the least range (72.3 ps at fast) covers eight sigma with 18.4 ps to spare.
 
 **Sampler.** Each channel side samples through a bootstrapped NMOS switch whose boost capacitor is a 16 um square
 cap_cmim. Ron is 63 to 81 ohm over the input range at typical and up to 114 ohm at slow, and a 32-sample
@@ -72,11 +74,13 @@ run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png
 
 ## Known limits of this cut
 
-- SNDR of the 64-sample record is 43.7 dB at typical, 35.7 dB at slow and 49.8 dB at fast (adc_sine,
-  schematic), against 54 and 50 dB. The second decision goes wrong when the residue after the MSB step is
-  small, as if that step had not settled.
+- The record reads 55.9, 61.5 and 50.4 dB at typical, slow and fast (adc_sine, sign-off run), so fast meets
+  50 dB by only 0.4 dB.
 - The calibration edge crosses within 8 ps of B's sampling instant at its reset code at every corner, but its
   slope at slow is 2.0 V/ns against 2.4 V/ns, so a fine step moves B's code by less than one LSB there
   (cal_probe, schematic, doc/notes/cal-design.md).
-- The cascode of the sampler's gate discharge sees up to 1.90 V at fast (doc/notes/boot-overstress.md).
-- The calibration engine, the output path and the real-number model are not built.
+- Under calibration the sampler's devices see up to 587 mV more than VDD, the cascode of its gate discharge
+  worst (bootsw_stress, doc/notes/boot-overstress.md).
+- Channel B's comparator offset is 2.68 mV sigma at 0.5 V against a 2.4 mV budget (30 fixed seeds, typical).
+- The calibration engine, the output path and the real-number model are not built, and the clock core is not
+  drawn.
