@@ -182,10 +182,13 @@ built as planned.
      - minor
      - adc_wakeup puts EN 0.5 ns after a CK rising edge. With the synchroniser on CKS, EN at slow lands in the
        flop's window, and the worst phase is never measured.
-     - A first short run finds the CKS edge at the synchroniser. Two converters then get EN 0.3 ns before
-       and 0.1 ns after it, and the bench reports the worse wake-up.
-     - adc_wakeup at every corner. Built. A shortened run at fast showed the early EN taken on that CKS edge
-       (0.46 ns to the synchroniser output) and the late one on the next (25.06 ns).
+     - A first short run finds the CKS edge at the synchroniser, and EN is placed against it. EN 0.1 ns
+       after the edge waits one more CKS period than EN 0.3 ns before it, so the sign-off runs that phase,
+       and make wakeup-phases runs both.
+     - adc_wakeup at every corner. Built. In the sign-off run at slow, with both phases on two converters,
+       EN 0.3 ns early was taken on that edge (0.69 ns to the synchroniser output, wake-up 44.0 ns) and EN
+       0.1 ns late on the next (25.28 ns, wake-up 68.7 ns). Two converters at typical and fast passed the
+       bench's 90 minute wall limit on the loaded machine, which is why the sign-off now runs one.
    * - R19
      - minor
      - A holder time constant of one sixth of the reset leaves 0.49 LSB of the measured drag, and carry
@@ -199,8 +202,12 @@ built as planned.
      - minor
      - adc_sine's 12 segment jobs of about 27 minutes take two waves on 8 cores, 54 of the 77 minutes of
        CI, and extraction and the model's block runs come on top.
-     - Each bench's CPU time and the whole sign-off's wall time are recorded in the README.
-     - The CI time in the README. The extraction's slowdown is not measured, because no layout exists.
+     - Each bench's CPU time is recorded in the README. The longest benches start first, signoff gets 16
+       jobs, the wake-up bench runs one converter and the whole-converter calibration codes run outside
+       the sign-off.
+     - The CPU times in the README, read during a sign-off run that did not finish within 100 minutes before
+       these changes. The changed sign-off was not timed whole, and the extraction's slowdown is not
+       measured, because no layout exists.
    * - R21
      - minor
      - In sarlogic DP rises two gate delays after OUTP and RDYN falls three gate delays after it, so a stage

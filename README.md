@@ -98,20 +98,27 @@ only when the bench could not run. `make signoff` runs the whole sign-off, and .
 
 ## Run time
 
-One whole-converter transient costs about 20 ms of CPU a time step, nearly all in the 1400 PSP devices.
-Measured on this machine, one ngspice thread each, schematic, typical corner unless named:
+One whole-converter transient costs about 20 ms of CPU a time step, nearly all in the 1400 PSP devices. The
+CPU times below were read from the process table during the sign-off run, with about eighteen simulations
+sharing the 8 cores, so they include the slowdown of a loaded machine.
 
-| Run | Simulated time | CPU |
+| Bench | Runs | CPU of one run |
 |---|---|---|
-| cut of four conversions, reltol 1e-4 | 110 ns | 9.5 min |
-| the same at reltol 1e-3 (DONE 6.6 ns late, codes within 1 LSB) | 110 ns | 4.0 min |
-| the same with trtol=20, as the benches run | 110 ns | 7.1 min |
-| one adc_sine segment (18 conversions with pre-roll) | 500 ns | about 33 min (typical) |
-| adc_wakeup, every corner | 263 ns | about 14 min |
+| adc_sine | four 500 ns segments at each corner | 36 to 38 min (typical and fast), about 45 min (slow) |
+| adc_wakeup, two converters (as in the sign-off run) | one at each corner | 37 min at slow; typical and fast passed their 90 min wall limit |
+| adc_wakeup, one converter (as the sign-off now runs it) | one at each corner | WAKE1_CPU |
+| cal_codes (make cal-codes) | typical and slow | about 25 min |
+| channel_carry | one at each corner | about 14 min (block runs) |
+| cal_probe | one at each corner | 10 to 14 min (block runs) |
+| clkcore_skew | 30 seeds at typical | about 2 min with the 10 ps print step, 1 min with 100 ps |
+| comparator_offset | 30 seeds at typical | about 1 min |
+| bootsw_stress, clkgen, comparator, clkcore_dcdl, cdac | each corner, cdac also 30 seeds | 2 min or less |
 
-The cut was timed at typical, not at slow. The whole 64-sample record would take well over an hour of one
-thread a corner, so adc_sine runs as four 16-sample segments side by side, each with two conversions of
-pre-roll, and the whole sign-off takes about 85 minutes of wall time on 8 cores.
+That sign-off run, with two converters in the wake-up bench, cal_codes inside and signoff's default of one
+job a core, did not finish within 100 minutes, because the short benches queued behind the sine segments.
+The sign-off now leaves cal_codes to a make target, runs one wake-up converter, and .ci/run gives signoff 16
+jobs, which by the figures above puts the whole run at about 85 to 95 minutes of wall time on 8 cores. That
+estimate has not been checked by a whole run, and it would not fit on 2 cores.
 
 ## References
 
