@@ -34,8 +34,8 @@ nets). No layout is drawn yet, so no figure is from an extracted netlist, and no
 Unless a row names another run, a figure comes from one run of .ci/run in a clean clone on these circuits
 (its `signoff run signoff/begtwin.toml` writes build/signoff/begtwin/spec/table.md), called the sign-off run
 below. That run still had the wake-up bench with two converters and the calibration codes bench inside the
-sign-off, and it was stopped before every bench had finished; rows marked (block run) come from `signoff sim`
-runs of the same bench on the same cells.
+sign-off, and it had not finished when these figures were taken; rows marked (block run) come from
+`signoff sim` runs of the same bench on the same cells.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -49,26 +49,26 @@ runs of the same bench on the same cells.
 | dcdl_monotonic, least step (ps) | 0 or more | 0.76 | 0.90 | 0.60 | clkcore_dcdl |
 | dcdl_fine_step (ps) | 1 or less | 0.82 | 0.96 | 0.66 | clkcore_dcdl |
 | dcdl_fine_span | 1 or more | 1.13 | 1.14 | 1.11 | clkcore_dcdl |
-| skew_mismatch_sigma (ps), 30 seeds, through clkgen's phase gates | stretch, 8 sigma inside the range | SKEW | | | clkcore_skew |
+| skew_mismatch_sigma (ps), 30 seeds, through clkgen's phase gates | stretch, 8 sigma inside the range | 6.69 | | | clkcore_skew |
 | channel_carry (LSB), project row (block run) | 1 or less | 0 | 0 | 0 | channel_carry |
 | dac_settling (LSB), project row (block run) | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
-| cal_crossing (ps), project row, POL high and low (block run) | -30 to +100 | -1.8, 3.5 | 0.6, 7.7 | 2.6, 6.4 | cal_probe |
-| cal_slope (V/ns), project row, POL high and low (block run) | 2.4 or more | 3.21, 3.22 | 2.03, 2.01 | 4.77, 4.72 | cal_probe |
-| cal_a_margin (mV), project row, early and late (block run) | 0 or more | 794, 795 | 825, 838 | 730, 767 | cal_probe |
+| cal_crossing (ps), project row, POL high and low | -30 to +100 | -1.8, 3.5 | 0.6, 7.7 | 2.6, 6.4 | cal_probe |
+| cal_slope (V/ns), project row, POL high and low | 2.4 or more | 3.21, 3.22 | 2.03, 2.01 | 4.77, 4.72 | cal_probe |
+| cal_a_margin (mV), project row, early and late | 0 or more | 794, 795 | 825, 838 | 730, 767 | cal_probe |
 | B's polarity difference changes sign (outside the sign-off, block run) | 1 | 1 | 1 | not run | cal_codes |
-| bootsw_overstress (mV), project row (block run) | 0 or less | 552 | 587 | 540 | bootsw_stress |
+| bootsw_overstress (mV), project row | 0 or less | 552 | 587 | 540 | bootsw_stress |
 | cdac MSB weight (units), project row | 255.9 to 256.1 | 255.99 | 255.99 | 255.99 | cdac |
 | cdac_msb_dnl (LSB), sigma of 30 seeds, stretch (block run) | 0.25 or less | 0.173 | | | cdac |
 | comparator offset sigma (mV), A and B at 0.5 V, 30 seeds (block run) | 2.4 or less | 2.13, 2.68 | | | comparator_offset |
 | comparator offset sigma (mV), A and B at VDD/2, 30 seeds (block run) | 2.4 or less | 1.77, 2.12 | | | comparator_offset |
 | comparator noise (uV rms, .noise estimate), project row | 440 or less | 372 | 291 | 435 | comparator |
 | comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
-| shortest phiA or phiB pulse (ns), project row (block run) | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
-| phiS fall after the latest sampling edge (ns), project row (block run) | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
+| shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
+| phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
 
-The block runs are listed in doc/notes/chan-design.md (channel_carry), doc/notes/cal-design.md (cal_probe,
-cal_codes, clkgen), doc/notes/boot-overstress.md (bootsw_stress) and doc/notes/integration.md (cdac and
-comparator_offset). The comparator rows were last run on the first cut, whose comparator is unchanged.
+The block runs are listed in doc/notes/chan-design.md (channel_carry), doc/notes/cal-design.md (cal_codes)
+and doc/notes/integration.md (the mismatch rows of cdac and comparator_offset). The sign-off run gave the same
+figures as the block runs of cal_probe, bootsw_stress and clkgen to the digits shown.
 
 The model and begtwin_ctrl are not built and their rows stand in signoff/pending, with the slope of the
 calibration edge at slow, the sampler's device voltage, channel B's comparator offset and the clock core

@@ -59,9 +59,9 @@ largest.
 | largest fine step (ps) | 1 or less | 0.82 | 0.96 | 0.66 |
 | fine span over largest coarse step | above 1 | 1.13 | 1.14 | 1.11 |
 
-The mismatch skew between the channels at equal codes is 6.74 ps sigma over 27 of 30 fixed-seed samples at
+The mismatch skew between the channels at equal codes is 6.69 ps sigma over 30 fixed-seed samples at
 typical, with each channel's phase gate and buffer in the path (benches/clkcore_skew.sp, sign-off run), so
-the least range (72.3 ps at fast) covers eight sigma with 18.4 ps to spare.
+the least range (72.3 ps at fast) covers eight sigma with 18.8 ps to spare.
 
 **Sampler.** Each channel side samples through a bootstrapped NMOS switch whose boost capacitor is a 16 um square
 cap_cmim. Ron is 63 to 81 ohm over the input range at typical and up to 114 ohm at slow, and a 32-sample

@@ -76,9 +76,10 @@ All at typical with 30 fixed seeds, schematic, `signoff sim signoff/begtwin.toml
 | offset difference A - B at VDD/2 | 3.12 mV | comparator_offset |
 | change of that difference between the two common modes | 0.96 mV (2.0 mV at most) | comparator_offset |
 | one array's DNL at the MSB transition | 0.173 LSB | cdac |
-| sampling skew A - B at equal codes, through clkgen's phase gates | 6.74 ps (27 of 30 seeds) | clkcore_skew |
+| sampling skew A - B at equal codes, through clkgen's phase gates | 6.69 ps | clkcore_skew |
 
-The offset bench puts two comparators (one for each channel, each with its own draw) on one slow ramp over
+The comparator_offset figures were made with a 20 ps print step; the bench now uses 100 ps, which read
+-0.089 mV against -0.087 mV with no mismatch. The offset bench puts two comparators (one for each channel, each with its own draw) on one slow ramp over
 1.9 pF inputs, once at 0.5 V and once at VDD/2, and takes the input at the first P decision less half a ramp
 step. Channel B's sigma at 0.5 V is over the 2.4 mV budget, while the other three are under it. The offset
 difference moves by 0.96 mV sigma between the two common modes, which the model must take from both (D1).
@@ -87,4 +88,4 @@ The skew figure comes from the sign-off run, which still read the held samples w
 bench now uses 100 ps to halve its cost. With no mismatch the 100 ps step reads -0.14 ps on the present cells;
 the 10 ps step was not run at nominal on them (it read +0.07 ps before the clock chain was added). It is 1 ps above the 5.69 ps of the first cut,
 whose bench drove both DCDLs from one buffer, because each channel's phase gate and buffer now draw their own
-mismatch. Eight sigma (54 ps) still fits inside the least range, 72.3 ps at fast.
+mismatch. Eight sigma (53.5 ps) still fits inside the least range, 72.3 ps at fast.
