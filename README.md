@@ -43,8 +43,8 @@ sign-off, and it had not finished when these figures were taken; rows marked (bl
 | conversion_margin (ns) | 0 or more | 18.1 | 10.5 | 12.4 | adc_sine |
 | power (mW) | 2.0 or less at typical | 0.32 | 0.29 | 0.41 | adc_sine |
 | VREFP droop (mV), project figure | 0.44 or less | 0.38 | 0.42 | 0.36 | adc_sine |
-| wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | WAKE_TYP | 68.7 | WAKE_FAST | adc_wakeup |
-| the same, EN just before the CKS edge (outside the sign-off) | | WAKEM_TYP | 44.0 | WAKEM_FAST | adc_wakeup |
+| wakeup (ns), EN just after the CKS edge (typical and fast: block runs) | 100 or less (stretch 50) | 57.2 | 68.7 | 51.4 | adc_wakeup |
+| the same, EN just before the CKS edge (outside the sign-off) | | not finished | 44.0 | not finished | adc_wakeup |
 | dcdl_range (ps) | 64 or more | 87.8 | 104.1 | 72.3 | clkcore_dcdl |
 | dcdl_monotonic, least step (ps) | 0 or more | 0.76 | 0.90 | 0.60 | clkcore_dcdl |
 | dcdl_fine_step (ps) | 1 or less | 0.82 | 0.96 | 0.66 | clkcore_dcdl |
@@ -106,7 +106,7 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 |---|---|---|
 | adc_sine | four 500 ns segments at each corner | 36 to 38 min (typical and fast), about 45 min (slow) |
 | adc_wakeup, two converters (as in the sign-off run) | one at each corner | 37 min at slow; typical and fast passed their 90 min wall limit |
-| adc_wakeup, one converter (as the sign-off now runs it) | one at each corner | WAKE1_CPU |
+| adc_wakeup, one converter (as the sign-off now runs it) | one at each corner | about 16 min (typical and fast, block runs) |
 | cal_codes (make cal-codes) | typical and slow | about 25 min |
 | channel_carry | one at each corner | about 14 min (block runs) |
 | cal_probe | one at each corner | 10 to 14 min (block runs) |
