@@ -54,8 +54,18 @@
   capacitance, so the inductor current set its voltage directly, and an MSB step's charge pulse stalled the
   step control there.
 - Fix: adc_sine and adc_wakeup put 2 pF on vref_l, about what a pad with its ESD and bond landing carries.
+  It is what a real line has, but it did not cure the stop (below).
 - Run: adc_sine with bin 13 (8.125 MHz) at typical on the first-cut cells converged in all four segments
   (SNDR 44.3 dB, margin 18.0 ns, schematic, `signoff sim` with the bin set through `--bin 13`).
+- Still open: with bin 23 (14.375 MHz) at typical on the first-cut cells, segment 2 stops at 360.728 ns with
+  the same message, 2 pF or not. We reran that segment alone with the reference line, both channels' CLKN,
+  bottom plates and top plates and channel A's comparator nodes saved. At that instant channel A is in its
+  sixth decision of a normal conversion (sampled at 350.34 ns, decisions every 2 ns) with its top plates near
+  0.1 V, and its latch is regenerating (O1 0.48 V, O2 0.63 V and parting). The step had grown to 60 ps in the
+  slow start of the evaluation, and no shorter step converged once the latch took off. vref_l sits at
+  0.89998 V with 21 uA in the inductor throughout, so the named node is not where the trouble starts. A
+  smaller largest step or another integration order has not been tried, and the pending row
+  adc_sine_other_tones keeps the case.
 
 ## First pair of samples after wake-up in the skew bench
 - Case: with clkgen in the path, the skew bench read -0.90 ps at typical from the first sample pair after
