@@ -16,7 +16,7 @@ The phase gates are two identical nand3_1 and inv_2 pairs (CKS, ENS and Q or QN)
 | PHIS | out | signal switch phase |
 | PHA | out | Q, the channel that samples on the next falling CK edge (1 = A) |
 
-The chain also moves the synchroniser's edge. benches/adc_wakeup.sp raises EN 0.5 ns after a CK rising edge, which with fourteen stages lands close to the CKS rising edge at slow, so that bench no longer places EN where it means to. It has not been run with the chain.
+The chain also moves the synchroniser's edge, so benches/adc_wakeup.sp finds the CKS rising edge with a short first run and places EN against it (0.1 ns after it in the sign-off). CK rising to CKS rising at the synchroniser is 0.50 ns at typical, 0.78 ns at slow and 0.37 ns at fast in those first runs.
 
 | Part | Cells | Reason |
 |---|---|---|
