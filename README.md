@@ -50,8 +50,8 @@ sign-off, and it had not finished when these figures were taken; rows marked (bl
 | dcdl_fine_step (ps) | 1 or less | 0.82 | 0.96 | 0.66 | clkcore_dcdl |
 | dcdl_fine_span | 1 or more | 1.13 | 1.14 | 1.11 | clkcore_dcdl |
 | skew_mismatch_sigma (ps), 30 seeds, through clkgen's phase gates | stretch, 8 sigma inside the range | 6.69 | | | clkcore_skew |
-| channel_carry (LSB), project row (block run) | 1 or less | 0 | 0 | 0 | channel_carry |
-| dac_settling (LSB), project row (block run) | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
+| channel_carry (LSB), project row | 1 or less | 0 | 0 | 0 | channel_carry |
+| dac_settling (LSB), project row | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
 | cal_crossing (ps), project row, POL high and low | -30 to +100 | -1.8, 3.5 | 0.6, 7.7 | 2.6, 6.4 | cal_probe |
 | cal_slope (V/ns), project row, POL high and low | 2.4 or more | 3.21, 3.22 | 2.03, 2.01 | 4.77, 4.72 | cal_probe |
 | cal_a_margin (mV), project row, early and late | 0 or more | 794, 795 | 825, 838 | 730, 767 | cal_probe |
@@ -68,7 +68,7 @@ sign-off, and it had not finished when these figures were taken; rows marked (bl
 
 The block runs are listed in doc/notes/chan-design.md (channel_carry), doc/notes/cal-design.md (cal_codes)
 and doc/notes/integration.md (the mismatch rows of cdac and comparator_offset). The sign-off run gave the same
-figures as the block runs of cal_probe, bootsw_stress and clkgen to the digits shown.
+figures as the block runs of channel_carry, cal_probe, bootsw_stress and clkgen to the digits shown.
 
 The model and begtwin_ctrl are not built and their rows stand in signoff/pending, with the slope of the
 calibration edge at slow, the sampler's device voltage, channel B's comparator offset and the clock core
@@ -108,7 +108,7 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 | adc_wakeup, two converters (as in the sign-off run) | one at each corner | 37 min at slow; typical and fast passed their 90 min wall limit |
 | adc_wakeup, one converter (as the sign-off now runs it) | one at each corner | about 16 min (typical and fast, block runs) |
 | cal_codes (make cal-codes) | typical and slow | about 25 min |
-| channel_carry | one at each corner | about 14 min (block runs) |
+| channel_carry | one at each corner | about 14 min |
 | cal_probe | one at each corner | 10 to 14 min (block runs) |
 | clkcore_skew | 30 seeds at typical | about 2 min with the 10 ps print step, 1 min with 100 ps |
 | comparator_offset | 30 seeds at typical | about 1 min |
