@@ -66,8 +66,8 @@ sign-off, and it had not finished when these figures were taken; rows marked (bl
 | shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
 | phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
 
-The block runs are listed in doc/notes/cal-design.md (cal_codes), doc/notes/integration.md (the mismatch rows of cdac and comparator_offset). The sign-off run gave the same
-figures as the block runs of channel_carry, cal_probe, bootsw_stress and clkgen to the digits shown.
+The block runs are listed in doc/notes/cal-design.md (cal_codes) and doc/notes/integration.md (the mismatch
+rows of cdac and comparator_offset). The sign-off run gave the same figures as the block runs of channel_carry, cal_probe, bootsw_stress and clkgen to the digits shown.
 
 The model and begtwin_ctrl are not built and their rows stand in signoff/pending, with the slope of the
 calibration edge at slow, the sampler's device voltage, channel B's comparator offset and the clock core
