@@ -38,7 +38,8 @@ def capture_delay(table, threshold):
     """From EN rising to the synchroniser's output rising: under one CK period when EN made the edge."""
     enable = waves.edges(table["time"], table["en"], threshold, rising=True)
     synced = waves.edges(table["time"], table["ens"], threshold, rising=True)
-    synced = synced[synced > enable[0]] if len(enable) else synced
+    if len(enable):
+        synced = synced[synced > enable[0]]
     if not len(enable) or not len(synced):
         raise ValueError("EN or the synchroniser output never rises")
     return synced[0] - enable[0]
