@@ -1,0 +1,3 @@
+source [file join [file dirname [info script]] bootsw.tcl]
+draw_bootsw
+quit -noprompt
