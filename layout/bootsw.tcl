@@ -62,8 +62,16 @@ proc bootsw_device {name model w nf x y} {
     select cell $name
     lassign [box values] llx lly urx ury
     select clear
-    set origin_x [expr {($llx + $urx) / 2.0}]
-    set origin_y [expr {($lly + $ury) / 2.0}]
+
+    # The PMOS n-well makes the bounding box lopsided, so take the origin from the cell itself
+    set parent [cellname list self]
+    load [instance list celldef $name]
+    select top cell
+    lassign [box values] cell_llx cell_lly
+    select clear
+    load $parent
+    set origin_x [expr {$llx - $cell_llx}]
+    set origin_y [expr {$lly - $cell_lly}]
 
     if {$model eq "sg13_lv_nmos"} {
         set diff_bottom [expr {$origin_y - $w / 2.0 - 0.095}]
@@ -225,7 +233,7 @@ proc draw_bootsw {} {
         }
         set terminals [bootsw_device $name sg13_lv_pmos $w $nf $x $pmos_bottom]
         bootsw_connect $terminals p $drain $gate $source
-        set well_bottom [expr {min($well_bottom, [dict get $terminals diff_bottom] - 0.35)}]
+        set well_bottom [expr {min($well_bottom, [dict get $terminals diff_bottom] - 0.45)}]
         set well_top [expr {max($well_top, [dict get $terminals diff_top] + 0.35)}]
         set x [expr {[dict get $terminals right] + 0.6}]
     }
