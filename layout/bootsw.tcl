@@ -347,7 +347,8 @@ proc draw_bootsw {} {
     select clear
 
     bootsw_pin VIN 1.0 [expr {($vin_low + $vin_high) / 2.0}] 0
-    bootsw_pin VSS $vss_pin_x [bootsw_track_centre C1 VSS] 0
+    bootsw_rect metal2 [expr {$vss_pin_x - 0.15}] 0.4 [expr {$vss_pin_x + 0.15}] [bootsw_track_centre C1 VSS]
+    bootsw_pin VSS $vss_pin_x 0.55 0
     bootsw_via via1 metal1 metal2 $phi_x 0.55
     bootsw_rect metal2 [expr {$phi_x - 0.15}] 0.4 [expr {$phi_x + 0.75}] 0.7
     bootsw_pin PHI [expr {$phi_x + 0.6}] 0.55 0
