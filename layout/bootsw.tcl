@@ -33,10 +33,14 @@ proc bootsw_track_centre {channel net} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Stack the tracks of one channel upwards from y, returns the top
+# Stack the tracks of one channel upwards from y, returns the top ("-" adds space)
 proc bootsw_channel {channel y nets} {
     global bootsw_tracks
     foreach {net width} $nets {
+        if {$net eq "-"} {
+            set y [expr {$y + $width}]
+            continue
+        }
         set y [expr {$y + 0.4}]
         set bootsw_tracks($channel,$net) [list $y [expr {$y + $width}]]
         set y [expr {$y + $width}]
@@ -170,7 +174,7 @@ proc draw_bootsw {} {
     box values 0 0 0 0
 
     # CHANNELS AND ROWS
-    set y [bootsw_channel C1 0.0 {VIN 1.0 VOUT 1.0 VSS 0.6 CAPBOT 0.6 KICK 0.3 CASC 0.3 PHIB 0.3 GATE 0.3}]
+    set y [bootsw_channel C1 0.0 {VSS 0.6 PHIB 0.3 CASC 0.3 KICK 0.3 GATE 0.3 CAPBOT 0.6 VIN 1.0 - 0.4 VOUT 1.0}]
     set nmos_top [expr {$y + 2.55}]
     set y [bootsw_channel C2N $nmos_top {GATE 0.3 PHI 0.3 PHIB 0.3 VDD 0.3}]
     set y [bootsw_channel C2P [expr {$y - 0.4}] {PHIB 0.3 PHI 0.3 GATE 0.3 KICK 0.3}]
@@ -346,9 +350,15 @@ proc draw_bootsw {} {
     port make
     select clear
 
-    bootsw_pin VIN 1.0 [expr {($vin_low + $vin_high) / 2.0}] 0
-    bootsw_rect metal2 [expr {$vss_pin_x - 0.15}] 0.4 [expr {$vss_pin_x + 0.15}] [bootsw_track_centre C1 VSS]
-    bootsw_pin VSS $vss_pin_x 0.55 0
+    bootsw_rect metal2 0.4 0 1.6 $vin_high
+    bootsw_rect metal3 0.4 0 1.6 1.0
+    bootsw_rect via2 0.5 0.5 1.5 0.9
+    box values 0.4um 0um 1.6um 1.0um
+    label VIN c metal3
+    select area label
+    port make
+    select clear
+    bootsw_pin VSS $vss_pin_x [bootsw_track_centre C1 VSS] 0
     bootsw_via via1 metal1 metal2 $phi_x 0.55
     bootsw_rect metal2 [expr {$phi_x - 0.15}] 0.4 [expr {$phi_x + 0.75}] 0.7
     bootsw_pin PHI [expr {$phi_x + 0.6}] 0.55 0
