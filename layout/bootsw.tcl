@@ -142,6 +142,20 @@ proc bootsw_connect {terminals side drain gate source} {
     bootsw_drop $gate_channel $gate [dict get $terminals gate_x] $gate_end
 }
 
+# Metal1 line joining the tracks of one net in several channels
+proc bootsw_link {net x channels {low ""}} {
+    set centres {}
+    foreach channel $channels {
+        lappend centres [bootsw_track_centre $channel $net]
+        bootsw_tap $channel $net $x
+    }
+    if {$low eq ""} {
+        set low [expr {[tcl::mathfunc::min {*}$centres] - 0.15}]
+    }
+    set high [expr {[tcl::mathfunc::max {*}$centres] + 0.15}]
+    bootsw_rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+}
+
 # PINS
 
 proc bootsw_pin {net x y_track edge} {
@@ -189,17 +203,24 @@ proc draw_bootsw {} {
     bootsw_tie ptap [expr {$x + 0.6}] $nmos_tie_y
     bootsw_drop C1 VSS [expr {$x + 0.6}] [expr {$nmos_tie_y - 0.3}]
     set x [expr {$x + 1.8}]
+    # GATE devices first, then a gap where GATE crosses the rows
     foreach {name w nf drain gate source} {
         XMS  2.0  6 VIN    GATE VOUT
         XM2  2.0  2 VIN    GATE CAPBOT
+        XM5  0.5  1 KICK   GATE CAPBOT
+        |    -    - -      -    -
+        XMC  2.0  2 GATE   VDD  CASC
         XM8  1.0  1 VIN    PHI  CAPBOT
         XM3  2.0  1 CAPBOT PHIB VSS
-        XM5  0.5  1 KICK   GATE CAPBOT
         XM7  0.5  1 KICK   PHI  CAPBOT
-        XMC  2.0  2 GATE   VDD  CASC
         XMD  2.0  2 CASC   PHIB VSS
         XMIN 1.0  1 PHIB   PHI  VSS
     } {
+        if {$name eq "|"} {
+            set gate_link_x [expr {$x - 0.1}]
+            set x [expr {$x + 0.4}]
+            continue
+        }
         set terminals [bootsw_device $name sg13_lv_nmos $w $nf $x $nmos_top]
         bootsw_connect $terminals n $drain $gate $source
         set x [expr {[dict get $terminals right] + 0.6}]
@@ -230,8 +251,11 @@ proc draw_bootsw {} {
     } {
         if {$name eq "-"} {
             set well_right [expr {$x - 0.6 + 0.35}]
+            if {$well_right > $gate_link_x - 0.5} {
+                error "bootsw: CAPTOP well runs into the GATE crossing"
+            }
             bootsw_rect nwell $well_left $well_bottom $well_right $well_top
-            set well_left [expr {$well_right + 2.2}]
+            set well_left [expr {max($well_right + 2.2, $gate_link_x + 0.6)}]
             set x [expr {$well_left + 0.35}]
             continue
         }
@@ -246,27 +270,21 @@ proc draw_bootsw {} {
     bootsw_rect nwell $well_left $well_bottom [expr {$x + 1.2 + 0.35}] $well_top
 
     # LINKS BETWEEN CHANNELS
+    bootsw_link GATE $gate_link_x {C1 C2N C2P C3}
     set x [expr {max($rows_right, $x + 1.2) + 0.8}]
     foreach {net channels} {
-        GATE {C1 C2N C2P C3}
         KICK {C1 C2P C3}
         PHIB {C1 C2N C2P C3}
         PHI  {C2N C2P}
         CASC {C1 C3}
         VDD  {C2N C3}
     } {
-        set centres {}
-        foreach channel $channels {
-            lappend centres [bootsw_track_centre $channel $net]
-            bootsw_tap $channel $net $x
-        }
-        set low [expr {[tcl::mathfunc::min {*}$centres] - 0.15}]
-        set high [expr {[tcl::mathfunc::max {*}$centres] + 0.15}]
         if {$net eq "PHI"} {
-            set low 0.4
             set phi_x $x
+            bootsw_link $net $x $channels 0.4
+        } else {
+            bootsw_link $net $x $channels
         }
-        bootsw_rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
         set x [expr {$x + 0.7}]
     }
     set vdd_pin_x $x
