@@ -15,13 +15,13 @@ proc bootsw_via {via lower upper x y} {
     bootsw_rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Record that net reaches its track in a channel at x, from a Metal1 line
+# Via to a track
 proc bootsw_tap {channel net x} {
     global bootsw_taps
     lappend bootsw_taps($channel,$net) $x
 }
 
-# Stretch a track to x without a via
+# Track extent only
 proc bootsw_reach {channel net x} {
     global bootsw_reaches
     lappend bootsw_reaches($channel,$net) $x
@@ -33,7 +33,7 @@ proc bootsw_track_centre {channel net} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Stack the tracks of one channel upwards from y, returns the top ("-" adds space)
+# Channel of tracks
 proc bootsw_channel {channel y nets} {
     global bootsw_tracks
     foreach {net width} $nets {
@@ -50,7 +50,7 @@ proc bootsw_channel {channel y nets} {
 
 # DEVICES
 
-# Place a generator transistor with its gate side on edge y, return its terminals
+# Transistor, gate side on y
 proc bootsw_device {name model w nf x y} {
     set total_height [expr {$w + 0.55}]
     if {$model eq "sg13_lv_nmos"} {
@@ -95,7 +95,8 @@ proc bootsw_device {name model w nf x y} {
         diff_bottom $diff_bottom diff_top $diff_top]
 }
 
-# Substrate or well tie, 1.2 um square (NBL.a needs an ntap at least 1 um wide)
+# Substrate or well tie
+# Ties are 1.2 um square, since the kit's deck applies NBL.a (1 um) to an ntap.
 proc bootsw_tie {kind x y} {
     if {$kind eq "ntap"} {
         set diffusion nsd
@@ -109,7 +110,7 @@ proc bootsw_tie {kind x y} {
     bootsw_rect $contact [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-# Metal1 line from a terminal at y_from down or up to its track
+# Terminal to track
 proc bootsw_drop {channel net x y_from} {
     set y_track [bootsw_track_centre $channel $net]
     if {$y_track < $y_from} {
@@ -120,7 +121,7 @@ proc bootsw_drop {channel net x y_from} {
     bootsw_tap $channel $net $x
 }
 
-# Source and drain stripes alternate between the two nets, gate to its own track
+# Stripes and gate
 proc bootsw_connect {terminals side drain gate source} {
     if {$side eq "n"} {
         set stripe_channel C1
@@ -142,7 +143,7 @@ proc bootsw_connect {terminals side drain gate source} {
     bootsw_drop $gate_channel $gate [dict get $terminals gate_x] $gate_end
 }
 
-# Metal1 line joining the tracks of one net in several channels
+# Link between channels
 proc bootsw_link {net x channels {low ""}} {
     set centres {}
     foreach channel $channels {
@@ -158,6 +159,14 @@ proc bootsw_link {net x channels {low ""}} {
 
 # PINS
 
+# Label the Metal3 under the box as a port, numbered in the schematic's order
+proc bootsw_port {net} {
+    label $net c metal3
+    select area label
+    port make [expr {[lsearch {VIN VOUT PHI VDD VSS} $net] + 1}]
+    select clear
+}
+
 proc bootsw_pin {net x y_track edge} {
     bootsw_via via2 metal2 metal3 $x $y_track
     if {$edge == 0} {
@@ -168,10 +177,7 @@ proc bootsw_pin {net x y_track edge} {
         set high $edge
     }
     bootsw_rect metal3 [expr {$x - 0.4}] $low [expr {$x + 0.4}] $high
-    label $net c metal3
-    select area label
-    port make
-    select clear
+    bootsw_port $net
 }
 
 # CELL
@@ -203,7 +209,7 @@ proc draw_bootsw {} {
     bootsw_tie ptap [expr {$x + 0.6}] $nmos_tie_y
     bootsw_drop C1 VSS [expr {$x + 0.6}] [expr {$nmos_tie_y - 0.3}]
     set x [expr {$x + 1.8}]
-    # GATE devices first, then a gap where GATE crosses the rows
+    # GATE devices, crossing, the rest
     foreach {name w nf drain gate source} {
         XMS  2.0  6 VIN    GATE VOUT
         XM2  2.0  2 VIN    GATE CAPBOT
@@ -232,7 +238,7 @@ proc draw_bootsw {} {
     set rows_right [expr {$x + 1.2}]
 
     # PMOS ROW
-    # XM1 and XM4 sit in their own n-well on CAPTOP, 2.2 um from the VDD well (NW.b1).
+    # The CAPTOP well of XM1 and XM4 ends 2.2 um before the VDD well (NW.b1).
     set pmos_tie_y [expr {$pmos_bottom + 1.4}]
     set x 2.2
     set well_left [expr {$x - 0.35}]
@@ -298,7 +304,7 @@ proc draw_bootsw {} {
     set cap_right [expr {$cap_left + 17.2}]
     set cap_top [expr {$cap_bottom + 17.2}]
 
-    # Bottom plate: Metal5 tab to a staggered via stack on the CAPBOT track
+    # Bottom plate to CAPBOT
     set y_bot [bootsw_track_centre C1 CAPBOT]
     set x_stack [expr {$cap_left - 1.6}]
     bootsw_reach C1 CAPBOT $x_stack
@@ -309,7 +315,8 @@ proc draw_bootsw {} {
     bootsw_via via4 metal4 metal5 [expr {$x_stack + 1.0}] $y_bot
     bootsw_rect metal5 [expr {$x_stack + 0.85}] [expr {$y_bot - 0.3}] [expr {$cap_left + 0.1}] [expr {$y_bot + 0.3}]
 
-    # Top plate: TopMetal1 tab above the capacitor down to the CAPTOP track
+    # Top plate to CAPTOP
+    # The plates are on Metal5 and TopMetal1, so each needs a small Via2 to Via4 stack beside the capacitor.
     set y_top [bootsw_track_centre C3 CAPTOP]
     set y_island [expr {$cap_top + 1.0}]
     set x_island [expr {$cap_left + 1.62}]
@@ -363,19 +370,13 @@ proc draw_bootsw {} {
     bootsw_rect metal3 0.4 [expr {$cell_top - 1.0}] 1.6 $cell_top
     bootsw_rect via2 0.5 [expr {$cell_top - 0.9}] 1.5 [expr {$cell_top - 0.5}]
     box values 0.4um [bootsw_snap [expr {$cell_top - 1.0}]]um 1.6um [bootsw_snap $cell_top]um
-    label VOUT c metal3
-    select area label
-    port make
-    select clear
+    bootsw_port VOUT
 
     bootsw_rect metal2 0.4 0 1.6 $vin_high
     bootsw_rect metal3 0.4 0 1.6 1.0
     bootsw_rect via2 0.5 0.5 1.5 0.9
     box values 0.4um 0um 1.6um 1.0um
-    label VIN c metal3
-    select area label
-    port make
-    select clear
+    bootsw_port VIN
     bootsw_pin VSS $vss_pin_x [bootsw_track_centre C1 VSS] 0
     bootsw_via via1 metal1 metal2 $phi_x 0.55
     bootsw_rect metal2 [expr {$phi_x - 0.15}] 0.4 [expr {$phi_x + 0.75}] 0.7
@@ -389,7 +390,7 @@ proc draw_bootsw {} {
     units microns
     save bootsw
 
-    # Generator cells are saved beside the cell, where mag_path finds them
+    # Generator cells beside it
     foreach child [cellname list children bootsw] {
         load $child
         save $child
