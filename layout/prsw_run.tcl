@@ -1,0 +1,3 @@
+source ../../layout/prsw.tcl
+draw_prsw
+quit -noprompt
