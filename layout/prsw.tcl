@@ -103,7 +103,7 @@ proc prsw_spots {place inst pin} {
 # Metal1 tracks between the two rows, one set for each half. A Metal2 stub drops from every
 # pin to its track. Tracks that start on the bus are reached through its Metal2 columns.
 proc prsw_track_d {track} {
-    return [expr {0.35 + 0.46 * $track}]
+    return [expr {0.35 + 0.45 * $track}]
 }
 
 proc prsw_channel {side place nets} {
@@ -186,7 +186,8 @@ proc prsw_driver {side place pmos nmos pgate ngate line} {
     prsw_paint m2 [expr {$::prsw_pmos_x - 6.22}] $p1 [expr {$::prsw_nmos_x + 2.14}] $p2 $side
     set xc [expr {$::prsw_width / 2.0}]
     set top [expr {$::prsw_height / 2.0}]
-    prsw_paint m2 [expr {$xc - 1.5}] 10.0 [expr {$xc + 1.5}] $top $side
+    # the line is widened to merge with a drain strip on its left, 0.2 um away otherwise
+    prsw_paint m2 [expr {$xc - 1.905}] 10.0 [expr {$xc + 1.905}] $top $side
     prsw_paint via2 [expr {$xc - 1.4}] [expr {$top - 0.9}] [expr {$xc + 1.4}] [expr {$top - 0.1}] $side
     prsw_pin $line [expr {$xc - 1.5}] [expr {$top - 1.0}] [expr {$xc + 1.5}] $top $side
 }
