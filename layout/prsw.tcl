@@ -101,7 +101,9 @@ proc prsw_spots {place inst pin} {
 
 # CHANNEL
 # Metal1 tracks between the two rows, one set for each half. A Metal2 stub drops from every
-# pin to its track. Tracks that start on the bus are reached through its Metal2 columns.
+# pin to its track. Tracks that start on the bus are reached through its Metal2 columns. A
+# second bus column in the entry only lengthens the track to it, so that EDGEP and EDGEN
+# tracks have equal length and cross the same columns.
 proc prsw_track_d {track} {
     return [expr {0.35 + 0.45 * $track}]
 }
@@ -112,10 +114,13 @@ proc prsw_channel {side place nets} {
         set d [prsw_track_d $track]
         set xs {}
         if {$bus ne "-"} {
-            set xb [lindex $::prsw_bus_x $bus]
-            lappend xs $xb
+            set column [lindex $bus 0]
+            set xb [lindex $::prsw_bus_x $column]
             prsw_via1 $xb $d $side
-            lappend bus_vias $bus [prsw_y $side $d]
+            lappend bus_vias $column [prsw_y $side $d]
+            foreach reach $bus {
+                lappend xs [lindex $::prsw_bus_x $reach]
+            }
         }
         foreach pin $pins {
             lassign [split $pin .] inst name
@@ -194,25 +199,41 @@ proc prsw_driver {side place pmos nmos pgate ngate line} {
 
 # BUS
 # Vertical Metal2 columns left of the rows carry the inputs and the shared inverter outputs
-# from one half to the other.
+# from one half to the other. A column that names a partner also covers the mirror image of
+# the partner's span, so that the columns beside EDGEP and EDGEN are mirror images too.
 proc prsw_bus {vias ends} {
-    foreach {name column edge} $ends {
-        set x [lindex $::prsw_bus_x $column]
+    set top [expr {$::prsw_height / 2.0}]
+    set span {}
+    foreach {name column edge partner} $ends {
         set ys {}
         foreach {bus y} $vias {
             if {$bus == $column} {lappend ys $y}
         }
-        set top [expr {$::prsw_height / 2.0}]
         if {$edge eq "top"} {lappend ys [expr {$::prsw_mid + $top - 0.145}]}
         if {$edge eq "bottom"} {lappend ys [expr {$::prsw_mid - $top + 0.145}]}
         set ys [lsort -real $ys]
-        box values [expr {$x - 0.1}]um [expr {[lindex $ys 0] - 0.145}]um \
-            [expr {$x + 0.1}]um [expr {[lindex $ys end] + 0.145}]um
+        dict set span $name [list [lindex $ys 0] [lindex $ys end]]
+    }
+
+    foreach {name column edge partner} $ends {
+        lassign [dict get $span $name] y1 y2
+        if {$partner ne "-"} {
+            foreach y [dict get $span $partner] {
+                set y [expr {2 * $::prsw_mid - $y}]
+                set y1 [expr {min($y1, $y)}]
+                set y2 [expr {max($y2, $y)}]
+            }
+        }
+        set x [lindex $::prsw_bus_x $column]
+        box values [expr {$x - 0.1}]um [expr {$y1 - 0.145}]um [expr {$x + 0.1}]um [expr {$y2 + 0.145}]um
         paint m2
+
+        # pins of neighbouring columns lean apart to clear the Metal3 spacing
         if {$edge ne "-"} {
             set side [expr {$edge eq "top" ? 1 : -1}]
+            set lean [expr {$column % 2 ? 0.2 : -0.2}]
             prsw_paint via2 [expr {$x - 0.1}] [expr {$top - 0.6}] [expr {$x + 0.1}] [expr {$top - 0.4}] $side
-            prsw_pin $name [expr {$x - 0.3}] [expr {$top - 0.8}] [expr {$x + 0.3}] $top $side
+            prsw_pin $name [expr {$x + $lean - 0.3}] [expr {$top - 0.8}] [expr {$x + $lean + 0.3}] $top $side
         }
     }
 }
@@ -275,37 +296,40 @@ proc draw_prsw {} {
 
     # net track bus pins
     set vias [prsw_channel 1 $upper {
-        POL   0 2 {xpolb.A xpa.B}
+        POL   0 0 {xpolb.A xpa.B}
         PA    0 - {xpa.Y xpd.A}
         GPPY  0 - {xbuf0a.Y xbuf0b.A}
-        EDGEP 1 0 {xpa.A}
+        EDGEP 1 1 {xpa.A}
         PB    1 - {xpb.Y xpd.B}
         GPPX  1 - {xpgp.Y xbuf0a.A}
         POLB  2 4 {xpolb.Y xpb.B}
         DP    2 - {xpd.Y xpgp.A xpgn.A}
         GNPY  2 - {xbuf1a.Y xbuf1b.A}
-        EDGEN 3 1 {xpb.A}
+        EDGEN 3 {2 1} {xpb.A}
         GNPX  3 - {xpgn.Y xbuf1a.A}
         CAL   4 3 {xpgp.B}
         CALB  5 5 {xpgn.B}
     }]
     lappend vias {*}[prsw_channel -1 $lower {
-        POL   0 2 {xna.B}
+        POL   0 0 {xna.B}
         NA    0 - {xna.Y xnd.A}
         GPNY  0 - {xbuf2a.Y xbuf2b.A}
-        EDGEN 1 1 {xna.A}
+        EDGEN 1 {2 1} {xna.A}
         NB    1 - {xnb.Y xnd.B}
         GPNX  1 - {xngp.Y xbuf2a.A}
         POLB  2 4 {xnb.B}
         DN    2 - {xnd.Y xngp.A xngn.A}
         GNNY  2 - {xbuf3a.Y xbuf3b.A}
-        EDGEP 3 0 {xnb.A}
+        EDGEP 3 1 {xnb.A}
         GNNX  3 - {xngn.Y xbuf3a.A}
         CAL   4 3 {xcalb.A xngp.B}
         CALB  5 5 {xcalb.Y xngn.B}
     }]
 
-    prsw_bus $vias {EDGEP 0 top EDGEN 1 bottom POL 2 top CAL 3 bottom POLB 4 - CALB 5 -}
+    prsw_bus $vias {
+        EDGEP 1 top -  EDGEN 2 bottom -  POL 0 top CAL  CAL 3 bottom POL
+        POLB 4 - -  CALB 5 - -
+    }
     prsw_driver 1 $upper [list xmpp $pmos] [list xmnp $nmos] {xbuf0b Y} {xbuf1b Y} VIP
     prsw_driver -1 $lower [list xmpn $pmos] [list xmnn $nmos] {xbuf2b Y} {xbuf3b Y} VIN
     prsw_power
