@@ -49,17 +49,17 @@ proc prsw_pin {name x1 d1 x2 d2 side} {
     port make
 }
 
-# Via spot on each standard cell pin: local x, local y, and which way the wire leaves.
-# Outputs that drive a line transistor leave upwards, all others go down to the channel.
+# Via spots on the standard cell pins, in cell coordinates. The outputs of the last inverters
+# have two spots, one per gate line stub.
 proc prsw_access {type pin} {
     set table {
-        sg13g2_inv_1   {A {0.465 1.685 down} Y {0.97 1.70 down}}
-        sg13g2_inv_2   {A {0.445 1.685 down} Y {1.23 1.685 down}}
-        sg13g2_inv_4   {A {0.70 1.71 down} Y {2.39 1.90 up}}
-        sg13g2_inv_8   {A {1.0 1.70 down} Y {2.885 2.70 up 3.905 2.70 up}}
-        sg13g2_nand2_1 {B {0.475 1.685 down} Y {0.96 1.70 down} A {1.435 1.685 down}}
-        sg13g2_nand2_2 {B {0.96 1.67 down} Y {1.44 1.90 down} A {1.92 2.10 down}}
-        sg13g2_nor2_2  {A {0.94 1.685 down} B {1.96 1.685 down} Y {2.53 1.70 down}}
+        sg13g2_inv_1   {A {0.465 1.685} Y {0.97 1.70}}
+        sg13g2_inv_2   {A {0.445 1.685} Y {1.23 1.685}}
+        sg13g2_inv_4   {A {0.70 1.71} Y {2.39 1.90}}
+        sg13g2_inv_8   {A {1.0 1.70} Y {2.885 2.70 3.905 2.70}}
+        sg13g2_nand2_1 {B {0.475 1.685} Y {0.96 1.70} A {1.435 1.685}}
+        sg13g2_nand2_2 {B {0.96 1.67} Y {1.44 1.90} A {1.92 2.10}}
+        sg13g2_nor2_2  {A {0.94 1.685} B {1.96 1.685} Y {2.53 1.70}}
     }
     return [dict get $table $type $pin]
 }
@@ -89,12 +89,12 @@ proc prsw_row {side cells} {
     return $place
 }
 
-# Pin spots of one instance pin as {x d direction} triples
+# Via spots of one instance pin as {x d} pairs
 proc prsw_spots {place inst pin} {
     lassign [dict get $place $inst] type x0
     set spots {}
-    foreach {x y way} [prsw_access $type $pin] {
-        lappend spots [list [expr {$x0 + $x}] [expr {$::prsw_row_y + $y}] $way]
+    foreach {x y} [prsw_access $type $pin] {
+        lappend spots [list [expr {$x0 + $x}] [expr {$::prsw_row_y + $y}]]
     }
     return $spots
 }
@@ -142,6 +142,7 @@ proc prsw_channel {side place nets} {
 # LINE DRIVER
 # PMOS and NMOS side by side over the inverters that drive them, gate contacts facing the row.
 # Drains go up through the generator's Via1 to a Metal2 plate, sources up in Metal1 to the straps.
+# The offsets below are those of the generated devices (1.02 um between like terminals).
 proc prsw_driver {side place pmos nmos pgate ngate line} {
     set orient [expr {$side > 0 ? "0" : "v"}]
     set yd [prsw_y $side $::prsw_mos_y]
