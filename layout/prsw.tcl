@@ -9,7 +9,7 @@ set prsw_row_y   3.2               ;# VSS rail of a gate row
 set prsw_pmos_x 19.295
 set prsw_nmos_x 28.7
 set prsw_mos_y   9.2
-set prsw_strap   {11.05 11.55}     ;# VDD and VSS straps over the drivers
+set prsw_strap   {11.05 12.05}     ;# VDD and VSS straps over the drivers
 set prsw_plate   {8.2 10.515}      ;# VIP or VIN over the driver drains
 set prsw_bus_x   {1.6 2.04 2.48 2.92 3.36 3.8}
 
@@ -240,31 +240,37 @@ proc prsw_bus {vias ends} {
 }
 
 # POWER
+# VDD runs up the left edge and VSS up the right edge, in Metal1 and Metal2 side by side.
+# Each pin sits on a tall Via1 and Via2 stack (fourteen cuts a level) because the driver
+# current enters there, and a single cut is 9 ohm.
 proc prsw_power {} {
     set w $::prsw_width
-    set top [expr {$::prsw_height / 2.0}]
+    set h $::prsw_height
+    set top [expr {$h / 2.0}]
     set row_end [expr {$::prsw_row_x + 24.48}]
     set vdd_d [expr {$::prsw_row_y + 3.78}]
 
-    box values 0 0 0.6um ${::prsw_height}um
-    paint m1
-    box values [expr {$w - 0.6}]um 0 ${w}um ${::prsw_height}um
-    paint m1
-    box values [expr {$w - 0.55}]um 0.05um [expr {$w - 0.05}]um [expr {$::prsw_height - 0.05}]um
+    foreach layer {m1 m2} {
+        box values 0 0 0.85um ${h}um
+        paint $layer
+        box values [expr {$w - 0.85}]um 0 ${w}um ${h}um
+        paint $layer
+    }
+    box values [expr {$w - 0.55}]um 0.05um [expr {$w - 0.05}]um [expr {$h - 0.05}]um
     paint psd
-    box values [expr {$w - 0.48}]um 0.12um [expr {$w - 0.12}]um [expr {$::prsw_height - 0.12}]um
+    box values [expr {$w - 0.48}]um 0.12um [expr {$w - 0.12}]um [expr {$h - 0.12}]um
     paint psc
 
     foreach side {1 -1} {
         prsw_paint m1 0 [expr {$vdd_d - 0.22}] $::prsw_row_x [expr {$vdd_d + 0.22}] $side
         prsw_paint m1 $row_end [expr {$::prsw_row_y - 0.22}] $w [expr {$::prsw_row_y + 0.22}] $side
-        prsw_stack 0 [expr {$top - 0.8}] 0.6 $top $side
-        prsw_stack [expr {$w - 0.6}] [expr {$top - 0.8}] $w $top $side
+        prsw_stack 0 [expr {$top - 3.0}] 0.85 $top $side
+        prsw_stack [expr {$w - 0.85}] [expr {$top - 3.0}] $w $top $side
     }
-    prsw_pin VDD 0 [expr {$top - 0.8}] 0.8 $top 1
-    prsw_pin VSS [expr {$w - 0.8}] [expr {$top - 0.8}] $w $top 1
-    prsw_pin VDD 0 [expr {$top - 0.8}] 0.8 $top -1
-    prsw_pin VSS [expr {$w - 0.8}] [expr {$top - 0.8}] $w $top -1
+    prsw_pin VDD 0 [expr {$top - 3.0}] 0.85 $top 1
+    prsw_pin VSS [expr {$w - 0.85}] [expr {$top - 3.0}] $w $top 1
+    prsw_pin VDD 0 [expr {$top - 3.0}] 0.85 $top -1
+    prsw_pin VSS [expr {$w - 0.85}] [expr {$top - 3.0}] $w $top -1
 }
 
 # CELL
