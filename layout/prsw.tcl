@@ -49,8 +49,8 @@ proc prsw_pin {name x1 d1 x2 d2 side} {
     port make
 }
 
-# Via spots on the standard cell pins, in cell coordinates. The outputs of the last inverters
-# have two spots, one per gate line stub.
+# Via spots on the standard cell pins, in cell coordinates. The inv_8 output has two spots,
+# one for each gate line stub.
 proc prsw_access {type pin} {
     set table {
         sg13g2_inv_1   {A {0.465 1.685} Y {0.97 1.70}}
