@@ -149,7 +149,7 @@ proc dcdl_unit {switch cap kind left base} {
     dcdl_rect m1 [expr {$cx + 0.155}] [expr {$base + 0.15}] [expr {$cx + 0.415}] [expr {$cap_y - 0.025}]
 
     if {$kind eq "dummy"} {
-        dcdl_rect m1 [expr {$cx - 0.45}] [expr {$base + 0.15}] [expr {$cx + 0.415}] [expr {$switch_y + 0.315}]
+        dcdl_rect m1 [expr {$cx - 0.39}] [expr {$base + 0.15}] [expr {$cx + 0.415}] [expr {$switch_y + 0.315}]
         return
     }
 
@@ -255,12 +255,12 @@ proc draw_dcdl {} {
         set base [expr {$row * $dcdl_row_pitch}]
         foreach net {SC3 SC2 SC1 SC0} {
             set y [expr {$base + $dcdl_track($net)}]
-            dcdl_rect m2 $dcdl_x0 $y [expr {$sc_column($net) + 0.25}] [expr {$y + 0.2}]
+            dcdl_rect m2 [expr {$dcdl_x0 + 0.3}] $y [expr {$sc_column($net) + 0.25}] [expr {$y + 0.2}]
             dcdl_via1 [expr {$sc_column($net) + 0.105}] [expr {$y + 0.1}] y x
         }
         foreach net {C3 C2 C1 C0} {
             set y [expr {$base + $dcdl_track($net)}]
-            dcdl_rect m2 $dcdl_x0 $y [expr {$code_column($net) + 0.25}] [expr {$y + 0.2}]
+            dcdl_rect m2 [expr {$dcdl_x0 + 0.3}] $y [expr {$code_column($net) + 0.25}] [expr {$y + 0.2}]
             dcdl_via1 [expr {$code_column($net) + 0.105}] [expr {$y + 0.1}] y x
         }
         set y [expr {$base + $dcdl_track(MID)}]
@@ -303,14 +303,14 @@ proc draw_dcdl {} {
     dcdl_rect m1 0.1 8.6 [expr {$c1 + 0.7}] 9.6
 
     # IN to the first gate and down to its pin
-    dcdl_rect m1 [expr {$c1 - 0.13}] 3.15 [expr {$x_in + 0.15}] 3.35
+    dcdl_rect m1 [expr {$c1 - 0.13}] 3.145 [expr {$x_in + 0.15}] 3.355
     dcdl_via1 $x_in 3.25 x y
     dcdl_rect m2 [expr {$x_in - 0.145}] 0 [expr {$x_in + 0.145}] 3.35
     dcdl_pin IN $x_in bottom
 
     # MID from the first drain to the column and to the second gate
     dcdl_rect m2 [expr {$c1 - 0.4}] 5.0 [expr {$x_mid + 0.4}] 5.3
-    dcdl_rect m1 [expr {$c2 - 0.13}] 3.15 [expr {$c2 + 0.55}] 3.35
+    dcdl_rect m1 [expr {$c2 - 0.13}] 3.145 [expr {$c2 + 0.555}] 3.355
     dcdl_via1 [expr {$c2 + 0.4}] 3.25 x x
     dcdl_rect m2 [expr {$c2 + 0.255}] 3.15 [expr {$c1 - 0.11}] 3.35
 
