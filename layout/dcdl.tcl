@@ -113,7 +113,9 @@ proc dcdl_assign {} {
 # UNIT
 # Capacitor next to the rail, switch beyond it. y is measured from the rail
 # edge of the row and mirrored for the lower row. The SC strap and the gate
-# strap run on to the next unit when both belong to the same code bit.
+# strap run on to the next unit when both belong to the same code bit. A
+# unit at the end of its block keeps nearly the same SC strap, so a fine
+# unit weighs as much as a coarse one.
 
 proc dcdl_y {row y} {
     global dcdl_rail
@@ -127,7 +129,7 @@ proc dcdl_urect {row layer x1 y1 x2 y2} {
     dcdl_rect $layer $x1 [dcdl_y $row $y1] $x2 [dcdl_y $row $y2]
 }
 
-proc dcdl_unit {switch cap row kind joined cx} {
+proc dcdl_unit {switch cap row kind next cx} {
     global dcdl_pitch
     dcdl_place $cap $cx [dcdl_y $row 0.905] [expr {$row == 0}]
     dcdl_place $switch $cx [dcdl_y $row 1.9] [expr {$row == 0}]
@@ -148,9 +150,11 @@ proc dcdl_unit {switch cap row kind joined cx} {
     # SC node
     dcdl_urect $row m1 [expr {$cx - 0.13}] 1.09 [expr {$cx + 0.415}] 1.25
     dcdl_urect $row m1 [expr {$cx + 0.155}] 1.09 [expr {$cx + 0.415}] 1.845
-    if {$joined} {
+    if {[string match C? $kind] && $kind eq $next} {
         dcdl_urect $row m1 [expr {$cx + 0.415}] 1.09 [expr {$cx + $dcdl_pitch - 0.13}] 1.25
         dcdl_urect $row m1 [expr {$cx + 0.13}] 2.055 [expr {$cx + $dcdl_pitch - 0.13}] 2.215
+    } elseif {$next ni {"" dummy}} {
+        dcdl_urect $row m1 [expr {$cx + 0.415}] 1.09 [expr {$cx + $dcdl_pitch - 0.34}] 1.25
     }
 }
 
@@ -237,9 +241,8 @@ proc draw_dcdl {} {
         for {set slot 0} {$slot < $dcdl_slots} {incr slot} {
             set this $kind($row,$slot)
             set next [expr {$slot + 1 < $dcdl_slots ? $kind($row,[expr {$slot + 1}]) : ""}]
-            set joined [expr {[string match C? $this] && $this eq $next}]
             set cx [expr {$dcdl_x0 + ($slot + 0.5) * $dcdl_pitch}]
-            dcdl_unit $switch $cap $row $this $joined $cx
+            dcdl_unit $switch $cap $row $this $next $cx
             set first($row,$this) [expr {[info exists first($row,$this)] ? $first($row,$this) : $slot}]
             set final($row,$this) $slot
         }
