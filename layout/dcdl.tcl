@@ -174,7 +174,7 @@ proc dcdl_gate_pin {row name cx} {
 # The gates are contacted between them and the drains joined in Metal2.
 
 proc dcdl_inverter {nmos pmos nwidth pfinger cx} {
-    set ntop 2.65
+    set ntop 2.7
     set pbottom 3.9
     set nbottom [expr {$ntop - $nwidth}]
     set ptop [expr {$pbottom + $pfinger}]
@@ -186,7 +186,7 @@ proc dcdl_inverter {nmos pmos nwidth pfinger cx} {
     dcdl_rect m1 [expr {$cx - 0.13}] [expr {$ptop - 0.2}] [expr {$cx + 0.13}] 6.35
 
     # gates
-    dcdl_rect m1 [expr {$cx - 0.13}] 2.79 [expr {$cx + 0.13}] 3.76
+    dcdl_rect m1 [expr {$cx - 0.13}] [expr {$ntop + 0.14}] [expr {$cx + 0.13}] 3.76
     dcdl_rect m1 [expr {$cx - 0.385}] 3.6 [expr {$cx + 0.385}] 3.76
 
     # drains
@@ -226,12 +226,12 @@ proc draw_dcdl {} {
     set x_spine 6.7
 
     # VSS rails and spine
-    dcdl_rect psd 0 0 [expr {$x_spine + 0.4}] 0.3
-    dcdl_rect psc 0.07 0.07 [expr {$x_spine + 0.33}] 0.23
-    dcdl_rect m1 0 0.02 [expr {$x_spine + 0.4}] 0.28
+    dcdl_rect psd 0.03 0.03 [expr {$x_spine + 0.4}] 0.33
+    dcdl_rect psc 0.1 0.1 [expr {$x_spine + 0.33}] 0.26
+    dcdl_rect m1 0.03 0.05 [expr {$x_spine + 0.4}] 0.31
     set rail_end [expr {$x_end + 0.3}]
-    dcdl_rect psd $x_spine [expr {$dcdl_rail - 0.15}] $rail_end [expr {$dcdl_rail + 0.15}]
-    dcdl_rect psc [expr {$x_spine + 0.07}] [expr {$dcdl_rail - 0.08}] [expr {$rail_end - 0.07}] [expr {$dcdl_rail + 0.08}]
+    dcdl_rect psd $x_spine [expr {$dcdl_rail - 0.15}] [expr {$rail_end - 0.05}] [expr {$dcdl_rail + 0.15}]
+    dcdl_rect psc [expr {$x_spine + 0.07}] [expr {$dcdl_rail - 0.08}] [expr {$rail_end - 0.12}] [expr {$dcdl_rail + 0.08}]
     dcdl_rect m1 $x_spine [expr {$dcdl_rail - 0.13}] $rail_end [expr {$dcdl_rail + 0.13}]
     dcdl_rect m1 $x_spine 0 [expr {$x_spine + 0.4}] [dcdl_y 1 2.215]
 
