@@ -1,6 +1,6 @@
 # DCDL GEOMETRY
-# Lengths in um. Two rows of capacitor units share the VSS rail at
-# dcdl_rail; the lower row is mirrored about it.
+# Lengths in um. The two rows of capacitor units share the VSS rail at
+# dcdl_rail, and the lower row is mirrored about it.
 
 set dcdl_pitch 1.1
 set dcdl_slots 59
@@ -243,7 +243,7 @@ proc draw_dcdl {} {
             set next [expr {$slot + 1 < $dcdl_slots ? $kind($row,[expr {$slot + 1}]) : ""}]
             set cx [expr {$dcdl_x0 + ($slot + 0.5) * $dcdl_pitch}]
             dcdl_unit $switch $cap $row $this $next $cx
-            set first($row,$this) [expr {[info exists first($row,$this)] ? $first($row,$this) : $slot}]
+            if {![info exists first($row,$this)]} {set first($row,$this) $slot}
             set final($row,$this) $slot
         }
         set y [dcdl_y $row 1.765]
