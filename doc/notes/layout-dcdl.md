@@ -45,6 +45,8 @@ Capacitance only, from `signoff extract work/dcdl.toml dcdl` on the layout. The 
 
 Of the 34.07 fF on MID, 15.05 fF couples to the SC and SF nodes and so switches with the code in proportion to the unit count. The rest is fixed: 8.74 fF to the code lines, 8.70 fF to VSS and 1.6 fF to VDD, IN and OUT. The schematic has no wire load on MID, so the delay at code 0 will rise in the extracted run. No simulation of the extracted netlist was run for this note.
 
+Each unit's SC node also carries about 0.31 fF of wiring to nets other than MID (0.33 fF on a fine unit), and that wiring switches with the bit on top of the device capacitance. The fine step, 0.96 ps at slow on the schematic against a limit of 1 ps, will therefore grow in the extracted run. We have not simulated it, so the size of the change is open, and the row is at risk until the extracted clkcore is run. A strap in Metal2 was tried in place of the Metal1 one. It cut that wiring by 15 % but doubled the coupling to MID (47 fF on MID), so the Metal1 strap was kept.
+
 Magic gives one capacitor device a source area of 63 um2 (the VSS diffusion of the array lumped onto it). Its drain, source and bulk are all on VSS, so it changes no simulated current.
 
 ## Checks
