@@ -7,7 +7,7 @@ The DCDL is drawn by layout/dcdl.tcl (proc draw_dcdl) from the kit's Magic gener
 - The two inverters sit at the left end. MN1 and MN2 are single-finger NMOS on a substrate tie along the bottom edge, and MP1 and MP2 are two-finger PMOS (1.5 um and 2 um fingers) in one n-well with a 1 um wide well tie on VDD at the left.
 - The capacitor units form two rows of 59 slots at a pitch of 1.1 um. The rows share one VSS rail in the middle, and the lower row is mirrored about it. Every unit is the same slice: the capacitor next to the rail, the switch beyond it, the switch drain on a Metal2 MID track over the switch contacts.
 - The lower row holds C3 (56 units). The upper row holds C2, C1, C0 and F0 to F7 in that order, with the schematic dummies SFDL and SFDR at its ends. The lower row has one all-VSS dummy at its left end and two at its right end.
-- Each code bit is one block. Its SC node is a Metal1 strap that runs on from unit to unit, and its gate strap does the same, so every unit carries one pitch of SC strap. A unit at the end of a block, and each fine unit, gets a strap that stops 0.21 um short of the next unit. Only the last C3 unit and SFDR, which are followed by a dummy or the row end, keep the short strap.
+- Each code bit is one block. Its SC node is a Metal1 strap that runs on from unit to unit, and its gate strap does the same, so every unit carries one pitch of SC strap. A unit at the end of a block, and each fine unit, gets a strap that stops 0.21 um short of the next unit. Only the last C3 unit and SFDR, which are followed by a dummy or the row end, have their own piece of strap alone.
 - The MID tracks of both rows join in a Metal2 column left of the array. The drains of the first inverter drive that column and the gate of the second inverter.
 - Metal3 is used only for the pins, and Metal4 is not used.
 
