@@ -7,8 +7,8 @@ PYTHON ?= python3
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists test sine wakeup-phases cal-codes signoff clean
-all: netlists
+.PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes crossed signoff clean
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,22 @@ build/cells/%.spice: cells/%.sch
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/build/cells -N $*.spice $*.sch >$(CURDIR)/build/cells/$*.log 2>&1
 	@test -s $@ || { cat build/cells/$*.log; exit 1; }
+
+# Clock core drawn by one Magic script; the generators' device cells land beside it
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/clkcore.mag
+
+build/layout/clkcore.mag: layout/clkcore.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/clkcore.tcl >clkcore.log 2>&1
+	@test -s $@ || { cat build/layout/clkcore.log; exit 1; }
+
+# Magic's extraction of the clock core, with the parallel fingers of each transistor merged into one device
+extracted: build/extracted/clkcore_merged.spice
+
+build/extracted/clkcore_merged.spice: build/layout/clkcore.mag $(NETLISTS) spice/clkcore.spice begtwin/merge.py
+	signoff extract signoff/clkcore.toml clkcore
+	$(PYTHON) -m begtwin.merge build/extracted/clkcore.spice $@
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -29,7 +45,7 @@ test: setup
 # Main bench at the typical corner, with its spectrum plot. signoff sim exits non-zero when a row is
 # missed, so its verdict is printed and the plot is still drawn; only a run that left no codes fails.
 SINE := build/sine/spec/adc_sine/typical
-sine: setup netlists
+sine: setup netlists extracted
 	@rm -rf build/sine build/sine.log
 	@echo "adc_sine at typical: four 16-sample segments side by side, about 35 minutes"
 	@signoff sim signoff/begtwin.toml adc_sine --corner typical --out build/sine -j 1 >build/sine.log 2>&1 & sim=$$!; \
@@ -43,21 +59,33 @@ sine: setup netlists
 
 # Wake-up with EN just ahead of the synchroniser's CKS edge and just after it, at every corner. The sign-off
 # runs only the later phase, which waits one more period; this takes about an hour of one core a corner.
-wakeup-phases: setup netlists
+wakeup-phases: setup netlists extracted
 	for corner in typical slow fast; do \
 	  signoff sim signoff/begtwin.toml adc_wakeup --corner $$corner --at lead=-3e-10,1e-10 --out build/wakeup-$$corner -j 2 \
 	    || echo "adc_wakeup at $$corner: a row missed or the run failed, see build/wakeup-$$corner"; \
 	done
 
 # Codes of both channels under CAL on the whole converter, at typical and slow, outside the sign-off.
-cal-codes: setup netlists
+cal-codes: setup netlists extracted
 	for corner in typical slow; do \
 	  signoff sim benches/cal_codes.toml cal_codes --corner $$corner --out build/cal-codes-$$corner -j 1 \
 	    || echo "cal_codes at $$corner: the row missed or the run failed, see build/cal-codes-$$corner"; \
 	done
 
-signoff: netlists
+# Each block's shortest bench at the crossings of the supply, temperature and passives ranges, outside
+# the sign-off; about three hours of one core, four runs at once
+CROSSED_BENCHES := channel_carry cal_probe clkcore_dcdl clkgen comparator bootsw bootsw_stress cdac
+CROSSED_CORNERS := slow_hot fast_hot_low fast_cold slow_bcs fast_wcs
+crossed: setup netlists extracted
+	@mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -L 1 sh -c 'signoff sim benches/crossed.toml $$0 --corner $$1 --samples 0 --out build/crossed/$$0-$$1 -j 1 \
+	    >build/crossed/$$0-$$1.log 2>&1 || echo "$$0 at $$1: a row missed or the run failed"'
+	grep -h '^row' build/crossed/*.log
+
+signoff: netlists extracted
 	signoff run signoff/begtwin.toml
+	signoff run signoff/clkcore.toml
 
 clean:
 	rm -rf build

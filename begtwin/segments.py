@@ -22,11 +22,17 @@ MEASURE = re.compile(r"(?m)^(power_mw|vrefp_droop_mv)\s*=\s*(\S+)")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed")
 
 
-def segment_deck(template, header, netlist, segment, signal_bin=None):
-    """The sine deck for one segment, with the corner's models and the cells."""
+def segment_deck(template, header, netlist, segment, signal_bin=None, defined=()):
+    """The sine deck for one segment, with the corner's models and the cells.
+
+    A block that the netlist already defines (the clock core from its layout) must not come in again from
+    the deck's own include of its SPICE, which would replace it without a word from ngspice.
+    """
     lines = template.read_text().split("\n")
     body = "\n".join(lines[1:])
     body = re.sub(r"(?m)^\.end\s*$", "", body)
+    for name in defined:
+        body = re.sub(rf"(?mi)^\.include\s+spice/{re.escape(name)}\.spice\s*$", f"* {name} from the netlist", body)
     body = re.sub(r"(?m)^\.include\s+spice/", f".include {ROOT}/spice/", body)
     body, count = re.subn(r"(?m)^\.param segment=0 ", f".param segment={segment} ", body)
     if count != 1:
@@ -38,12 +44,17 @@ def segment_deck(template, header, netlist, segment, signal_bin=None):
     return f"{lines[0]}, segment {segment}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
+def subcircuits(netlist):
+    return re.findall(r"(?mi)^\.subckt\s+(\S+)", Path(netlist).read_text())
+
+
 def run_segments(template, header, netlist, folder, count, signal_bin=None):
+    defined = subcircuits(netlist)
     processes = []
     for segment in range(count):
         place = folder / f"segment{segment}"
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(segment_deck(template, header, netlist, segment, signal_bin))
+        (place / "run.sp").write_text(segment_deck(template, header, netlist, segment, signal_bin, defined))
         log = open(place / "run.log", "w")
         processes.append((place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log))
     progress(f"{count} segments started side by side in {folder}")

@@ -76,12 +76,21 @@ cwtopap topap 0 5f
 cwtopan topan 0 5f
 cwtopbp topbp 0 5f
 cwtopbn topbn 0 5f
+* routes around the clock core, as in spice/begtwin_core.spice
+crtopap topap 0 50f
+crtopan topan 0 50f
+crtopbp topbp 0 50f
+crtopbn topbn 0 50f
+crphida phida 0 15f
+crphidb phidb 0 15f
+crvip vip 0 20f
+crvin vin 0 20f
 
 * PROBE
 * The sampling instant is taken where PHIDA or PHIDB falls through VDD/2. The sampler's turn-off delay after
 * that point is the same for both channels and every code, so it drops out of every figure.
 .save v(phida) v(phidb) v(topap) v(topan) v(topbp) v(topbn)
-.save v(ck) v(vip) v(vin) v(xclkcore.xsbp.gate) v(xclkcore.xsbn.gate)
+.save v(ck) v(vip) v(vin)
 
 .tran 5p {tstop} 0 20p uic
 
@@ -96,11 +105,9 @@ let topbn = v(topbn)
 let ck = v(ck)
 let vip = v(vip)
 let vin = v(vin)
-let gatebp = v(xclkcore.xsbp.gate)
-let gatebn = v(xclkcore.xsbn.gate)
 set wr_singlescale
 set wr_vecnames
-wrdata cal_probe.txt phida phidb topap topan topbp topbn ck vip vin gatebp gatebn
+wrdata cal_probe.txt phida phidb topap topan topbp topbn ck vip vin
 * in batch mode ngspice would run the .tran card a second time after the control block
 quit
 .endc

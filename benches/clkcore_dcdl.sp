@@ -24,19 +24,20 @@ vca0 ca0 0 {vdd}
 vfa fa 0 {vdd}
 
 * channel B codes, one per clock cycle: three settling cycles, CB 0000 to 1111 at FB 0, FB 0 to 8 units
-* at CB 1000, then CB 1111 with eight units
-vcb3 cb3 0 pwl(0 0 55.50n 0 55.55n {vdd})
-vcb2 cb2 0 pwl(0 0 35.50n 0 35.55n {vdd} 55.50n {vdd} 55.55n 0 75.50n 0 75.55n {vdd} 95.50n {vdd} 95.55n 0 140.50n 0 140.55n {vdd})
-vcb1 cb1 0 pwl(0 0 25.50n 0 25.55n {vdd} 35.50n {vdd} 35.55n 0 45.50n 0 45.55n {vdd} 55.50n {vdd} 55.55n 0 65.50n 0 65.55n {vdd} 75.50n {vdd} 75.55n 0 85.50n 0 85.55n {vdd} 95.50n {vdd} 95.55n 0 140.50n 0 140.55n {vdd})
-vcb0 cb0 0 pwl(0 0 20.50n 0 20.55n {vdd} 25.50n {vdd} 25.55n 0 30.50n 0 30.55n {vdd} 35.50n {vdd} 35.55n 0 40.50n 0 40.55n {vdd} 45.50n {vdd} 45.55n 0 50.50n 0 50.55n {vdd} 55.50n {vdd} 55.55n 0 60.50n 0 60.55n {vdd} 65.50n {vdd} 65.55n 0 70.50n 0 70.55n {vdd} 75.50n {vdd} 75.55n 0 80.50n 0 80.55n {vdd} 85.50n {vdd} 85.55n 0 90.50n 0 90.55n {vdd} 95.50n {vdd} 95.55n 0 140.50n 0 140.55n {vdd})
-vfb7 fb7 0 pwl(0 0 135.50n 0 135.55n {vdd})
-vfb6 fb6 0 pwl(0 0 130.50n 0 130.55n {vdd})
-vfb5 fb5 0 pwl(0 0 125.50n 0 125.55n {vdd})
-vfb4 fb4 0 pwl(0 0 120.50n 0 120.55n {vdd})
-vfb3 fb3 0 pwl(0 0 115.50n 0 115.55n {vdd})
-vfb2 fb2 0 pwl(0 0 110.50n 0 110.55n {vdd})
-vfb1 fb1 0 pwl(0 0 105.50n 0 105.55n {vdd})
-vfb0 fb0 0 pwl(0 0 100.50n 0 100.55n {vdd})
+* at CB 1000, then CB 1111 with eight units. Each code changes 2.5 ns after a falling clock edge, because
+* at slow the edge is still inside the line 0.5 ns after it.
+vcb3 cb3 0 pwl(0 0 57.50n 0 57.55n {vdd})
+vcb2 cb2 0 pwl(0 0 37.50n 0 37.55n {vdd} 57.50n {vdd} 57.55n 0 77.50n 0 77.55n {vdd} 97.50n {vdd} 97.55n 0 142.50n 0 142.55n {vdd})
+vcb1 cb1 0 pwl(0 0 27.50n 0 27.55n {vdd} 37.50n {vdd} 37.55n 0 47.50n 0 47.55n {vdd} 57.50n {vdd} 57.55n 0 67.50n 0 67.55n {vdd} 77.50n {vdd} 77.55n 0 87.50n 0 87.55n {vdd} 97.50n {vdd} 97.55n 0 142.50n 0 142.55n {vdd})
+vcb0 cb0 0 pwl(0 0 22.50n 0 22.55n {vdd} 27.50n {vdd} 27.55n 0 32.50n 0 32.55n {vdd} 37.50n {vdd} 37.55n 0 42.50n 0 42.55n {vdd} 47.50n {vdd} 47.55n 0 52.50n 0 52.55n {vdd} 57.50n {vdd} 57.55n 0 62.50n 0 62.55n {vdd} 67.50n {vdd} 67.55n 0 72.50n 0 72.55n {vdd} 77.50n {vdd} 77.55n 0 82.50n 0 82.55n {vdd} 87.50n {vdd} 87.55n 0 92.50n 0 92.55n {vdd} 97.50n {vdd} 97.55n 0 142.50n 0 142.55n {vdd})
+vfb7 fb7 0 pwl(0 0 137.50n 0 137.55n {vdd})
+vfb6 fb6 0 pwl(0 0 132.50n 0 132.55n {vdd})
+vfb5 fb5 0 pwl(0 0 127.50n 0 127.55n {vdd})
+vfb4 fb4 0 pwl(0 0 122.50n 0 122.55n {vdd})
+vfb3 fb3 0 pwl(0 0 117.50n 0 117.55n {vdd})
+vfb2 fb2 0 pwl(0 0 112.50n 0 112.55n {vdd})
+vfb1 fb1 0 pwl(0 0 107.50n 0 107.55n {vdd})
+vfb0 fb0 0 pwl(0 0 102.50n 0 102.55n {vdd})
 
 * DUT
 .include spice/clkcore.spice
@@ -53,6 +54,15 @@ xcbp topbp bot bot bot bot bot bot bot bot bot 0 cdac
 xcbn topbn bot bot bot bot bot bot bot bot bot 0 cdac
 xsara phida sara vdd 0 sg13g2_inv_1
 xsarb phidb sarb vdd 0 sg13g2_inv_1
+* routes around the clock core, as in spice/begtwin_core.spice
+cwtopap topap 0 50f
+cwtopan topan 0 50f
+cwtopbp topbp 0 50f
+cwtopbn topbn 0 50f
+cwphida phida 0 15f
+cwphidb phidb 0 15f
+cwvip vip 0 20f
+cwvin vin 0 20f
 
 * MEASURES
 * The delay runs from the falling clock at the DCDL input to the gate of sampler BP falling
@@ -60,7 +70,7 @@ xsarb phidb sarb vdd 0 sg13g2_inv_1
 * because the boost capacitors leave the operating point without a unique solution.
 .control
 save v(phib) v(xdut.xsbp.gate) v(vdd)
-tran 10p 146n uic
+tran 10p 148n uic
 let half = vecmax(v(vdd))/2
 let delay = vector(26)
 let k = 0

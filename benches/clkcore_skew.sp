@@ -50,6 +50,15 @@ xcbp topbp bot bot bot bot bot bot bot bot bot 0 cdac
 xcbn topbn bot bot bot bot bot bot bot bot bot 0 cdac
 xsara phida sara vdd 0 sg13g2_inv_1
 xsarb phidb sarb vdd 0 sg13g2_inv_1
+* routes around the clock core, as in spice/begtwin_core.spice
+cwtopap topap 0 50f
+cwtopan topan 0 50f
+cwtopbp topbp 0 50f
+cwtopbn topbn 0 50f
+cwphida phida 0 15f
+cwphidb phidb 0 15f
+cwvip vip 0 20f
+cwvin vin 0 20f
 * signal switches, off with phiS low under no input
 xssp vip sigp phis vdd 0 bootsw
 xssn vin sign phis vdd 0 bootsw

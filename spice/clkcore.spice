@@ -15,17 +15,4 @@ xsbn VIN TOPBN PHIDB VDD VSS bootsw
 * CALIBRATION EDGE
 xprsw EDGEP EDGEN POL CAL VIP VIN VDD VSS prsw
 
-* WIRE LOADS
-* Plain capacitors estimated from the floorplan, until the extracted layout replaces this level.
-* VIP and VIN run about 200 um from the axis to four samplers and the signal switches.
-cvip VIP VSS 40f
-cvin VIN VSS 40f
-* PHIDA and PHIDB run about 150 um to two samplers and the SAR logic of their channel.
-cphida PHIDA VSS 25f
-cphidb PHIDB VSS 25f
-* top plates, sampler to the CDAC array
-ctopap TOPAP VSS 50f
-ctopan TOPAN VSS 50f
-ctopbp TOPBP VSS 50f
-ctopbn TOPBN VSS 50f
 .ends clkcore

@@ -238,6 +238,16 @@ def test_segment_deck_sets_its_segment(tmp_path):
     assert deck.rstrip().endswith(".end") and deck.count("\n.end\n") == 1
 
 
+def test_segment_deck_leaves_out_a_block_the_netlist_defines(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt begtwin_core A B\n.ends begtwin_core\n.SUBCKT other C\n.ends other\n")
+    assert segments.subcircuits(netlist) == ["begtwin_core", "other"]
+    deck = segments.segment_deck(CASES / "segment_template.sp", "/h.spice", "/n.spice", 0, None, ["begtwin_core"])
+    assert "spice/begtwin_core.spice" not in deck
+    kept = segments.segment_deck(CASES / "segment_template.sp", "/h.spice", "/n.spice", 0, None, ["other"])
+    assert f".include {segments.ROOT}/spice/begtwin_core.spice" in kept
+
+
 def test_segment_deck_without_a_segment_fails(tmp_path):
     broken = tmp_path / "broken.sp"
     broken.write_text((CASES / "segment_template.sp").read_text().replace(".param segment=0 ", ".param part=0 "))

@@ -1,3 +1,0 @@
-source ../../layout/prsw.tcl
-draw_prsw
-quit -noprompt
