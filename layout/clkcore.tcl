@@ -219,7 +219,7 @@ proc draw_dcdl {} {
     set cap [dcdl_device sg13_lv_nmos w 0.27 l 0.13 nf 1 topc 1 botc 0]
     set mn1 [dcdl_device sg13_lv_nmos w 1.5 l 0.13 nf 1 topc 1 botc 0]
     set mn2 [dcdl_device sg13_lv_nmos w 2.0 l 0.13 nf 1 topc 1 botc 0]
-    set mp1 [dcdl_device sg13_lv_pmos w 1.7 l 0.13 nf 2 topc 0 botc 1]
+    set mp1 [dcdl_device sg13_lv_pmos w 1.65 l 0.13 nf 2 topc 0 botc 1]
     set mp2 [dcdl_device sg13_lv_pmos w 2.0 l 0.13 nf 2 topc 0 botc 1]
 
     set x_end [expr {$dcdl_x0 + $dcdl_slots * $dcdl_pitch}]
@@ -273,7 +273,7 @@ proc draw_dcdl {} {
 
     # inverters
     dcdl_inverter $mn2 $mp2 2.0 2.0 $c2
-    dcdl_inverter $mn1 $mp1 1.5 1.7 $c1
+    dcdl_inverter $mn1 $mp1 1.5 1.65 $c1
 
     # well tie on VDD, 1 um wide for NBL.a
     dcdl_rect nwell 0.1 3.59 [expr {$c1 + 0.97}] 6.21
