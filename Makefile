@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes crossed signoff clean
+.PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -71,6 +71,13 @@ cal-codes: setup netlists extracted
 	  signoff sim benches/cal_codes.toml cal_codes --corner $$corner --out build/cal-codes-$$corner -j 1 \
 	    || echo "cal_codes at $$corner: the row missed or the run failed, see build/cal-codes-$$corner"; \
 	done
+
+# The 64-sample record with two other coherent tones at typical, both side by side, outside the sign-off
+other-tones: setup netlists extracted
+	for bin in 13 23; do \
+	  signoff sim benches/tones.toml adc_sine_bin$$bin --corner typical --out build/tones-$$bin -j 1 \
+	    >build/tones-$$bin.log 2>&1 & \
+	done; wait; grep -h 'sndr_db\|conversion_margin\|failed\|error' build/tones-*.log
 
 # Each block's shortest bench at the crossings of the supply, temperature and passives ranges, outside
 # the sign-off; about three hours of one core, four runs at once
