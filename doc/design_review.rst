@@ -113,8 +113,10 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
        DRC or LVS on the clock core.
      - A clkcore configuration of kind analog, built in every CI run, with the extracted rows pending until
        then.
-     - The clock core layout and its configuration are not built yet. The pending row clkcore_layout names
-       sndr_typical, dcdl_range and dcdl_fine_step as judged on the clkcore schematic until then.
+     - Built. signoff/clkcore.toml (kind analog) runs DRC, LVS and extraction on clkcore and on each of its
+       leaves in every CI run, with the row clkcore_range on Magic's extraction, and a planted layout fault
+       (coarse-code labels in reverse order) that LVS catches. Every bench of signoff/begtwin.toml takes
+       clkcore from its layout, with identical parallel devices merged (doc/notes/layout-clkcore.md).
    * - D4
      - serious
      - With CAL falling and CALDONE rising on the same CK edge, the first word marked valid is the last

@@ -17,15 +17,24 @@ digitally controlled delay line (DCDL) trims the skew.
   CK ──► caldrv (ahead of the chain) ──► prsw (crossbar by POL, line drivers on CAL) ──► VIP, VIN (the samplers' input)
 ```
 
-The clock core is both DCDLs, the four channel samplers and prsw. The calibration engine and output path
-(begtwin_ctrl) and the real-number model are not built yet.
+The clock core is both DCDLs, the four channel samplers and prsw. It is the one drawn block, and every bench
+simulates it from its extracted layout. The calibration engine and output path (begtwin_ctrl) and the
+real-number model are not built yet.
 
 | Block | Kind | File |
 |---|---|---|
 | bootsw, cdac, cdacdrv, comparator, sarlogic, dcdl, clkgen, caldrv, prsw | xschem leaf | cells/NAME.sch |
 | channel, clkcore, begtwin_core | SPICE | spice/NAME.spice |
+| clock core layout (dcdl, bootsw, prsw and their placement) | Magic script | layout/clkcore.tcl |
 | benches | ngspice decks | benches/NAME.sp |
-| measurement code | numpy | begtwin/ |
+| measurement code, netlist merge | numpy, Python | begtwin/ |
+
+![clock core layout](doc/clkcore_layout.png)
+
+The clock core (about 300 um by 91 um) has prsw on the axis, the four samplers beside it with their boost
+capacitors at the corners, and the DCDLs outside. VIP and VIN run from the axis to the four samplers with
+equal lengths, and channel B is channel A mirrored (doc/notes/layout-clkcore.md). The picture is drawn by
+layout/plot.py from the GDS of `signoff extract`.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # Layout of bootsw
 
-The sampler is drawn by layout/bootsw.tcl (proc draw_bootsw) from the kit's Magic generators, with wires painted in Metal1 and Metal2. The cell is 46.07 um wide and 24.60 um tall (1133.3 um²), with its origin at the lower-left corner. It is placed four times in the clock core, twice mirrored. Nothing in it depends on orientation, so its mirror image is as good as the cell.
+The sampler is drawn by proc draw_bootsw in layout/clkcore.tcl from the kit's Magic generators, with wires painted in Metal1 and Metal2. The cell is 46.07 um wide and 24.60 um tall (1133.3 um²), with its origin at the lower-left corner. It is placed four times in the clock core, twice mirrored. Nothing in it depends on orientation, so its mirror image is as good as the cell.
 
 ## Floorplan
 

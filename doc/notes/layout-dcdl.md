@@ -1,10 +1,10 @@
 # DCDL layout
 
-The DCDL is drawn by layout/dcdl.tcl (proc draw_dcdl) from the kit's Magic generators. It is 72.5 um wide and 6.9 um high (500 um2), with its origin at the lower-left corner. The figures below come from `signoff run work/dcdl.toml --only drc,lvs,pex` and `signoff extract work/dcdl.toml dcdl` on the drawn cell. work/dcdl.toml is a private analog configuration with dcdl alone, and it is not in git.
+The DCDL is drawn by proc draw_dcdl in layout/clkcore.tcl from the kit's Magic generators. It is 72.5 um wide and 6.9 um high (500 um2), with its origin at the lower-left corner. The figures below come from `signoff run work/dcdl.toml --only drc,lvs,pex` and `signoff extract work/dcdl.toml dcdl` on the drawn cell. work/dcdl.toml is a private analog configuration with dcdl alone, and it is not in git.
 
 ## Floorplan
 
-- The two inverters sit at the left end. MN1 and MN2 are single-finger NMOS on a substrate tie along the bottom edge, and MP1 and MP2 are two-finger PMOS (1.5 um and 2 um fingers) in one n-well with a 1 um wide well tie on VDD at the left.
+- The two inverters sit at the left end. MN1 and MN2 are single-finger NMOS on a substrate tie along the bottom edge, and MP1 and MP2 are two-finger PMOS (1.65 um and 2 um fingers) in one n-well with a 1 um wide well tie on VDD at the left.
 - The capacitor units form two rows of 59 slots at a pitch of 1.1 um. The rows share one VSS rail in the middle, and the lower row is mirrored about it. Every unit is the same slice: the capacitor next to the rail, the switch beyond it, the switch drain on a Metal2 MID track over the switch contacts.
 - The lower row holds C3 (56 units). The upper row holds C2, C1, C0 and F0 to F7 in that order, with the schematic dummies SFDL and SFDR at its ends. The lower row has one all-VSS dummy at its left end and two at its right end.
 - Each code bit is one block. Its SC node is a Metal1 strap that runs on from unit to unit, and its gate strap does the same, so every unit carries one pitch of SC strap. A unit at the end of a block, and each fine unit, gets a strap that stops 0.21 um short of the next unit. Only the last C3 unit and SFDR, which are followed by a dummy or the row end, have their own piece of strap alone.
@@ -45,7 +45,7 @@ Capacitance only, from `signoff extract work/dcdl.toml dcdl` on the layout. The 
 
 Of the 34.07 fF on MID, 15.05 fF couples to the SC and SF nodes and so switches with the code in proportion to the unit count. The rest is fixed: 8.74 fF to the code lines, 8.70 fF to VSS and 1.6 fF to VDD, IN and OUT. The schematic has no wire load on MID, so the delay at code 0 will rise in the extracted run. No simulation of the extracted netlist was run for this note.
 
-Each unit's SC node also carries about 0.31 fF of wiring to nets other than MID (0.33 fF on a fine unit), and that wiring switches with the bit on top of the device capacitance. The fine step, 0.96 ps at slow on the schematic against a limit of 1 ps, will therefore grow in the extracted run. We have not simulated it, so the size of the change is open, and the row is at risk until the extracted clkcore is run. A strap in Metal2 was tried in place of the Metal1 one. It cut that wiring by 15 % but doubled the coupling to MID (47 fF on MID), so the Metal1 strap was kept.
+Each unit's SC node also carries about 0.31 fF of wiring to nets other than MID (0.33 fF on a fine unit), and that wiring switches with the bit on top of the device capacitance. The fine step, 0.96 ps at slow on the schematic against a limit of 1 ps, grew to 1.05 ps at slow in the first clkcore_dcdl run on the extracted core, so MP1 was widened from 3 um to 3.3 um (doc/notes/layout-clkcore.md). A strap in Metal2 was tried in place of the Metal1 one. It cut that wiring by 15 % but doubled the coupling to MID (47 fF on MID), so the Metal1 strap was kept.
 
 Magic gives one capacitor device a source area of 63 um2 (the VSS diffusion of the array lumped onto it). Its drain, source and bulk are all on VSS, so it changes no simulated current.
 

@@ -1,6 +1,6 @@
 # prsw layout
 
-prsw is drawn by `draw_prsw` in layout/prsw.tcl from the kit's sg13g2_stdcell layouts and its sg13_lv_pmos and sg13_lv_nmos generators. The cell is 32.0 um by 24.4 um (780.8 um2) with its origin at the lower left. The upper half drives VIP and the lower half drives VIN. The lower half is the upper half mirrored about the horizontal centre line at y = 12.2 um. The schematic (cells/prsw.sch) is unchanged.
+prsw is drawn by `draw_prsw` in layout/clkcore.tcl from the kit's sg13g2_stdcell layouts and its sg13_lv_pmos and sg13_lv_nmos generators. The cell is 32.0 um by 24.4 um (780.8 um2) with its origin at the lower left. The upper half drives VIP and the lower half drives VIN. The lower half is the upper half mirrored about the horizontal centre line at y = 12.2 um. The schematic (cells/prsw.sch) is unchanged.
 
 ## Floorplan
 
@@ -47,7 +47,7 @@ The checks were run with `signoff run work/prsw.toml --only drc,lvs,pex -v`. wor
 
 The per-net capacitances above are sums over the coupling capacitors of that pex netlist (build/signoff/prsw/netlists/prsw.spice). We also ran the pex check with parasitics = "rc" in a copy of the configuration (work/prsw_rc.toml). We then solved the resistor network of each supply net between a pin and the source terminals of the driver transistors, with the terminals shorted together. This gives 3.3 ohm from the lower VDD pin to the VIN PMOS and 4.2 ohm to the VIP PMOS. VSS gives 2.1 ohm to the VIN NMOS and 2.4 ohm to the VIP NMOS. The signed-off extraction is capacitance only, so these resistances do not appear in any simulation.
 
-To rebuild the cell alone, run `mkdir -p build/layout && cd build/layout && magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/prsw_run.tcl`. The generated device cells and the standard cells are saved next to prsw.mag. The standard cells keep a reference to the kit GDS.
+`make layout` rebuilds it with the rest of the clock core. The generated device cells and the standard cells are saved next to prsw.mag in build/layout. The standard cells keep a reference to the kit GDS.
 
 ## Failures met
 
