@@ -7,7 +7,8 @@ PYTHON ?= python3
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed signoff clean
+.PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
+  engine-reset engine-synth signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -89,6 +90,41 @@ crossed: setup netlists extracted
 	  xargs -P 4 -L 1 sh -c 'signoff sim benches/crossed.toml $$0 --corner $$1 --samples 0 --out build/crossed/$$0-$$1 -j 1 \
 	    >build/crossed/$$0-$$1.log 2>&1 || echo "$$0 at $$1: a row missed or the run failed"'
 	grep -h '^row' build/crossed/*.log
+
+# Calibration engine in Icarus: the self-checking testbench around the model and the reset test. Both are
+# compiled afresh on every call. The kit's cell models are read as libraries for the engine's clock gate, and
+# Icarus's notes on their edge-sensitive ifnone paths are dropped from the log. engine-bench and engine-reset
+# fail only when the simulation could not run, so that signoff judges their figures; engine fails on any.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+ICARUS := iverilog -g2012 -l $(STDCELL)/verilog/sg13g2_stdcell.v -l $(STDCELL)/verilog/sg13g2_udp.v
+ICARUS_NOTES := sorry: ifnone with an edge-sensitive path
+
+engine-bench:
+	@mkdir -p build/engine
+	@set -o pipefail; $(ICARUS) -o build/engine/engine_bench.vvp rtl/begtwin_ctrl.sv model/begtwin_model.sv \
+	  tb/engine_bench.sv 2>&1 | { grep -v '$(ICARUS_NOTES)' || true; }
+	@set -o pipefail; vvp -n build/engine/engine_bench.vvp | tee build/engine/engine_bench.log
+	@grep -q '^failures = [0-9]' build/engine/engine_bench.log
+
+engine-reset:
+	@mkdir -p build/engine
+	@set -o pipefail; $(ICARUS) -o build/engine/engine_reset.vvp rtl/begtwin_ctrl.sv tb/engine_reset.sv 2>&1 | \
+	  { grep -v '$(ICARUS_NOTES)' || true; }
+	@set -o pipefail; vvp -n build/engine/engine_reset.vvp | tee build/engine/engine_reset.log
+	@grep -q '^unknown_outputs = [0-9]' build/engine/engine_reset.log
+
+engine: engine-bench engine-reset
+	@grep -q '^failures = 0$$' build/engine/engine_bench.log || { echo "engine_bench: failed checks"; exit 1; }
+	@grep -q '^unknown_outputs = 0$$' build/engine/engine_reset.log || { echo "engine_reset: unknown outputs"; exit 1; }
+
+# The engine read by yosys and synthesised for a count of cells; a latch left by the RTL fails the target.
+ENGINE_SYNTH := read_liberty -lib $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/begtwin_ctrl.sv; \
+  synth -top begtwin_ctrl; select -assert-none t:$$_DLATCH* t:$$_SR* t:$$dlatch* t:$$sr; \
+  tee -o build/engine/synth_stat.txt stat
+engine-synth:
+	@mkdir -p build/engine
+	yosys -q -l build/engine/synth.log -p '$(ENGINE_SYNTH)'
+	@sed -n '/cells$$/,/^$$/p' build/engine/synth_stat.txt
 
 signoff: netlists extracted
 	signoff run signoff/begtwin.toml
