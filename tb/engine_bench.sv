@@ -85,10 +85,6 @@ module engine_bench;
   logic correction_known;
   logic cal_seen;
 
-  function automatic integer thermometer_units(input logic [7:0] code);
-    thermometer_units = $countones(code);
-  endfunction
-
   // Sum of DA - DB over the 16 captures that end with the latest, all of which must be samples taken under
   // the setting that has just ended.
   task automatic check_half(input logic pol, input logic [3:0] cb, input logic [7:0] fb, output integer sum);
@@ -272,6 +268,8 @@ module engine_bench;
     previous_done = 1'b0;
   endtask
 
+  real wake_time, cal_time_ns;
+
   task automatic calibrate(input real skew_ps, input real offset_difference_mv, input integer seed);
     sleep();
     model.skew_ps = skew_ps;
@@ -283,7 +281,10 @@ module engine_bench;
     model.input_dc_v = 0.5;
     model.input_amplitude_v = 0.0;
     context_text = $sformatf("skew %0.2f ps, offset difference %0.1f mV", skew_ps, offset_difference_mv);
-    #10 EN = 1'b1;
+    // EN steps through the CK period from run to run. At 0.2 ns after a rising edge the core's synchroniser
+    // still takes it on that edge and the engine's does not, so the engine misses the core's first code.
+    #(22.2 - 1.9 * (seed % 12)) EN = 1'b1;
+    wake_time = $realtime;
     fork : wait_done
       @(posedge CALDONE) disable wait_done;
       begin
@@ -292,6 +293,7 @@ module engine_bench;
         disable wait_done;
       end
     join
+    cal_time_ns = $realtime - wake_time;
     repeat (12) @(posedge CK);
     @(negedge CK);
     if (valid_words == 0) fail("no valid word after the calibration");
@@ -336,6 +338,7 @@ module engine_bench;
 
   // SKEW SWEEP
   real worst_skew_ps, worst_offset_lsb, skew_ps, offset_mv, residual_skew, residual_offset;
+  real worst_cal_time_ns;
   integer worst_conversions, run;
 
   initial begin
@@ -356,6 +359,7 @@ module engine_bench;
     worst_skew_ps = 0.0;
     worst_offset_lsb = 0.0;
     worst_conversions = 0;
+    worst_cal_time_ns = 0.0;
     run = 0;
     for (offset_mv = -10.0; offset_mv <= 10.5; offset_mv += 10.0) begin
       for (skew_ps = -30.0; skew_ps <= 30.5; skew_ps += 5.0) begin
@@ -363,13 +367,14 @@ module engine_bench;
         calibrate(skew_ps, offset_mv, run);
         residual_skew = model.skew_now_ps();
         residual_offset = (model.offset_a_signal_mv - model.offset_b_signal_mv) / LSB_MV - bench_correction / 4.0;
-        $display("run %0d: skew %6.2f ps, offset difference %5.1f mV: CB %b FB %b, residual skew %6.3f ps, correction %0.2f LSB, residual offset %6.3f LSB, conversions %0d and %0d",
+        $display("run %0d: skew %6.2f ps, offset difference %5.1f mV: CB %b FB %b, residual skew %6.3f ps, correction %0.2f LSB, residual offset %6.3f LSB, conversions %0d and %0d, EN to CALDONE %0.1f ns",
                  run, skew_ps, offset_mv, CB, FB, residual_skew, bench_correction / 4.0, residual_offset,
-                 cal_conversions[0], cal_conversions[1]);
+                 cal_conversions[0], cal_conversions[1], cal_time_ns);
         if ($abs(residual_skew) > 2.0) fail($sformatf("residual skew %0.3f ps after calibration", residual_skew));
         if ($abs(residual_offset) > 0.5) fail($sformatf("residual offset %0.3f LSB after calibration", residual_offset));
         if ($abs(residual_skew) > worst_skew_ps) worst_skew_ps = $abs(residual_skew);
         if ($abs(residual_offset) > worst_offset_lsb) worst_offset_lsb = $abs(residual_offset);
+        if (cal_time_ns > worst_cal_time_ns) worst_cal_time_ns = cal_time_ns;
         if (cal_conversions[0] > worst_conversions) worst_conversions = cal_conversions[0];
         if (cal_conversions[1] > worst_conversions) worst_conversions = cal_conversions[1];
       end
@@ -378,6 +383,7 @@ module engine_bench;
     $display("residual_skew_ps = %0.3f", worst_skew_ps);
     $display("offset_residual_lsb = %0.3f", worst_offset_lsb);
     $display("cal_conversions = %0d", worst_conversions);
+    $display("cal_time_us = %0.3f", worst_cal_time_ns / 1000.0);
     $display("failures = %0d", failures);
     $finish;
   end
