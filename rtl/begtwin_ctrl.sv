@@ -69,15 +69,15 @@ module begtwin_ctrl (
 
   logic last_slot;
   logic signed [13:0] sum_neg_final;
-  logic signed [14:0] skew_sign;
+  logic signed [14:0] skew_sum;    // S+ less S-, 16 K times the skew
   logic b_early;
   logic signed [17:0] offset_sum_final;
   logic [3:0] trial;
 
   assign last_slot = slot == 5'(SLOTS - 1);
   assign sum_neg_final = sum_neg + 14'(term);
-  assign skew_sign = 15'(sum_pos) - 15'(sum_neg_final);
-  assign b_early = skew_sign > 0;
+  assign skew_sum = 15'(sum_pos) - 15'(sum_neg_final);
+  assign b_early = skew_sum > 0;
   assign offset_sum_final = offset_sum + 18'(sum_pos) + 18'(sum_neg_final);
   assign trial = 4'b1000 >> iteration[1:0];
 
