@@ -95,6 +95,7 @@ crossed: setup netlists extracted
 # compiled afresh on every call. The kit's cell models are read as libraries for the engine's clock gate, and
 # Icarus's notes on their edge-sensitive ifnone paths are dropped from the log. engine-bench and engine-reset
 # fail only when the simulation could not run, so that signoff judges their figures; engine fails on any.
+# ENGINE_BENCH_ARGS=+skew_step_ps=0.25 runs the skew sweep in the steps of the model's rows (about 80 s).
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 ICARUS := iverilog -g2012 -l $(STDCELL)/verilog/sg13g2_stdcell.v -l $(STDCELL)/verilog/sg13g2_udp.v
 ICARUS_NOTES := sorry: ifnone with an edge-sensitive path
@@ -103,7 +104,7 @@ engine-bench:
 	@mkdir -p build/engine
 	@set -o pipefail; $(ICARUS) -o build/engine/engine_bench.vvp rtl/begtwin_ctrl.sv model/begtwin_model.sv \
 	  tb/engine_bench.sv 2>&1 | { grep -v '$(ICARUS_NOTES)' || true; }
-	@set -o pipefail; vvp -n build/engine/engine_bench.vvp | tee build/engine/engine_bench.log
+	@set -o pipefail; vvp -n build/engine/engine_bench.vvp $(ENGINE_BENCH_ARGS) | tee build/engine/engine_bench.log
 	@grep -q '^failures = [0-9]' build/engine/engine_bench.log
 
 engine-reset:
