@@ -25,7 +25,10 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
      - A coarse search with four fine units on leaves up to one coarse step on one side, which four units
        cannot reach: 2.4 ps at typical and 3.2 ps at slow against 2 ps.
      - Coarse search with no fine units, then the fine code set to four and stepped for eight iterations.
-     - model_residual_skew and engine_bench. Not built yet (pending).
+     - engine_bench checks the search order, built and met. Around the model at typical the worst residual
+       is 0.908 ps over -30 to +30 ps in 0.25 ps steps, up to one fine step, because the fine search ends
+       on either side of the crossing (doc/notes/engine.md). The row
+       model_residual_skew waits for the model bench (pending).
    * - R3
      - serious
      - The calibration edge reaches the top plate through the driver and sampler RC, so a replica-aligned
@@ -52,7 +55,7 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
      - serious
      - DOUT wraps when code 1023 meets a +5.75 LSB correction.
      - Both channels saturate to the common range from max(0, c) to min(1023, 1023 + c).
-     - engine_bench at codes 0 and 1023 with c = +5.75 and -5.75 LSB. Not built yet (pending).
+     - engine_bench at codes 0 and 1023 with c = +5.75 and -5.75 LSB, both orders. Built and met.
    * - R7
      - serious
      - 0.42 pC per MSB step behind 1 ohm and 1 nH with 100 pF of decoupling gives 2.4 LSB of error.
@@ -79,7 +82,8 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
      - minor
      - The discard at a polarity change depends on an unstated capture latency.
      - Capture two CK rising edges after the sample, the discard follows from it.
-     - engine_bench. Not built yet (pending).
+     - engine_bench checks that every half iteration is two discards and 16 codes sampled under its own
+       setting. Built and met.
    * - R12
      - minor
      - A divider toggling on the rising CK edge makes a 100 to 300 ps runt on phiA in B's track phase.
@@ -89,7 +93,8 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
      - minor
      - CAL set right after wake-up puts the first input code after the calibration.
      - CAL rises only after the first pair of codes.
-     - adc_wakeup runs with CAL low. The engine's order is not built yet (pending).
+     - adc_wakeup runs with CAL low. engine_bench checks that CAL rises only after a pair sampled with CAL
+       low. Built and met.
    * - D1
      - serious
      - The calibration edge crosses at VDD/2 (0.66 V at fast) while the signal sits at 0.5 V. With 1 %
@@ -121,7 +126,8 @@ cases D1 to D4. Each row names the bench, test or run that covers it and where i
        calibration sample.
      - DVALID rises with the first captured code whose sample was taken after CAL fell, the second capture
        after that edge. engine_bench checks that word against the input.
-     - Not built yet (pending, with the rule in begtwin_ctrl's description).
+     - engine_bench checks that the first valid word is the first code sampled after CAL fell and holds it
+       against the input. Built and met.
 
 Review of the first cut
 -----------------------

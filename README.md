@@ -18,7 +18,9 @@ digitally controlled delay line (DCDL) trims the skew.
 ```
 
 The clock core is both DCDLs, the four channel samplers and prsw. The calibration engine and output path
-(begtwin_ctrl) and the real-number model are not built yet.
+(begtwin_ctrl) runs in Icarus with a real-number model of the core. The model still takes its parameters from
+the figures below rather than from block simulations, and the engine has not been through the flow
+(doc/notes/engine.md).
 
 | Block | Kind | File |
 |---|---|---|
@@ -26,11 +28,15 @@ The clock core is both DCDLs, the four channel samplers and prsw. The calibratio
 | channel, clkcore, begtwin_core | SPICE | spice/NAME.spice |
 | benches | ngspice decks | benches/NAME.sp |
 | measurement code | numpy | begtwin/ |
+| begtwin_ctrl | SystemVerilog | rtl/begtwin_ctrl.sv |
+| real-number model | SystemVerilog | model/begtwin_model.sv |
+| engine testbenches | SystemVerilog, Icarus | tb/ |
 
 ## Results
 
 All figures are from schematic simulation (xschem netlists of the leaves with estimated wire loads on the long
-nets). No layout is drawn yet, so no figure is from an extracted netlist, and no figure comes from the model.
+nets). No layout is drawn yet, so no figure is from an extracted netlist. The two engine rows come from the RTL and the
+model in Icarus, and no other figure comes from the model.
 Unless a row names another run, a figure comes from one run of .ci/run in a clean clone on these circuits
 (its `signoff run signoff/begtwin.toml` writes build/signoff/begtwin/spec/table.md), called the sign-off run
 below. That run still had the wake-up bench with two converters and the calibration codes bench inside the
@@ -65,11 +71,14 @@ sign-off, and it had not finished when these figures were taken; rows marked (bl
 | comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
 | shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
 | phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
+| engine_bench_failures, RTL and model (`signoff sim`, no corner) | 0 | 0 | | | engine_bench |
+| engine_reset_unknowns, RTL (`signoff sim`, no corner) | 0 | 0 | | | engine_reset |
 
 The block runs are listed in doc/notes/cal-design.md (cal_codes) and doc/notes/integration.md (the mismatch
-rows of cdac and comparator_offset). The sign-off run gave the same figures as the block runs of channel_carry, cal_probe, bootsw_stress and clkgen to the digits shown.
+rows of cdac and comparator_offset). The engine rows are `signoff sim` runs of engine_bench and engine_reset,
+outside the sign-off run, and doc/notes/engine.md gives the skew sweep that engine_bench prints. The sign-off run gave the same figures as the block runs of channel_carry, cal_probe, bootsw_stress and clkgen to the digits shown.
 
-The model and begtwin_ctrl are not built and their rows stand in signoff/pending, with the slope of the
+The model rows and the engine's flow rows stand in signoff/pending, with the slope of the
 calibration edge at slow, the sampler's device voltage, channel B's comparator offset and the clock core
 layout. The record at typical reads 55.9 dB now that the PMOS holders of cdacdrv are sized for the drag that
 another weight's step puts on their bottom plates (doc/notes/chan-failures.md). doc/spectrum_typical.png is
@@ -89,6 +98,7 @@ Two commands do all the set-up on a fresh machine with the kit in $PDK_ROOT:
 ```
 make sine    # adc_sine at the typical corner, and doc/spectrum_typical.png
 make test    # the measurement code's tests
+make engine  # the engine's testbench around the model and its reset test in Icarus
 ```
 
 `make sine` runs the four segments side by side (about 35 minutes on an idle machine), says every two minutes
@@ -112,6 +122,7 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 | clkcore_skew | 30 seeds at typical | about 2 min with the 10 ps print step, 1 min with 100 ps |
 | comparator_offset | 30 seeds at typical | about 1 min |
 | bootsw_stress, clkgen, comparator, clkcore_dcdl, cdac | each corner, cdac also 30 seeds | 2 min or less |
+| engine_bench, engine_reset (Icarus, idle machine) | once, no corner | 4 s and under 1 s |
 
 That sign-off run, with two converters in the wake-up bench, cal_codes inside and signoff's default of one
 job a core, did not finish within 100 minutes, because the short benches queued behind the sine segments.

@@ -1,14 +1,15 @@
 # begtwin_ctrl
 
-begtwin_ctrl is the calibration engine and output path, written in SystemVerilog and hardened on
-sg13g2_stdcell. It is not built yet and stands in signoff/pending. This note fixes the rules that its bench
-must check.
+begtwin_ctrl is the calibration engine and output path, written in SystemVerilog, to be hardened on
+sg13g2_stdcell. The RTL is rtl/begtwin_ctrl.sv, and engine_bench checks the rules below around the
+real-number model (doc/notes/engine.md). It has not been through the flow, so its slack and routing rows stand
+in signoff/pending.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| CK, EN | in | master clock and wake |
+| CK, EN | in | master clock and wake, EN low also resets the engine |
 | DA[9:0], DONEA, DB[9:0], DONEB, PHA | in | core outputs |
 | CAL, POL | out | calibration path and polarity |
 | CB[3:0], FB[7:0] | out | channel B delay codes |

@@ -5,7 +5,8 @@ falling edges of a 40 MHz clock. It runs from 1.08 to 1.32 V and -20 to 85 C on 
 0.9 V reference from outside sets the full scale at 1.8 V peak to peak differential.
 
 Every figure here is from schematic simulation with estimated wire loads and names the bench that made it.
-The clock core is not drawn yet, so nothing is from an extracted layout, and the model is not built yet.
+The clock core is not drawn yet, so nothing is from an extracted layout, and no figure here comes from the
+real-number model.
 
 ## Ports
 
@@ -82,5 +83,5 @@ run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png
 - Under calibration the sampler's devices see up to 587 mV more than VDD, the cascode of its gate discharge
   worst (bootsw_stress, doc/notes/boot-overstress.md).
 - Channel B's comparator offset is 2.68 mV sigma at 0.5 V against a 2.4 mV budget (30 fixed seeds, typical).
-- The calibration engine, the output path and the real-number model are not built, and the clock core is not
-  drawn.
+- The calibration engine and output path run only in RTL with the real-number model, which does not yet take
+  its parameters from block simulations. The engine is not hardened, and the clock core is not drawn.

@@ -1,8 +1,10 @@
 # Real-number model
 
 The model is a real-number SystemVerilog description of the two channels that runs with begtwin_ctrl in
-Icarus Verilog. It is not built yet and stands in signoff/pending. This note fixes how it must take its
-parameters.
+Icarus Verilog (model/begtwin_model.sv). It runs with the engine in engine_bench on defaults typed from the
+typical figures of the README, and reads a parameter file in their place (doc/notes/engine.md). The command
+bench that writes that file from block simulations is not built yet, so the model rows stand in
+signoff/pending. This note fixes how it must take its parameters.
 
 - Every parameter comes from a block simulation at the same corner in the same CI run: offset, gain, CDAC
   weights, DCDL delay against code, the calibration edge's position and slope (cal_probe) and comparator noise.

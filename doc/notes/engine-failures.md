@@ -1,0 +1,39 @@
+# Engine and model failures
+
+Each entry gives the case, its cause, the fix and the run that shows it. All runs are Icarus runs of the RTL
+with the real-number model.
+
+## Saturation words judged against the next correction
+- Case: the first engine_bench run printed `failures = 2`, with DOUT 23 for A at code 0 and correction -23
+  (0 expected), and DOUT 0 for B at code 0 and correction +23 (23 expected).
+- Cause: the saturation task forced the new correction on the same falling edge on which the output monitor
+  judged the word captured under the old one, and the monitor read the new value.
+- Fix: the task forces the correction 1 ns after the falling edge. The same run printed `failures = 0` after it.
+
+## Parameter file lines read as table entries
+- Case: a model parameter file with the line `noise_mv 0.5` stopped the model with "unknown table noise_mv".
+- Cause: the line was read with the format `%s %d %f`, which took 0 as an index and .5 as the value.
+- Fix: each line is split into words first, and a line of three words is a table entry. A short model run
+  with `noise_mv 0.5`, `coarse_ps 3 16.0`, a comment and a blank line reads all of them, and files with
+  `noise_mv abc`, an unknown name or `coarse_ps 99 1` stop the run.
+
+## Comment lines not recognised
+- Case: the same file stopped at its comment line `# test`.
+- Cause: a string read into a vector is right-justified, so the top byte that was tested for `#` is zero.
+- Fix: the reader takes the highest non-zero byte as the first character.
+
+## Latch check that could not fail
+- Case: the first engine-synth target selected latches with `t:$*latch*`, which does not match yosys's
+  `$_DLATCH_P_`. A small module with always_latch passed it.
+- Cause: yosys matches cell types case-sensitively, and its gate-level latches are in capitals.
+- Fix: the target asserts that `t:$_DLATCH* t:$_SR* t:$dlatch* t:$sr` is empty. A copy of the engine with one
+  always_latch added fails `make engine-synth` with that selection, and the engine passes it.
+
+## First valid word held to 1 LSB
+- Case: the sweep in 0.25 ps steps (`make engine-bench ENGINE_BENCH_ARGS=+skew_step_ps=0.25`) printed
+  `failures = 2`. The first valid word read 792.00 LSB against 793.10 LSB, and 797.00 against 795.94, for the
+  0.5 V input.
+- Cause: comparator noise (0.372 mV rms a decision) moves a single word by more than one LSB now and then.
+  Both words equal the captured code plus the correction, so the engine was right.
+- Fix: the first valid word is held within 2 LSB of the input, as the first code after wake-up is, which
+  still tells it from the last calibration sample near code 512.

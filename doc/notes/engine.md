@@ -1,0 +1,174 @@
+# Calibration engine and real-number model
+
+begtwin_ctrl (rtl/begtwin_ctrl.sv) takes the codes of both channels on CK, runs the foreground skew calibration
+after wake-up and then delivers both channels interleaved on DOUT at 40 MS/s. The real-number model
+(model/begtwin_model.sv) stands in for begtwin_core around it in Icarus. Every figure in this note comes from
+the model, none from the schematic or a layout.
+
+## Sequence
+
+- EN is the engine's reset. While it is low the core is asleep and every register of the engine is cleared.
+  A two-flop synchroniser on CK releases the reset, so no separate reset input is needed.
+- A code is captured on the CK rising edge that starts its channel's next track phase, two rising edges after
+  its sample. At that edge PHA names the channel that now tracks, so the engine takes DA when PHA is high and
+  DB when it is low, and only while that channel's DONE is high.
+- CAL rises with the second captured code, so the first pair of codes is out and sampled with CAL low. POL
+  is high and CB is 1000 with no fine unit at that point.
+- Each half iteration is 18 captures. The first two are discarded. The first of them was sampled before the
+  change of POL or codes, the second keeps A and B paired. The other 16 (8 of A, 8 of B) are summed as DA
+  minus DB into S+ (POL high) or S- (POL low).
+- At the end of every iteration B counts as early when S+ minus S- is above zero. Iterations 1 to 4 binary
+  search CB from 1000 with FB at zero and keep the trial bit only while B is still early. FB is then set to
+  four units (00001111) and iterations 5 to 12 step it up by one unit when B is early and down by one unit
+  otherwise.
+- S+ plus S- of iterations 9 to 12 is added up, and that sum divided by 16 and rounded is the offset
+  correction in quarter LSB. It is added to B's codes.
+- After iteration 12 CAL falls and CALDONE rises on the same edge. The engine's clock stops from the next
+  edge, and CB, FB and the correction hold.
+- DVALID rises with the second capture after CAL fell, which is the first code sampled with CAL low. From then
+  on every capture gives a word with DVALID high.
+
+A whole calibration is 12 iterations of 36 captures, 216 conversions a channel, and takes 10.9 us from EN in
+the model.
+
+The output path clips both channels to the range that they share, from max(0, c) to min(1023, 1023 + c)
+with c the correction, so an input beyond full scale gives the same word on both channels and never wraps.
+
+The engine's clock passes through one sg13g2_lgcp_1 instance in the RTL, with GATE driven by not CALDONE.
+It is instantiated by hand rather than left to synthesis, because yosys does not infer clock gates. The reset
+synchroniser and the output path run on CK itself.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| CK | in | 40 MHz master clock |
+| EN | in | asynchronous wake, low resets the engine |
+| DA[9:0], DONEA | in | channel A code and done |
+| DB[9:0], DONEB | in | channel B code and done |
+| PHA | in | the channel that samples on the next falling CK edge (1 = A) |
+| CAL, POL | out | calibration path and polarity, registered on CK |
+| CB[3:0] | out | B's coarse delay code, 1000 after reset |
+| FB[7:0] | out | B's fine delay code, a thermometer code of eight units, registered |
+| DOUT[11:0] | out | code with two fractional bits (quarter LSB) |
+| DVALID | out | DOUT holds a calibrated word captured on this edge |
+| CALDONE | out | calibration finished, engine clock stopped |
+
+## Registers
+
+| Register | Bits | Clock | Function |
+|---|---|---|---|
+| wake | 2 | CK | reset synchroniser, cleared while EN is low |
+| first_codes | 2 | gated | captures before CAL rises |
+| slot | 5 | gated | capture within the half iteration, 0 and 1 are discards |
+| iteration | 4 | gated | 0 to 11 |
+| sum_pos, sum_neg | 14 signed | gated | S+ and S-, kept until the next half of the same polarity starts |
+| offset_sum | 18 signed | gated | S+ plus S- of the last four iterations |
+| correction | 13 signed | gated | offset correction in quarter LSB |
+| CAL, POL, CB, FB, CALDONE | 15 | gated | outputs |
+| DOUT, DVALID, flushed | 14 | CK | output path, flushed marks that the last calibration sample has gone |
+
+`make engine-synth` reads the RTL with read_slang in yosys and runs `synth -top begtwin_ctrl`. It gave 958
+generic cells, 100 flip-flops and the clock gate, with no latch (the target fails on any latch cell). The
+engine has not been through the OpenROAD flow.
+
+## Model
+
+Each channel samples at its own instant, which is the CKS falling edge plus a fixed phase delay plus its
+DCDL delay from the delay tables, and plus or minus its share of the initial skew. A holds CA 0111 and FA
+with all eight units from its ports. Without CAL the channel samples the differential input, a sine plus DC
+evaluated at the instant. Under CAL it samples the calibration edge, a ramp of slope K that crosses zero at
+a fixed time after B's instant at CB 1000 with no fine unit, is negated with POL low and is clipped at
+plus and minus VREF. The crossing does not move with either channel's code or skew. The channel then adds its
+comparator offset (the value at VDD/2 under CAL, the one at 0.5 V otherwise), multiplies by its gain and
+converts by monotonic switching with its nine CDAC weights and the dummy unit, adding seeded Gaussian noise
+to every decision when noise_on is set. The code is unknown from the sampling instant until DONE.
+
+Every parameter is a variable of the model with a typical default, and a file given as
+`+model_parameters=FILE` replaces any of them at time zero. A line holds a name and a value, or a table name,
+an index and a value, and `#` starts a comment. An unknown name, an index out of range or a line that does not
+parse stops the run.
+
+| Parameter | Default | Source of the default |
+|---|---|---|
+| vref | 0.9 V | the bench's reference |
+| cks_delay_ns | 0.397 | CK falling to CKS falling, clkgen at typical |
+| phase_delay_ns | 0.310 | CK falling to the latest sampling edge (0.795 ns, clkgen at typical) less the chain and B's longest delay |
+| conversion_ns | 18.7 | sampling instant to DONE, from the 18.1 ns conversion margin of adc_sine at typical |
+| coarse_ps[0:15], fine_ps[0:8] | 5.44 ps and 0.777 ps a step | dcdl range of 87.8 ps at typical, with a coarse step of seven fine units |
+| weight_a, weight_b [0:8], dummy_a, dummy_b | 1 to 256, 1 | nominal CDAC |
+| gain_a, gain_b | 1 | nominal |
+| offset_{a,b}_{signal,cal}_mv | 0 | set by each bench |
+| slope_pos_v_per_ns, slope_neg_v_per_ns | 3.21, 3.22 | cal_probe at typical |
+| crossing_pos_ps, crossing_neg_ps | -1.8, 3.5 | cal_probe at typical |
+| noise_mv, noise_on, seed | 0.372, 1, 1 | comparator noise at typical (.noise estimate) |
+| skew_ps, skew_share_a | 0, 0.5 | B's instant less A's at equal codes, half of it moving A |
+
+## Testbenches
+
+`make engine` compiles both benches with iverilog -g2012 (with the kit's cell models as libraries for the
+clock gate), runs them and fails if any check failed or any output was unknown. The command benches
+engine_bench and engine_reset in signoff/begtwin.toml run the same benches through `make engine-bench` and
+`make engine-reset`, and give the figures of the locked rows engine_bench_failures and
+engine_reset_unknowns.
+
+tb/engine_bench.sv records every captured code with the POL, CAL, CB and FB that the model saw at its sample,
+and checks:
+- that CAL rises only after a pair of codes (one of each channel) sampled with CAL low is out, with POL high,
+  CB 1000 and FB zero;
+- that every half iteration is 18 captures and that the 16 summed codes (8 of A) were all sampled under the
+  setting that the half measures, and that the engine's S+ and S- equal the bench's sums;
+- the search order: the first iteration at CB 1000, each coarse trial bit kept or cleared by the sign of the
+  bench's S+ minus S-, FB at 00001111 after four iterations and one unit up or down after each later one;
+- that CAL falls and CALDONE rises after exactly 12 iterations, that nothing changes after CALDONE and that
+  the engine's gated clock has no edge after it;
+- that the first DVALID word is the first code sampled after CAL fell, within 2 LSB of the input plus A's
+  offset, that DVALID stays high from then on and that every valid word equals the captured code plus the
+  bench's own correction, clipped to the common range;
+- saturation with the correction forced to +5.75 and -5.75 LSB, at inputs of +0.95 and -0.95 V, in the order
+  +5.75 then -5.75 and again -5.75 then +5.75, so that both A after B and B after A are seen. Every word must
+  be the end of the common range and A and B must agree;
+- a residual skew of at most 2 ps and an offset residual of at most 0.5 LSB after every calibration of the
+  sweep.
+
+The EN edge moves through the CK period from run to run. In three runs of the default sweep it lands 0.2 ns
+after a rising edge, where the core's synchroniser takes it and the engine's does not, so the engine misses
+the first code and starts from the second and third.
+
+The sweep calibrates at initial skews from -30 to +30 ps in 5 ps steps at offset differences of -10, 0 and
++10 mV (half on each channel, the same at both common modes), with comparator noise on and the model at its
+defaults. `make engine-bench ENGINE_BENCH_ARGS=+skew_step_ps=0.25` runs it in 0.25 ps steps.
+
+tb/engine_reset.sv holds EN low for three CK periods, then raises it with both DONE low and the codes unknown,
+and prints every output that was X or Z at any of the falling edges it looked at.
+
+## Results
+
+All figures are from the model at its typical defaults, from runs of `make engine` and of the sweep in
+0.25 ps steps on the code of commit 6891c5c.
+
+| Figure | default sweep (5 ps) | sweep in 0.25 ps steps |
+|---|---|---|
+| failures | 0 | 0 |
+| residual_skew_ps, worst | 0.908 | 0.908 |
+| offset_residual_lsb, worst | 0.311 | 0.311 |
+| cal_conversions, per channel | 216 | 216 |
+| cal_time_us, EN to CALDONE | 10.900 | 10.900 |
+| CPU time | 4 s | 68 s |
+| unknown_outputs (engine_reset) | 0 | |
+
+The residual skew is up to one fine step (0.777 ps) plus what noise adds near zero, rather than the half step
+that the plan gave for R2. The fine search ends wherever its eighth step leaves it, on either side of the
+crossing, and no step compares the last two codes. The locked limit of 2 ps is met with room, so the rule was
+kept as the plan states it.
+
+The offset residual is the quarter-LSB rounding plus the noise of 128 codes, because the model has the same
+offsets at both common modes in this sweep.
+
+## Not built yet
+
+- The model command bench, which writes the parameter file from block simulations at each corner, judges the
+  model rows and runs the 4096-point and 64-sample records. Until then the model takes README figures.
+- Offsets that differ between the two common modes (D1), gain mismatch and CDAC weights from the cdac bench
+  in the sweep.
+- The OpenROAD flow of the engine, its slack and routing figures, its power, and the planted logic fault.
