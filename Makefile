@@ -8,7 +8,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
-  engine-reset engine-synth signoff clean
+  engine-reset model-parameters engine-synth signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -114,7 +114,23 @@ engine-reset:
 	@set -o pipefail; vvp -n build/engine/engine_reset.vvp | tee build/engine/engine_reset.log
 	@grep -q '^unknown_outputs = [0-9]' build/engine/engine_reset.log
 
-engine: engine-bench engine-reset
+# The model's parameter reader: the file in tests/cases/model must read as expected, and each garbled one
+# and a missing one must stop the model with its own message.
+MODEL_CASES := tests/cases/model
+GARBLED := bad_value unknown_name index_out_of_range missing_value absent
+model-parameters:
+	@mkdir -p build/engine
+	@iverilog -g2012 -o build/engine/model_parameters.vvp model/begtwin_model.sv tb/model_parameters.sv
+	@set -o pipefail; vvp -n build/engine/model_parameters.vvp +model_parameters=$(MODEL_CASES)/parameters.txt | \
+	  grep ' = ' | diff - $(MODEL_CASES)/parameters.expected
+	@for name in $(GARBLED); do \
+	  if vvp -n build/engine/model_parameters.vvp +model_parameters=$(MODEL_CASES)/$$name.txt \
+	    >build/engine/model_$$name.log 2>&1; then echo "model parameters: $$name.txt was accepted"; exit 1; fi; \
+	  grep -q 'model parameters:' build/engine/model_$$name.log || { cat build/engine/model_$$name.log; exit 1; }; \
+	done
+	@echo "model parameters: parameters.txt read as expected, $(words $(GARBLED)) garbled or missing files refused"
+
+engine: engine-bench engine-reset model-parameters
 	@grep -q '^failures = 0$$' build/engine/engine_bench.log || { echo "engine_bench: failed checks"; exit 1; }
 	@grep -q '^unknown_outputs = 0$$' build/engine/engine_reset.log || { echo "engine_reset: unknown outputs"; exit 1; }
 

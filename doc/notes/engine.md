@@ -107,7 +107,8 @@ parse stops the run.
 ## Testbenches
 
 `make engine` compiles both benches with iverilog -g2012 (with the kit's cell models as libraries for the
-clock gate), runs them and fails if any check failed or any output was unknown. The command benches
+clock gate), runs them with the test of the model's parameter reader, and fails if any check failed, any
+output was unknown or the reader misread a file. The command benches
 engine_bench and engine_reset in signoff/begtwin.toml run the same benches through `make engine-bench` and
 `make engine-reset`, and give the figures of the locked rows engine_bench_failures and
 engine_reset_unknowns.
@@ -138,6 +139,12 @@ the first code and starts from the second and third.
 The sweep calibrates at initial skews from -30 to +30 ps in 5 ps steps at offset differences of -10, 0 and
 +10 mV (half on each channel, the same at both common modes), with comparator noise on and the model at its
 defaults. `make engine-bench ENGINE_BENCH_ARGS=+skew_step_ps=0.25` runs it in 0.25 ps steps.
+
+tb/model_parameters.sv reads tests/cases/model/parameters.txt, whose values differ from the defaults, and
+`make model-parameters` (part of `make engine`) compares what it prints with parameters.expected. The same
+target feeds it a bad value, an unknown name, an index out of range, a missing value and a missing file, and
+each must stop the model with its own message. A copy of the model that ignored unknown names, and one that
+wrote crossing_neg_ps into crossing_pos_ps, both failed the target.
 
 tb/engine_reset.sv holds EN low for three CK periods, then raises it with both DONE low and the codes unknown,
 and prints every output that was X or Z at any of the falling edges it looked at.
