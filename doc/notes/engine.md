@@ -2,8 +2,8 @@
 
 begtwin_ctrl (rtl/begtwin_ctrl.sv) takes the codes of both channels on CK, runs the foreground skew calibration
 after wake-up and then delivers both channels interleaved on DOUT at 40 MS/s. The real-number model
-(model/begtwin_model.sv) stands in for begtwin_core around it in Icarus. Every figure in this note comes from
-the model, none from the schematic or a layout.
+(model/begtwin_model.sv) stands in for begtwin_core around it in Icarus. Every figure of the converter in this
+note comes from the model, none from the schematic or a layout.
 
 ## Sequence
 
@@ -95,7 +95,7 @@ parse stops the run.
 | cks_delay_ns | 0.397 | CK falling to CKS falling, clkgen at typical |
 | phase_delay_ns | 0.310 | CK falling to the latest sampling edge (0.795 ns, clkgen at typical) less the chain and B's longest delay |
 | conversion_ns | 18.7 | sampling instant to DONE, from the 18.1 ns conversion margin of adc_sine at typical |
-| coarse_ps[0:15], fine_ps[0:8] | 5.44 ps and 0.777 ps a step | dcdl range of 87.8 ps at typical, with a coarse step of seven fine units |
+| coarse_ps[0:15], fine_ps[0:8] | 5.44 ps and 0.777 ps a step | DCDL range of 87.8 ps at typical, with a coarse step of seven fine units |
 | weight_a, weight_b [0:8], dummy_a, dummy_b | 1 to 256, 1 | nominal CDAC |
 | gain_a, gain_b | 1 | nominal |
 | offset_{a,b}_{signal,cal}_mv | 0 | set by each bench |
@@ -165,9 +165,9 @@ All figures are from the model at its typical defaults, from runs of `make engin
 | unknown_outputs (engine_reset) | 0 | |
 
 The residual skew is up to one fine step (0.777 ps) plus what noise adds near zero, rather than the half step
-that the plan gave for R2. The fine search ends wherever its eighth step leaves it, on either side of the
-crossing, and no step compares the last two codes. The locked limit of 2 ps is met with room, so the rule was
-kept as the plan states it.
+(0.37 ps at typical) that the design review expected in R2. The fine search ends wherever its eighth step
+leaves it, on either side of the crossing, and no step compares the last two codes. The limit of 2 ps is met
+with room, so the fine search was kept as designed.
 
 The offset residual is the quarter-LSB rounding plus the noise of 128 codes, because the model has the same
 offsets at both common modes in this sweep.
