@@ -35,7 +35,8 @@ The output path clips both channels to the range that they share, from max(0, c)
 with c the correction, so an input beyond full scale gives the same word on both channels and never wraps.
 
 The engine's clock passes through one sg13g2_lgcp_1 instance in the RTL, with GATE driven by not CALDONE.
-It is instantiated by hand rather than left to synthesis, because yosys does not infer clock gates. The reset
+It is instantiated by hand rather than left to synthesis. The stock flow's synthesis infers no clock gate,
+and its OPENROAD_CLKGATE wrapper for this platform (cells_clkgate.v) is a plain wire unless a define is set. The reset
 synchroniser and the output path run on CK itself.
 
 ## Ports
