@@ -134,14 +134,20 @@ engine: engine-bench engine-reset model-parameters
 	@grep -q '^failures = 0$$' build/engine/engine_bench.log || { echo "engine_bench: failed checks"; exit 1; }
 	@grep -q '^unknown_outputs = 0$$' build/engine/engine_reset.log || { echo "engine_reset: unknown outputs"; exit 1; }
 
-# The engine read by yosys and synthesised for a count of cells; a latch left by the RTL fails the target.
+# The engine read by yosys and synthesised to generic gates, with a count of cells. A latch left by the RTL
+# fails the target, and so does any failed check of engine_bench run on the synthesised netlist.
 ENGINE_SYNTH := read_liberty -lib $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/begtwin_ctrl.sv; \
   synth -top begtwin_ctrl; select -assert-none t:$$_DLATCH* t:$$_SR* t:$$dlatch* t:$$sr; \
-  tee -o build/engine/synth_stat.txt stat
+  tee -o build/engine/synth_stat.txt stat; write_verilog -noattr build/engine/begtwin_ctrl_synth.v
 engine-synth:
 	@mkdir -p build/engine
 	yosys -q -l build/engine/synth.log -p '$(ENGINE_SYNTH)'
 	@sed -n '/cells$$/,/^$$/p' build/engine/synth_stat.txt
+	@set -o pipefail; $(ICARUS) -o build/engine/engine_bench_synth.vvp build/engine/begtwin_ctrl_synth.v \
+	  model/begtwin_model.sv tb/engine_bench.sv 2>&1 | { grep -v '$(ICARUS_NOTES)' || true; }
+	@set -o pipefail; vvp -n build/engine/engine_bench_synth.vvp | tee build/engine/engine_bench_synth.log | \
+	  grep -v '^run'
+	@grep -q '^failures = 0$$' build/engine/engine_bench_synth.log || { echo "engine_bench on the netlist: failed"; exit 1; }
 
 signoff: netlists extracted
 	signoff run signoff/begtwin.toml

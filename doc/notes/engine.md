@@ -71,7 +71,8 @@ synchroniser and the output path run on CK itself.
 
 `make engine-synth` reads the RTL with read_slang in yosys and runs `synth -top begtwin_ctrl`. It gave 958
 generic cells, 100 flip-flops and the clock gate, with no latch (the target fails on any latch cell). The
-engine has not been through the OpenROAD flow.
+target then runs engine_bench on the synthesised netlist, which gave the same figures as the RTL and no
+failure. That netlist is not mapped to the kit's cells, and the engine has not been through the OpenROAD flow.
 
 ## Model
 
