@@ -98,7 +98,8 @@ Two commands do all the set-up on a fresh machine with the kit in $PDK_ROOT:
 ```
 make sine    # adc_sine at the typical corner, and doc/spectrum_typical.png
 make test    # the measurement code's tests
-make engine  # the engine's testbench around the model and its reset test in Icarus
+make engine  # the engine's testbench around the model, its reset test and the model's parameter reader
+make engine-synth  # the engine in yosys, with the testbench run on the synthesised netlist
 ```
 
 `make sine` runs the four segments side by side (about 35 minutes on an idle machine), says every two minutes
