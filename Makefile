@@ -7,7 +7,8 @@ PYTHON ?= python3
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed signoff clean
+.PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
+  engine-reset model-parameters engine-synth signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -89,6 +90,64 @@ crossed: setup netlists extracted
 	  xargs -P 4 -L 1 sh -c 'signoff sim benches/crossed.toml $$0 --corner $$1 --samples 0 --out build/crossed/$$0-$$1 -j 1 \
 	    >build/crossed/$$0-$$1.log 2>&1 || echo "$$0 at $$1: a row missed or the run failed"'
 	grep -h '^row' build/crossed/*.log
+
+# Calibration engine in Icarus: the self-checking testbench around the model and the reset test. Both are
+# compiled afresh on every call. The kit's cell models are read as libraries for the engine's clock gate, and
+# Icarus's notes on their edge-sensitive ifnone paths are dropped from the log. engine-bench and engine-reset
+# fail only when the simulation could not run, so that signoff judges their figures; engine fails on any.
+# ENGINE_BENCH_ARGS=+skew_step_ps=0.25 runs the skew sweep in the steps of the model's rows (about 80 s).
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+ICARUS := iverilog -g2012 -l $(STDCELL)/verilog/sg13g2_stdcell.v -l $(STDCELL)/verilog/sg13g2_udp.v
+ICARUS_NOTES := sorry: ifnone with an edge-sensitive path
+
+engine-bench:
+	@mkdir -p build/engine
+	@set -o pipefail; $(ICARUS) -o build/engine/engine_bench.vvp rtl/begtwin_ctrl.sv model/begtwin_model.sv \
+	  tb/engine_bench.sv 2>&1 | { grep -v '$(ICARUS_NOTES)' || true; }
+	@set -o pipefail; vvp -n build/engine/engine_bench.vvp $(ENGINE_BENCH_ARGS) | tee build/engine/engine_bench.log
+	@grep -q '^failures = [0-9]' build/engine/engine_bench.log
+
+engine-reset:
+	@mkdir -p build/engine
+	@set -o pipefail; $(ICARUS) -o build/engine/engine_reset.vvp rtl/begtwin_ctrl.sv tb/engine_reset.sv 2>&1 | \
+	  { grep -v '$(ICARUS_NOTES)' || true; }
+	@set -o pipefail; vvp -n build/engine/engine_reset.vvp | tee build/engine/engine_reset.log
+	@grep -q '^unknown_outputs = [0-9]' build/engine/engine_reset.log
+
+# The model's parameter reader: the file in tests/cases/model must read as expected, and each garbled one
+# and a missing one must stop the model with its own message.
+MODEL_CASES := tests/cases/model
+GARBLED := bad_value unknown_name index_out_of_range missing_value absent
+model-parameters:
+	@mkdir -p build/engine
+	@iverilog -g2012 -o build/engine/model_parameters.vvp model/begtwin_model.sv tb/model_parameters.sv
+	@set -o pipefail; vvp -n build/engine/model_parameters.vvp +model_parameters=$(MODEL_CASES)/parameters.txt | \
+	  grep ' = ' | diff - $(MODEL_CASES)/parameters.expected
+	@for name in $(GARBLED); do \
+	  if vvp -n build/engine/model_parameters.vvp +model_parameters=$(MODEL_CASES)/$$name.txt \
+	    >build/engine/model_$$name.log 2>&1; then echo "model parameters: $$name.txt was accepted"; exit 1; fi; \
+	  grep -q 'model parameters:' build/engine/model_$$name.log || { cat build/engine/model_$$name.log; exit 1; }; \
+	done
+	@echo "model parameters: parameters.txt read as expected, $(words $(GARBLED)) garbled or missing files refused"
+
+engine: engine-bench engine-reset model-parameters
+	@grep -q '^failures = 0$$' build/engine/engine_bench.log || { echo "engine_bench: failed checks"; exit 1; }
+	@grep -q '^unknown_outputs = 0$$' build/engine/engine_reset.log || { echo "engine_reset: unknown outputs"; exit 1; }
+
+# The engine read by yosys and synthesised to generic gates, with a count of cells. A latch left by the RTL
+# fails the target, and so does any failed check of engine_bench run on the synthesised netlist.
+ENGINE_SYNTH := read_liberty -lib $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/begtwin_ctrl.sv; \
+  synth -top begtwin_ctrl; select -assert-none t:$$_DLATCH* t:$$_SR* t:$$dlatch* t:$$sr; \
+  tee -o build/engine/synth_stat.txt stat; write_verilog -noattr build/engine/begtwin_ctrl_synth.v
+engine-synth:
+	@mkdir -p build/engine
+	yosys -q -l build/engine/synth.log -p '$(ENGINE_SYNTH)'
+	@sed -n '/cells$$/,/^$$/p' build/engine/synth_stat.txt
+	@set -o pipefail; $(ICARUS) -o build/engine/engine_bench_synth.vvp build/engine/begtwin_ctrl_synth.v \
+	  model/begtwin_model.sv tb/engine_bench.sv 2>&1 | { grep -v '$(ICARUS_NOTES)' || true; }
+	@set -o pipefail; vvp -n build/engine/engine_bench_synth.vvp | tee build/engine/engine_bench_synth.log | \
+	  grep -v '^run'
+	@grep -q '^failures = 0$$' build/engine/engine_bench_synth.log || { echo "engine_bench on the netlist: failed"; exit 1; }
 
 signoff: netlists extracted
 	signoff run signoff/begtwin.toml
