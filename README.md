@@ -92,6 +92,14 @@ layout. The record at typical reads 55.9 dB now that the PMOS holders of cdacdrv
 another weight's step puts on their bottom plates (doc/notes/chan-failures.md). doc/spectrum_typical.png is
 drawn by begtwin/plot.py from the codes of the typical adc_sine run of the sign-off run.
 
+## Crossed corners
+
+Beyond the three locked corners, each block's shortest bench ran once at five crossings of the supply,
+temperature and passive ranges (`make crossed`, doc/notes/crossed-corners.md). Every block works at all of
+them. Two rows miss there and stand in signoff/pending: the DCDL cannot hold both its range at fast and cold
+(60.1 ps) and its fine step at slow and hot (1.096 ps) with 113 unit steps, and the DAC settles to 0.32 to
+0.37 LSB at fast and hot against 0.25.
+
 ## Sign-off
 
 The project needs the `signoff` command that this machine provides. It runs every bench at the typical, slow
