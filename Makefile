@@ -8,7 +8,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
-  engine-reset model-parameters engine-synth signoff clean
+  engine-reset model-parameters engine-synth engine-flow signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -148,6 +148,11 @@ engine-synth:
 	@set -o pipefail; vvp -n build/engine/engine_bench_synth.vvp | tee build/engine/engine_bench_synth.log | \
 	  grep -v '^run'
 	@grep -q '^failures = 0$$' build/engine/engine_bench_synth.log || { echo "engine_bench on the netlist: failed"; exit 1; }
+
+# The engine hardened by the stock OpenROAD flow in build/flow, on two threads because the machine's other
+# cores run ngspice. It fails only when the flow stops or a figure can't be read, so that signoff judges them.
+engine-flow:
+	@flow/run.sh
 
 signoff: netlists extracted
 	signoff run signoff/begtwin.toml

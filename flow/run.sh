@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# Harden begtwin_ctrl with the stock flow and print its slack, routing and power figures.
+set -u -o pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+results=$work/results/ihp-sg13g2/begtwin_ctrl/base
+logs=$work/logs/ihp-sg13g2/begtwin_ctrl/base
+threads=${FLOW_THREADS:-2}
+
+# FLOW
+rm -rf "$work" && mkdir -p "$work"
+start=$(date +%s)
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$threads" \
+    >"$work/flow.log" 2>&1; then
+  tail -n 40 "$work/flow.log"
+  echo "engine flow: the stock flow stopped, see build/flow/flow.log"
+  exit 1
+fi
+echo "flow_minutes = $(( ($(date +%s) - start + 59) / 60 ))"
+
+for file in 6_final.odb 6_final.sdc 6_final.spef; do
+  [ -s "$results/$file" ] || { echo "engine flow: $file is missing"; exit 1; }
+done
+
+# SLACK AND POWER AT EACH CORNER
+# One corner a session, so that neither corner's latency leaks into the other. The SPEF is the flow's
+# single extraction, so the corners differ in their cells only.
+for corner in slow fast typical; do
+  RESULTS="$results" CORNER="$corner" ENGINE_SDC="$root/flow/begtwin_ctrl.sdc" openroad -no_init -no_splash -exit "$root/flow/timing.tcl" \
+    >"$work/timing_$corner.log" 2>&1 || { tail -n 20 "$work/timing_$corner.log"; echo "engine flow: timing at $corner failed"; exit 1; }
+done
+
+read_figure() {
+  local value
+  value=$(sed -n "s/^$1 = \([-0-9.eE+]*\)$/\1/p" "$2" | tail -n 1)
+  [ -n "$value" ] || { echo "engine flow: no $1 in $2" >&2; return 1; }
+  echo "$value"
+}
+
+worst() {
+  awk -v a="$1" -v b="$2" 'BEGIN { printf "%.4f\n", (a + 0 < b + 0) ? a : b }'
+}
+
+setup_slow=$(read_figure setup_slack "$work/timing_slow.log") || exit 1
+setup_fast=$(read_figure setup_slack "$work/timing_fast.log") || exit 1
+hold_slow=$(read_figure hold_slack "$work/timing_slow.log") || exit 1
+hold_fast=$(read_figure hold_slack "$work/timing_fast.log") || exit 1
+echo "setup_slack_slow_ns = $setup_slow"
+echo "setup_slack_fast_ns = $setup_fast"
+echo "hold_slack_slow_ns = $hold_slow"
+echo "hold_slack_fast_ns = $hold_fast"
+echo "setup_slack_ns = $(worst "$setup_slow" "$setup_fast")"
+echo "hold_slack_ns = $(worst "$hold_slow" "$hold_fast")"
+
+# ROUTING
+violations=$(sed -n 's/.*"detailedroute__route__drc_errors": *\([0-9]*\).*/\1/p' "$logs/5_2_route.json")
+[ -n "$violations" ] || { echo "engine flow: no violation count in 5_2_route.json"; exit 1; }
+echo "route_violations = $violations"
+
+# POWER
+power=$(read_figure power_mw "$work/timing_typical.log") || exit 1
+echo "power_mw = $power"
