@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Harden begtwin_ctrl with the stock flow and print its slack, routing and power figures.
 set -u -o pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -7,6 +6,7 @@ work=$root/build/flow
 results=$work/results/ihp-sg13g2/begtwin_ctrl/base
 logs=$work/logs/ihp-sg13g2/begtwin_ctrl/base
 threads=${FLOW_THREADS:-2}
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 # FLOW
 rm -rf "$work" && mkdir -p "$work"

@@ -14,8 +14,12 @@ set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS)/6_final.spef
 
 # SLACK
-puts "setup_slack = [format %.4f [worst_slack -max]]"
-puts "hold_slack = [format %.4f [worst_slack -min]]"
+# With no constrained path the timer answers a huge number, which must not read as slack.
+foreach {name delay} {setup_slack -max hold_slack -min} {
+  set slack [worst_slack $delay]
+  if {abs($slack) > 1e3} { error "$name: no constrained path" }
+  puts "$name = [format %.4f $slack]"
+}
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators

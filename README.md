@@ -20,7 +20,7 @@ digitally controlled delay line (DCDL) trims the skew.
 The clock core is both DCDLs, the four channel samplers and prsw. It is the one drawn block, and every bench
 simulates it from its extracted layout. The calibration engine and output path (begtwin_ctrl) runs in Icarus
 with a real-number model of the core. The model still takes its parameters from the figures below rather than
-from block simulations, and the engine has not been through the flow (doc/notes/engine.md).
+from block simulations. The engine is hardened on sg13g2_stdcell by the stock OpenROAD flow (doc/notes/engine.md).
 
 | Block | Kind | File |
 |---|---|---|
@@ -81,12 +81,16 @@ sign-off, and it had not finished when these figures were taken; rows marked (bl
 | phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
 | engine_bench_failures, RTL and model (`signoff sim`, no corner) | 0 | 0 | | | engine_bench |
 | engine_reset_unknowns, RTL (`signoff sim`, no corner) | 0 | 0 | | | engine_reset |
+| engine_setup_slack (ns), routed engine, 5 % derate (`signoff sim`) | 0 or more | | 8.070 | 12.113 | engine_flow |
+| engine_hold_slack (ns), routed engine, 5 % derate (`signoff sim`) | 0 or more | | 0.296 | 0.125 | engine_flow |
+| engine_route_violations, routed engine (`signoff sim`) | 0 | 0 | | | engine_flow |
 
 The block runs are listed in doc/notes/cal-design.md (cal_codes) and doc/notes/integration.md (the mismatch
 rows of cdac and comparator_offset). The engine rows are `signoff sim` runs of engine_bench and engine_reset,
-outside the sign-off run, and doc/notes/engine.md gives the skew sweep that engine_bench prints. The sign-off run gave the same figures as the block runs of channel_carry, cal_probe, bootsw_stress and clkgen to the digits shown.
+outside the sign-off run, and doc/notes/engine.md gives the skew sweep that engine_bench prints. The flow
+rows come from one `signoff sim` run of engine_flow on the routed layout, with the flow's own extraction. The sign-off run gave the same figures as the block runs of channel_carry, cal_probe, bootsw_stress and clkgen to the digits shown.
 
-The model rows and the engine's flow rows stand in signoff/pending, with the slope of the
+The model rows stand in signoff/pending, with the slope of the
 calibration edge at slow, the sampler's device voltage, channel B's comparator offset and the clock core
 layout. The record at typical reads 55.9 dB now that the PMOS holders of cdacdrv are sized for the drag that
 another weight's step puts on their bottom plates (doc/notes/chan-failures.md). doc/spectrum_typical.png is
@@ -108,6 +112,7 @@ make sine    # adc_sine at the typical corner, and doc/spectrum_typical.png
 make test    # the measurement code's tests
 make engine  # the engine's testbench around the model, its reset test and the model's parameter reader
 make engine-synth  # the engine in yosys, with the testbench run on the synthesised netlist
+make engine-flow  # the engine through the stock OpenROAD flow in build/flow, with its slack, routing and power
 ```
 
 `make sine` runs the four segments side by side (about 35 minutes on an idle machine), says every two minutes
@@ -132,6 +137,7 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 | comparator_offset | 30 seeds at typical | about 1 min |
 | bootsw_stress, clkgen, comparator, clkcore_dcdl, cdac | each corner, cdac also 30 seeds | 2 min or less |
 | engine_bench, engine_reset (Icarus, idle machine) | once, no corner | 4 s and under 1 s |
+| engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min |
 
 That sign-off run, with two converters in the wake-up bench, cal_codes inside and signoff's default of one
 job a core, did not finish within 100 minutes, because the short benches queued behind the sine segments.

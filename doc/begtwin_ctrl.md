@@ -2,8 +2,8 @@
 
 begtwin_ctrl is the calibration engine and output path, written in SystemVerilog, to be hardened on
 sg13g2_stdcell. The RTL is rtl/begtwin_ctrl.sv, and engine_bench checks the rules below around the
-real-number model (doc/notes/engine.md). It has not been through the flow, so its slack and routing rows stand
-in signoff/pending.
+real-number model (doc/notes/engine.md). `make engine-flow` hardens it with the stock OpenROAD flow, and the
+rows engine_setup_slack, engine_hold_slack and engine_route_violations judge the routed layout.
 
 ## Ports
 

@@ -72,7 +72,8 @@ synchroniser and the output path run on CK itself.
 `make engine-synth` reads the RTL with read_slang in yosys and runs `synth -top begtwin_ctrl`. It gave 958
 generic cells, 100 flip-flops and the clock gate, with no latch (the target fails on any latch cell). The
 target then runs engine_bench on the synthesised netlist, which gave the same figures as the RTL and no
-failure. That netlist is not mapped to the kit's cells, and the engine has not been through the OpenROAD flow.
+failure. That netlist is not mapped to the kit's cells. The mapped and routed engine is described under
+Hardening below.
 
 ## Model
 
@@ -148,6 +149,10 @@ target feeds it a bad value, an unknown name, an index out of range, a missing v
 each must stop the model with its own message. A copy of the model that ignored unknown names, and one that
 wrote crossing_neg_ps into crossing_pos_ps, both failed the target.
 
+The planted fault tests/faults/one_discard.patch sets the discard count to one, so every half iteration is
+17 captures. The sign-off applies it to a copy and expects engine_bench_failures to fail. Applied by hand to a
+copy of commit ca0f428, `make engine-bench` printed failures = 960.
+
 tb/engine_reset.sv holds EN low for three CK periods, then raises it with both DONE low and the codes unknown,
 and prints every output that was X or Z at any of the falling edges it looked at.
 
@@ -174,10 +179,51 @@ with room, so the fine search was kept as designed.
 The offset residual is the quarter-LSB rounding plus the noise of 128 codes, because the model has the same
 offsets at both common modes in this sweep.
 
+## Hardening
+
+`make engine-flow` runs flow/run.sh, which hardens the engine with the stock OpenROAD flow for ihp-sg13g2 out
+of tree in build/flow, on two threads. The flow reads the RTL with read_slang and times and repairs at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of sg13g2_stdcell together, with a hold margin of 0.1 ns.
+The script then reads 6_final.odb and the flow's SPEF in one OpenROAD session for each corner and prints the
+worst setup and hold slack, and it takes the count of violations left by detailed routing from the flow's
+metrics. It fails only when the flow stops or a figure can't be read, so the command bench engine_flow
+leaves the verdict to the rows engine_setup_slack, engine_hold_slack and engine_route_violations.
+
+The SDC (flow/begtwin_ctrl.sdc) has one 25 ns clock on CK and a derate of 5 % early and late on every path.
+Inputs and outputs are given 40 % of the period, because a code and its DONE settle about 7 ns after the
+rising edge ahead of their capture and the outputs are taken on a later CK edge. No path from EN is timed,
+because EN clears the reset synchroniser asynchronously and its release is retimed by two flops. The clock
+tree is clustered by 8 at most, as the Liberty fanout limit of 8 binds the tree too, and the platform's
+routing tracks are replaced by pitches on the cells' grid (0.48 um in x, 0.42 um in y), which shortens
+detailed routing.
+
+| Item | Value |
+|---|---|
+| die | 231.7 um by 231.7 um, core utilisation 45 % requested, 48.8 % after repair |
+| cells, without fill | 1442, of which 100 flip-flops, the clock gate, 38 clock buffers and 126 repair buffers |
+| clock tree | 16 sinks on CK, 84 behind the clock gate |
+
+The figures below are from `signoff sim signoff/begtwin.toml engine_flow` on commit fc71ec3, and an earlier
+run of `make engine-flow` on the same flow files gave the same figures. They are from the routed layout with
+the flow's own RC extraction (one SPEF for both corners), so the corners differ only in their cells. The flow
+took 7 and 8 minutes on two threads of the loaded machine, and the bench allows 25.
+
+| Figure | slow | fast |
+|---|---|---|
+| setup slack (ns) | 8.070 | 12.113 |
+| hold slack (ns) | 0.296 | 0.125 |
+| route violations | 0 | |
+
+The worst setup path runs from the input DB[2] to the correction register. The worst hold path is
+the second flop of the reset synchroniser. The routed engine draws 0.149 mW from the typical Liberty with
+the engine clock running, as during calibration, and the data inputs toggling on one CK edge in ten. Power
+after CALDONE, with the gated clock stopped, has not been computed. The flow's LVS and the KLayout DRC of the
+GDS were not run, and the engine is not checked by a `kind block` sign-off.
+
 ## Not built yet
 
 - The model command bench, which writes the parameter file from block simulations at each corner, judges the
   model rows and runs the 4096-point and 64-sample records. Until then the model takes README figures.
 - Offsets that differ between the two common modes (D1), gain mismatch and CDAC weights from the cdac bench
   in the sweep.
-- The OpenROAD flow of the engine, its slack and routing figures, its power, and the planted logic fault.
+- Power of the engine after calibration, with its clock stopped, and LVS and DRC of its layout.
