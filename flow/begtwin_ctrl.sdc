@@ -4,13 +4,14 @@ current_design begtwin_ctrl
 set period 25.0
 create_clock -name CK -period $period [get_ports CK]
 
-# SLOW AND FAST DERATE
+# DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-# A channel's code, DONE and PHA settle about 7 ns after the rising edge ahead of their capture (18.7 ns of
-# conversion from a sample taken just after the falling edge), so 40 % of the period leaves room.
+# A channel's code and DONE settle about 7 ns after the rising edge ahead of their capture (18.7 ns of
+# conversion from a sample taken just after the falling edge), so 40 % of the period leaves room. PHA is
+# given the same budget.
 set inputs [get_ports {DA[*] DB[*] DONEA DONEB PHA}]
 set_input_delay [expr {0.4 * $period}] -clock CK $inputs
 

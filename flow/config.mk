@@ -24,7 +24,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # ROUTING
-# Fillers only: decap cells filled after routing are known to leave violations on this kit.
+# Fillers only, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export MAKE_TRACKS = $(ENGINE_FLOW)make_tracks.tcl
 export FASTROUTE_TCL = $(ENGINE_FLOW)fastroute.tcl
