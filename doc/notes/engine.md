@@ -204,7 +204,8 @@ detailed routing.
 | clock tree | 16 sinks on CK, 84 behind the clock gate |
 
 The figures below are from `signoff sim signoff/begtwin.toml engine_flow` on commit fc71ec3, and an earlier
-run of `make engine-flow` on the same flow files gave the same figures. They are from the routed layout with
+run of `make engine-flow` on the same flow files gave the same figures, as did a run on commit ca535e9 with
+FLOW_HOME unset and an empty HOME. No slew, capacitance or fanout limit was broken at either corner. They are from the routed layout with
 the flow's own RC extraction (one SPEF for both corners), so the corners differ only in their cells. The flow
 took 7 and 8 minutes on two threads of the loaded machine, and the bench allows 25.
 
