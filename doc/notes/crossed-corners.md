@@ -34,7 +34,9 @@ already miss at a locked corner (bootsw_overstress, cal_slope at slow) are not r
 | comparator_noise (440 uV or less) | 393 | 426 | 353 | 291 | 435 |
 | clkgen_phis_hold (0.5 ns or more) | 1.27 | 0.94 | 0.58 | 1.09 | 0.73 |
 | bootsw Ron at 0.95 V (ohm, printed) | 120 | 100 | 62 | 120 | 69 |
-CAL_PROBE_TABLE
+| cal_crossing (ps, POL high and low, -30 to +100) | 10.5, 1.7 | -16.2, -21.9 | -3.5, -7.2 | -34.3, -41.4 | 32.8, 28.7 |
+| cal_slope (V/ns, POL high and low, 2.4 or more) | 1.88, 1.91 | 3.19, 3.15 | 5.37, 5.47 | 2.11, 2.23 | 4.34, 4.27 |
+| cal_a_margin (mV, early and late, 0 or more) | 818, 845 | 848, 736 | 755, 696 | 873, 740 | 625, 886 |
 
 ## What failed, and why
 
@@ -45,6 +47,11 @@ CAL_PROBE_TABLE
   to spare. MP1 can only trade one row for the other. A fix needs a larger array (more coarse units behind the
   same eight fine units, which the fine span then no longer covers) or a first stage whose current moves less
   with the corner. Listed in signoff/pending.
+- The calibration edge at slow_bcs crosses 34 and 41 ps before B's sampling instant, against 30 ps. The slow
+  transistors stretch the sampling path through clkgen's chain, the DCDL and the sampler, while the bcs
+  passives lighten the CDAC arrays that the line drivers charge, so the edge arrives early. The slope at
+  slow_hot and slow_bcs (1.9 to 2.2 V/ns) misses as it does at the locked slow corner, for the same cause
+  (cal_slope, doc/notes/cal-design.md). Listed in signoff/pending.
 - dac_settling at fast_hot_low (0.320 LSB) and fast_wcs (0.373 LSB). The comparator reset shrinks with the fast
   transistors while the PMOS holders of cdacdrv, driven from VREFP, return the bottom plates no faster at 85 C
   or behind wcs passives. channel_carry still converts within 1 LSB there. Listed in signoff/pending.

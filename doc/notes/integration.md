@@ -57,15 +57,22 @@
   It is what a real line has, but it did not cure the stop (below).
 - Run: adc_sine with bin 13 (8.125 MHz) at typical on the first-cut cells converged in all four segments
   (SNDR 44.3 dB, margin 18.0 ns, schematic, `signoff sim` with the bin set through `--bin 13`).
-- Still open: with bin 23 (14.375 MHz) at typical on the first-cut cells, segment 2 stops at 360.728 ns with
-  the same message, 2 pF or not. We reran that segment alone with the reference line, both channels' CLKN,
-  bottom plates and top plates and channel A's comparator nodes saved. At that instant channel A is in its
-  sixth decision of a normal conversion (sampled at 350.34 ns, decisions every 2 ns) with its top plates near
-  0.1 V, and its latch is regenerating (O1 0.48 V, O2 0.63 V and parting). The step had grown to 60 ps in the
-  slow start of the evaluation, and no shorter step converged once the latch took off. vref_l sits at
-  0.89998 V with 21 uA in the inductor throughout, so the named node is not where the trouble starts. A
-  smaller largest step or another integration order has not been tried, and the pending row
-  adc_sine_other_tones keeps the case.
+- Bin 23 (14.375 MHz) at typical on the first-cut cells then stopped at 360.728 ns in segment 2 with the
+  same message, 2 pF or not. Rerun alone with the reference line, both channels' CLKN, bottom and top plates
+  and channel A's comparator nodes saved, the stop fell in channel A's sixth decision of a normal conversion,
+  with its latch regenerating (O1 0.48 V, O2 0.63 V and parting) after the step had grown to 60 ps in the slow
+  start of the evaluation, while vref_l sat at 0.89998 V with 21 uA in the inductor. The named node was not
+  where the trouble started.
+- Cause: not traced further. The same segment alone on the present cells (cdacdrv holders sized for the
+  drag, clkgen from CKS, schematic clock core) ran through in 34 minutes of CPU, so no repair of the bench
+  was needed.
+- Run: `make other-tones` on the present cells with the extracted clock core, both tones at typical, all four
+  segments of each through (extracted clock core, signoff sim of benches/tones.toml):
+
+| Tone | SNDR (dB) | signal (dBFS) | least margin (ns) | power (mW) | VREFP droop (mV) | CPU a segment |
+|---|---|---|---|---|---|---|
+| bin 13, 8.125 MHz | 54.91 | -0.63 | 17.95 | 0.321 | 0.344 | 50 min (10 runs on 8 cores) |
+| bin 23, 14.375 MHz | 55.45 | -0.65 | 12.47 | 0.320 | 0.345 | 52 min (10 runs on 8 cores) |
 
 ## First pair of samples after wake-up in the skew bench
 - Case: with clkgen in the path, the skew bench read -0.90 ps at typical from the first sample pair after
