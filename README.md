@@ -100,9 +100,10 @@ drawn by begtwin/plot.py from the codes of the typical adc_sine run of the sign-
 
 Beyond the three locked corners, each block's shortest bench ran once at five crossings of the supply,
 temperature and passive ranges (`make crossed`, doc/notes/crossed-corners.md). Every block works at all of
-them. Two rows miss there and stand in signoff/pending: the DCDL cannot hold both its range at fast and cold
-(60.1 ps) and its fine step at slow and hot (1.096 ps) with 113 unit steps, and the DAC settles to 0.32 to
-0.37 LSB at fast and hot against 0.25.
+them. Three rows miss there and stand in signoff/pending: the DCDL cannot hold both its range at fast and
+cold (60.1 ps) and its fine step at slow and hot (1.096 ps) with 113 unit steps, the DAC settles to 0.32 to
+0.37 LSB at fast and hot against 0.25, and the calibration edge crosses 34 to 41 ps ahead of B's sampling
+instant with slow transistors and fast passives, against 30 ps.
 
 ## Sign-off
 
