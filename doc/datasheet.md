@@ -4,9 +4,9 @@ begtwin converts one differential input at 40 MS/s with two 10-bit SAR channels 
 falling edges of a 40 MHz clock. It runs from 1.08 to 1.32 V and -20 to 85 C on IHP SG13G2 sg13_lv devices. A
 0.9 V reference from outside sets the full scale at 1.8 V peak to peak differential.
 
-Every figure here is from schematic simulation with estimated wire loads and names the bench that made it.
-The clock core is not drawn yet, so nothing is from an extracted layout, and no figure here comes from the
-real-number model.
+Every figure here names the bench that made it. The clock core (both DCDLs, the four samplers and prsw) is
+simulated from its extracted layout (capacitance only, Magic), and the other blocks from their schematics
+with estimated wire loads on the routes between them. No figure here comes from the real-number model.
 
 ## Ports
 
@@ -53,16 +53,25 @@ units always span it. The range must cover plus and minus four sigma of the mism
 where the delay steps are smallest, and the fine step must stay under 1 ps at the slow corner, where they are
 largest.
 
-| Figure (benches/clkcore_dcdl.sp, schematic) | limit | typical | slow | fast |
-|---|---|---|---|---|
-| range (ps) | 64 or more | 87.8 | 104.1 | 72.3 |
-| least step (ps) | above 0 | 0.76 | 0.90 | 0.58 |
-| largest fine step (ps) | 1 or less | 0.82 | 0.96 | 0.66 |
-| fine span over largest coarse step | above 1 | 1.13 | 1.14 | 1.11 |
+The first stage's PMOS (3.3 um) sets the step. It is sized so that the fine step at slow and the range at
+fast sit equally far inside their limits on the extracted layout, where every unit also carries 0.3 fF of
+switched wiring.
 
-The mismatch skew between the channels at equal codes is 6.69 ps sigma over 30 fixed-seed samples at
-typical, with each channel's phase gate and buffer in the path (benches/clkcore_skew.sp, sign-off run), so
-the least range (72.3 ps at fast) covers eight sigma with 18.8 ps to spare.
+| Figure (benches/clkcore_dcdl.sp, extracted clock core, sign-off run) | limit | typical | slow | fast |
+|---|---|---|---|---|
+| range (ps) | 64 or more | 83.1 | 98.3 | 67.2 |
+| least step (ps) | above 0 | 0.66 | 0.81 | 0.48 |
+| largest fine step (ps) | 1 or less | 0.81 | 0.95 | 0.65 |
+| fine span over largest coarse step | above 1 | 1.06 | 1.08 | 1.04 |
+
+SKEW_SENTENCE
+
+**Layout.** The clock core is drawn by one Magic script (layout/clkcore.tcl) from the kit's device
+generators and standard cells, about 300 um by 91 um. prsw sits on the axis, VIP and VIN run from it to the
+four samplers with equal lengths, and channel B is channel A mirrored. Each DCDL row has a dummy unit at both
+ends. It is DRC and LVS clean in the sign-off run (signoff/clkcore.toml).
+
+![clock core layout](clkcore_layout.png)
 
 **Sampler.** Each channel side samples through a bootstrapped NMOS switch whose boost capacitor is a 16 um square
 cap_cmim. Ron is 63 to 81 ohm over the input range at typical and up to 114 ohm at slow, and a 32-sample
