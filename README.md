@@ -122,6 +122,10 @@ make test    # the measurement code's tests
 make engine  # the engine's testbench around the model, its reset test and the model's parameter reader
 make engine-synth  # the engine in yosys, with the testbench run on the synthesised netlist
 make engine-flow  # the engine through the stock OpenROAD flow in build/flow, with its slack, routing and power
+make layout  # the clock core drawn by Magic into build/layout
+make extracted  # its extraction, with parallel fingers merged, as the benches take it
+make crossed  # each block's shortest bench at five crossed corners, outside the sign-off
+make other-tones  # the 64-sample record with two other tones at typical, outside the sign-off
 ```
 
 `make sine` runs the four segments side by side (about 35 minutes on an idle machine), says every two minutes

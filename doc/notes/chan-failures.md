@@ -45,7 +45,7 @@ Each entry gives the case, its cause, the fix and the run that shows it. Runs ar
 ## Simulation time
 - Case: the channel bench (8 conversions, 413 ns) took 665 s of CPU at typical.
 - Cause: the print step of 20 ps capped the time step during the quiet track phases as well. The roughly 540 PSP devices of the channel dominate the cost of each step. Replacing both CDACs by lumped capacitors saved only 16 %.
-- Fix: a print step of 200 ps, which gave 466 s. The channel still costs about 1 minute of CPU per conversion, which is recorded as an open issue.
+- Fix: a print step of 200 ps, which gave 466 s. The channel still costs about 1 minute of CPU per conversion, which stays an open item.
 
 ## Missing codes next to the large carries
 - Case: the channel bench at typical converted +0.4653 V to 767 and -0.4653 V to 256, so the codes just above 767 and just below 256 were missing (slow gave the same two codes). channel_carry on the first cut reads a carry error of 6 LSB at typical (767 where the channel's own line gives 772, and 256 for 250) and a settling error of 25.4 LSB. Its inputs land up to 6 codes low on the first cut's compressed line, so only the inputs meant for 779 and 244 fall in the gap.
