@@ -213,9 +213,11 @@ built as planned.
      - Each bench's CPU time is recorded in the README. The longest benches start first, signoff gets 16
        jobs, the wake-up bench runs one converter and the whole-converter calibration codes run outside
        the sign-off.
-     - The CPU times in the README, read during a sign-off run that did not finish within 100 minutes before
-       these changes. The changed sign-off was not timed whole, and the extraction's slowdown is not
-       measured, because no layout exists.
+     - Magic's extraction gives the clock core 764 PSP devices against about 210 in the schematic, which
+       tripled a clkcore_dcdl run (7.5 against 2.5 minutes of CPU at typical). Identical parallel devices
+       are merged with m (begtwin/merge.py, 231 devices) before the benches take the core, and the figures
+       agree within 0.1 ps. The whole sign-off with the extracted core and the engine's flow ran in
+       CI_MINUTES minutes of wall time on 8 cores in the clean-clone run (README, Run time).
    * - R21
      - minor
      - In sarlogic DP rises two gate delays after OUTP and RDYN falls three gate delays after it, so a stage
