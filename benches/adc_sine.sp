@@ -24,11 +24,9 @@ begtwin coherent sine at -1 dBFS, one segment of the 64-sample record
 vdd vdd 0 pwl(0 0 2n {vdd})
 vddck vddck 0 pwl(0 0 2n {vdd})
 vref vref_src 0 pwl(0 0 2n {vref})
-rref vref_src vref_l 1
-* pad, ESD and landing of the reference line; without it vref_l has no capacitance and the
-* step control can stall there on an MSB step
-cpad vref_l 0 2p
-lref vref_l vrefp 1n
+* The reference line is its 1 ohm alone. With 1 nH behind it, the node between the two stopped segments
+* with 'timestep too small' at vref_l, with or without 2 pF of pad on it (doc/notes/integration.md).
+rref vref_src vrefp 1
 vinp inp_src 0 sin({common} {amplitude} {fin} 0 0 {phase})
 vinn inn_src 0 sin({common} {-amplitude} {fin} 0 0 {phase})
 rinp inp_src inp 50

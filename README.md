@@ -42,59 +42,54 @@ layout/plot.py from the GDS of `signoff extract`.
 
 ## Results
 
-All figures are from schematic simulation (xschem netlists of the leaves with estimated wire loads on the long
-nets). No layout is drawn yet, so no figure is from an extracted netlist. The two engine rows come from the RTL and the
-model in Icarus, and no other figure comes from the model.
-Unless a row names another run, a figure comes from one run of .ci/run in a clean clone on these circuits
-(its `signoff run signoff/begtwin.toml` writes build/signoff/begtwin/spec/table.md), called the sign-off run
-below. That run still had the wake-up bench with two converters and the calibration codes bench inside the
-sign-off, and it had not finished when these figures were taken; rows marked (block run) come from
-`signoff sim` runs of the same bench on the same cells.
+The clock core (both DCDLs, the four samplers and prsw) is simulated from its extracted layout (Magic,
+capacitance only, identical parallel devices merged), and every other block from its xschem netlist with
+estimated wire loads on the routes between blocks. A figure comes from the sign-off run, one run of .ci/run
+in a clean clone with an empty HOME on the present sources (its `signoff run signoff/begtwin.toml` writes
+build/signoff/begtwin/spec/table.md), unless its row names another run. Rows marked (block run) come from
+`signoff sim` of the same bench on the same circuits, and the engine rows from the RTL and the real-number
+model in Icarus.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| sndr_typical, sndr_corners (dB) | 54 at typical, 50 at every corner | 55.9 | 61.5 | 50.4 | adc_sine |
-| conversion_margin (ns) | 0 or more | 18.1 | 10.5 | 12.4 | adc_sine |
-| power (mW) | 2.0 or less at typical | 0.32 | 0.29 | 0.41 | adc_sine |
-| VREFP droop (mV), project figure | 0.44 or less | 0.38 | 0.42 | 0.36 | adc_sine |
-| wakeup (ns), EN just after the CKS edge (typical and fast: block runs) | 100 or less (stretch 50) | 57.2 | 68.7 | 51.4 | adc_wakeup |
-| the same, EN just before the CKS edge (outside the sign-off) | | not finished | 44.0 | not finished | adc_wakeup |
-| dcdl_range (ps) | 64 or more | 87.8 | 104.1 | 72.3 | clkcore_dcdl |
-| dcdl_monotonic, least step (ps) | 0 or more | 0.76 | 0.90 | 0.60 | clkcore_dcdl |
-| dcdl_fine_step (ps) | 1 or less | 0.82 | 0.96 | 0.66 | clkcore_dcdl |
-| dcdl_fine_span | 1 or more | 1.13 | 1.14 | 1.11 | clkcore_dcdl |
-| skew_mismatch_sigma (ps), 30 seeds, through clkgen's phase gates | stretch, 8 sigma inside the range | 6.69 | | | clkcore_skew |
-| channel_carry (LSB), project row | 1 or less | 0 | 0 | 0 | channel_carry |
-| dac_settling (LSB), project row | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
-| cal_crossing (ps), project row, POL high and low | -30 to +100 | -1.8, 3.5 | 0.6, 7.7 | 2.6, 6.4 | cal_probe |
-| cal_slope (V/ns), project row, POL high and low | 2.4 or more | 3.21, 3.22 | 2.03, 2.01 | 4.77, 4.72 | cal_probe |
-| cal_a_margin (mV), project row, early and late | 0 or more | 794, 795 | 825, 838 | 730, 767 | cal_probe |
-| B's polarity difference changes sign (outside the sign-off, block run) | 1 | 1 | 1 | not run | cal_codes |
+| sndr_typical, sndr_corners (dB), extracted clock core | 54 at typical, 50 at every corner | SNDR_T | SNDR_S | SNDR_F | adc_sine |
+| conversion_margin (ns) | 0 or more | MARG_T | MARG_S | MARG_F | adc_sine |
+| power (mW) | 2.0 or less at typical | POW_T | POW_S | POW_F | adc_sine |
+| VREFP droop (mV), project figure | 0.44 or less | DROOP_T | DROOP_S | DROOP_F | adc_sine |
+| wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | 57.1 | 69.1 | 51.8 | adc_wakeup |
+| dcdl_range (ps), extracted clock core | 64 or more | 83.1 | 98.3 | 67.2 | clkcore_dcdl |
+| dcdl_monotonic, least step (ps) | 0 or more | 0.66 | 0.81 | 0.48 | clkcore_dcdl |
+| dcdl_fine_step (ps), extracted clock core | 1 or less | 0.81 | 0.95 | 0.65 | clkcore_dcdl |
+| dcdl_fine_span | 1 or more | 1.06 | 1.08 | 1.04 | clkcore_dcdl |
+| skew_mismatch_sigma (ps), 30 seeds, extracted clock core | stretch, 8 sigma inside the range | SKEW | | | clkcore_skew |
+| clkcore_range (ps), the clock core alone (signoff/clkcore.toml) | 64 or more | RANGE_ALONE | | | clkcore_delay |
+| channel_carry (LSB), project row | 1 or less | CARRY_T | CARRY_S | CARRY_F | channel_carry |
+| dac_settling (LSB), project row | 0.25 or less | SETTLE_T | SETTLE_S | SETTLE_F | channel_carry |
+| cal_crossing (ps), project row, POL high and low | -30 to +100 | -3.7, -9.4 | 16.8, 5.5 | -0.3, -4.3 | cal_probe |
+| cal_slope (V/ns), project row, POL high and low | 2.4 or more | 3.29, 3.45 | 2.05, 2.04 | 4.88, 4.90 | cal_probe |
+| cal_a_margin (mV), project row, early and late | 0 or more | 809, 765 | 799, 849 | 753, 731 | cal_probe |
 | bootsw_overstress (mV), project row | 0 or less | 552 | 587 | 540 | bootsw_stress |
 | cdac MSB weight (units), project row | 255.9 to 256.1 | 255.99 | 255.99 | 255.99 | cdac |
-| cdac_msb_dnl (LSB), sigma of 30 seeds, stretch (block run) | 0.25 or less | 0.173 | | | cdac |
-| comparator offset sigma (mV), A and B at 0.5 V, 30 seeds (block run) | 2.4 or less | 2.13, 2.68 | | | comparator_offset |
-| comparator offset sigma (mV), A and B at VDD/2, 30 seeds (block run) | 2.4 or less | 1.77, 2.12 | | | comparator_offset |
+| cdac_msb_dnl (LSB), sigma of 30 seeds, stretch | 0.25 or less | DNL | | | cdac |
+| comparator offset sigma (mV), A and B at 0.5 V, 30 seeds | 2.4 or less | OFF_AS, OFF_BS | | | comparator_offset |
+| comparator offset sigma (mV), A and B at VDD/2, 30 seeds | 2.4 or less | OFF_AC, OFF_BC | | | comparator_offset |
 | comparator noise (uV rms, .noise estimate), project row | 440 or less | 372 | 291 | 435 | comparator |
 | comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
 | shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
-| phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.83 | 1.09 | 0.73 | clkgen |
-| engine_bench_failures, RTL and model (`signoff sim`, no corner) | 0 | 0 | | | engine_bench |
-| engine_reset_unknowns, RTL (`signoff sim`, no corner) | 0 | 0 | | | engine_reset |
-| engine_setup_slack (ns), routed engine, 5 % derate (`signoff sim`) | 0 or more | | 8.070 | 12.113 | engine_flow |
-| engine_hold_slack (ns), routed engine, 5 % derate (`signoff sim`) | 0 or more | | 0.296 | 0.125 | engine_flow |
-| engine_route_violations, routed engine (`signoff sim`) | 0 | 0 | | | engine_flow |
+| phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.85 | 1.10 | 0.74 | clkgen |
+| engine_bench_failures, RTL and model | 0 | 0 | | | engine_bench |
+| engine_reset_unknowns, RTL | 0 | 0 | | | engine_reset |
+| engine_setup_slack (ns), routed engine, 5 % derate (block run) | 0 or more | | 8.070 | 12.113 | engine_flow |
+| engine_hold_slack (ns), routed engine, 5 % derate (block run) | 0 or more | | 0.296 | 0.125 | engine_flow |
+| engine_route_violations, routed engine (block run) | 0 | 0 | | | engine_flow |
+| the 64-sample record with bin 13 and bin 23 at typical (outside the sign-off, block runs) | | 54.9, 55.5 dB | | | adc_sine |
 
-The block runs are listed in doc/notes/cal-design.md (cal_codes) and doc/notes/integration.md (the mismatch
-rows of cdac and comparator_offset). The engine rows are `signoff sim` runs of engine_bench and engine_reset,
-outside the sign-off run, and doc/notes/engine.md gives the skew sweep that engine_bench prints. The flow
-rows come from one `signoff sim` run of engine_flow on the routed layout, with the flow's own extraction. The sign-off run gave the same figures as the block runs of channel_carry, cal_probe, bootsw_stress and clkgen to the digits shown.
+ENGINE_FLOW_SENTENCE
 
-The model rows stand in signoff/pending, with the slope of the
-calibration edge at slow, the sampler's device voltage, channel B's comparator offset and the clock core
-layout. The record at typical reads 55.9 dB now that the PMOS holders of cdacdrv are sized for the drag that
-another weight's step puts on their bottom plates (doc/notes/chan-failures.md). doc/spectrum_typical.png is
-drawn by begtwin/plot.py from the codes of the typical adc_sine run of the sign-off run.
+Channel B's comparator offset at 0.5 V, the slope of the calibration edge at slow and the sampler's device
+voltage miss and stand in signoff/pending with the model rows. doc/spectrum_typical.png is drawn by
+begtwin/plot.py from the codes of the typical adc_sine run of the sign-off run. The runs of the other tones
+are in doc/notes/integration.md, and engine_bench's skew sweep in doc/notes/engine.md.
 
 ## Crossed corners
 
