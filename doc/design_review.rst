@@ -216,8 +216,9 @@ built as planned.
      - Magic's extraction gives the clock core 764 PSP devices against about 210 in the schematic, which
        tripled a clkcore_dcdl run (7.5 against 2.5 minutes of CPU at typical). Identical parallel devices
        are merged with m (begtwin/merge.py, 231 devices) before the benches take the core, and the figures
-       agree within 0.1 ps. The whole sign-off with the extracted core and the engine's flow ran in
-       CI_MINUTES minutes of wall time on 8 cores in the clean-clone run (README, Run time).
+       agree within 0.1 ps. The clean-clone sign-off run with the extracted core, both configurations side by side and the
+       engine's flow had about twenty simulations on the 8 cores for an hour, and was heading for about 100
+       minutes when it was ended on two failures (README, Run time).
    * - R21
      - minor
      - In sarlogic DP rises two gate delays after OUTP and RDYN falls three gate delays after it, so a stage

@@ -44,35 +44,43 @@ layout/plot.py from the GDS of `signoff extract`.
 
 The clock core (both DCDLs, the four samplers and prsw) is simulated from its extracted layout (Magic,
 capacitance only, identical parallel devices merged), and every other block from its xschem netlist with
-estimated wire loads on the routes between blocks. A figure comes from the sign-off run, one run of .ci/run
-in a clean clone with an empty HOME on the present sources (its `signoff run signoff/begtwin.toml` writes
-build/signoff/begtwin/spec/table.md), unless its row names another run. Rows marked (block run) come from
-`signoff sim` of the same bench on the same circuits, and the engine rows from the RTL and the real-number
-model in Icarus.
+estimated wire loads on the routes between blocks. The rows of the engine come from the RTL and the
+real-number model in Icarus.
+
+Most figures come from the sign-off run: one run of .ci/run in a clean clone with an empty HOME at commit
+ec1745b. It did not pass. signoff/clkcore.toml ended SIGNOFF PASS (DRC, LVS, extraction, its row, its fault),
+but in signoff/begtwin.toml engine_flow reached its 25-minute wall limit in detailed routing on the loaded
+machine, and segment 1 of adc_sine at typical stopped with 'timestep too small' at the reference line's node
+(doc/notes/integration.md). The run was ended while the other adc_sine segments and channel_carry were still
+running, so it wrote no table; the sigma figures below were computed from its 30 sample logs with Python's
+statistics.stdev. After it, engine_flow got a 90-minute limit and the adc_sine bench a plain 1 ohm reference
+line, and the adc_sine rows come from `signoff sim` runs of the changed bench (block runs). channel_carry and
+dac_settling are from the previous sign-off run, since the channel has not changed since, and the flow rows
+from the `signoff sim` run of engine_flow on an idle machine.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| sndr_typical, sndr_corners (dB), extracted clock core | 54 at typical, 50 at every corner | SNDR_T | SNDR_S | SNDR_F | adc_sine |
-| conversion_margin (ns) | 0 or more | MARG_T | MARG_S | MARG_F | adc_sine |
-| power (mW) | 2.0 or less at typical | POW_T | POW_S | POW_F | adc_sine |
-| VREFP droop (mV), project figure | 0.44 or less | DROOP_T | DROOP_S | DROOP_F | adc_sine |
+| sndr_typical, sndr_corners (dB), extracted clock core (block runs) | 54 at typical, 50 at every corner | SNDR_T | SNDR_S | SNDR_F | adc_sine |
+| conversion_margin (ns) (block runs) | 0 or more | MARG_T | MARG_S | MARG_F | adc_sine |
+| power (mW) (block runs) | 2.0 or less at typical | POW_T | POW_S | POW_F | adc_sine |
+| VREFP droop (mV), project figure (block runs) | 0.44 or less | DROOP_T | DROOP_S | DROOP_F | adc_sine |
 | wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | 57.1 | 69.1 | 51.8 | adc_wakeup |
 | dcdl_range (ps), extracted clock core | 64 or more | 83.1 | 98.3 | 67.2 | clkcore_dcdl |
 | dcdl_monotonic, least step (ps) | 0 or more | 0.66 | 0.81 | 0.48 | clkcore_dcdl |
 | dcdl_fine_step (ps), extracted clock core | 1 or less | 0.81 | 0.95 | 0.65 | clkcore_dcdl |
 | dcdl_fine_span | 1 or more | 1.06 | 1.08 | 1.04 | clkcore_dcdl |
-| skew_mismatch_sigma (ps), 30 seeds, extracted clock core | stretch, 8 sigma inside the range | SKEW | | | clkcore_skew |
-| clkcore_range (ps), the clock core alone (signoff/clkcore.toml) | 64 or more | RANGE_ALONE | | | clkcore_delay |
-| channel_carry (LSB), project row | 1 or less | CARRY_T | CARRY_S | CARRY_F | channel_carry |
-| dac_settling (LSB), project row | 0.25 or less | SETTLE_T | SETTLE_S | SETTLE_F | channel_carry |
+| skew_mismatch_sigma (ps), 30 seeds, extracted clock core | stretch, 8 sigma inside the range | 6.20 | | | clkcore_skew |
+| clkcore_range (ps), the clock core alone (signoff/clkcore.toml) | 64 or more | 83.8 | 99.0 | 68.1 | clkcore_delay |
+| channel_carry (LSB), project row (previous sign-off run) | 1 or less | 0 | 0 | 0 | channel_carry |
+| dac_settling (LSB), project row (previous sign-off run) | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
 | cal_crossing (ps), project row, POL high and low | -30 to +100 | -3.7, -9.4 | 16.8, 5.5 | -0.3, -4.3 | cal_probe |
 | cal_slope (V/ns), project row, POL high and low | 2.4 or more | 3.29, 3.45 | 2.05, 2.04 | 4.88, 4.90 | cal_probe |
 | cal_a_margin (mV), project row, early and late | 0 or more | 809, 765 | 799, 849 | 753, 731 | cal_probe |
 | bootsw_overstress (mV), project row | 0 or less | 552 | 587 | 540 | bootsw_stress |
 | cdac MSB weight (units), project row | 255.9 to 256.1 | 255.99 | 255.99 | 255.99 | cdac |
-| cdac_msb_dnl (LSB), sigma of 30 seeds, stretch | 0.25 or less | DNL | | | cdac |
-| comparator offset sigma (mV), A and B at 0.5 V, 30 seeds | 2.4 or less | OFF_AS, OFF_BS | | | comparator_offset |
-| comparator offset sigma (mV), A and B at VDD/2, 30 seeds | 2.4 or less | OFF_AC, OFF_BC | | | comparator_offset |
+| cdac_msb_dnl (LSB), sigma of 30 seeds, stretch | 0.25 or less | 0.173 | | | cdac |
+| comparator offset sigma (mV), A and B at 0.5 V, 30 seeds | 2.4 or less | 2.18, 2.71 | | | comparator_offset |
+| comparator offset sigma (mV), A and B at VDD/2, 30 seeds | 2.4 or less | 1.76, 2.10 | | | comparator_offset |
 | comparator noise (uV rms, .noise estimate), project row | 440 or less | 372 | 291 | 435 | comparator |
 | comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
 | shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |
@@ -82,9 +90,7 @@ model in Icarus.
 | engine_setup_slack (ns), routed engine, 5 % derate (block run) | 0 or more | | 8.070 | 12.113 | engine_flow |
 | engine_hold_slack (ns), routed engine, 5 % derate (block run) | 0 or more | | 0.296 | 0.125 | engine_flow |
 | engine_route_violations, routed engine (block run) | 0 | 0 | | | engine_flow |
-| the 64-sample record with bin 13 and bin 23 at typical (outside the sign-off, block runs) | | 54.9, 55.5 dB | | | adc_sine |
-
-ENGINE_FLOW_SENTENCE
+| the 64-sample record with bin 13 and bin 23 at typical, with the 1 nH line (outside the sign-off, block runs) | | 54.9, 55.5 dB | | | adc_sine |
 
 Channel B's comparator offset at 0.5 V, the slope of the calibration edge at slow and the sampler's device
 voltage miss and stand in signoff/pending with the model rows. doc/spectrum_typical.png is drawn by
@@ -130,28 +136,29 @@ only when the bench could not run. `make signoff` runs the whole sign-off, and .
 ## Run time
 
 One whole-converter transient costs about 20 ms of CPU a time step, nearly all in the 1400 PSP devices. The
-CPU times below were read from the process table during the sign-off run, with about eighteen simulations
+CPU times below were read from the process table during the sign-off runs, with about twenty simulations
 sharing the 8 cores, so they include the slowdown of a loaded machine.
 
 | Bench | Runs | CPU of one run |
 |---|---|---|
-| adc_sine | four 500 ns segments at each corner | 36 to 38 min (typical and fast), about 45 min (slow) |
-| adc_wakeup, two converters (as in the sign-off run) | one at each corner | 37 min at slow; typical and fast passed their 90 min wall limit |
-| adc_wakeup, one converter (as the sign-off now runs it) | one at each corner | about 16 min (typical and fast, block runs) |
+| adc_sine | four 500 ns segments at each corner | 36 to 45 min on the schematic clock core; over 24.5 min when the last sign-off run was ended, at 66 min of wall time |
+| adc_wakeup, one converter | one at each corner | about 16 min |
 | cal_codes (make cal-codes) | typical and slow | about 25 min |
 | channel_carry | one at each corner | about 14 min |
-| cal_probe | one at each corner | 10 to 14 min (block runs) |
-| clkcore_skew | 30 seeds at typical | about 2 min with the 10 ps print step, 1 min with 100 ps |
+| cal_probe | one at each corner | 10 to 14 min |
+| clkcore_skew | 30 seeds at typical | about 1 min with the 100 ps print step |
 | comparator_offset | 30 seeds at typical | about 1 min |
-| bootsw_stress, clkgen, comparator, clkcore_dcdl, cdac | each corner, cdac also 30 seeds | 2 min or less |
+| bootsw_stress, clkgen, comparator, clkcore_dcdl, cdac | each corner, cdac also 30 seeds | 2.5 min or less |
+| clkcore_delay (signoff/clkcore.toml, Magic's unmerged extraction) | one at each corner | about 8 min |
 | engine_bench, engine_reset (Icarus, idle machine) | once, no corner | 4 s and under 1 s |
-| engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min |
+| engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min idle; over 25 min in the sign-off run |
 
-That sign-off run, with two converters in the wake-up bench, cal_codes inside and signoff's default of one
-job a core, did not finish within 100 minutes, because the short benches queued behind the sine segments.
-The sign-off now leaves cal_codes to a make target, runs one wake-up converter, and .ci/run gives signoff 16
-jobs, which by the figures above puts the whole run at about 85 to 95 minutes of wall time on 8 cores. That
-estimate has not been checked by a whole run, and it would not fit on 2 cores.
+The previous sign-off run, on the schematic clock core, took 85 minutes of wall time on 8 cores. The last one
+ran the clock core extracted, the clkcore configuration beside the main one and the engine's flow, and had
+about twenty simulations on the cores for its first hour. Each adc_sine segment then got about a third of a
+core, so the whole run would have taken about 100 minutes, against CI's limit of 120. Merging the extracted
+fingers (begtwin/merge.py) keeps the clock core at about the schematic's cost: unmerged, it tripled the
+clkcore_dcdl run. The whole run does not fit on 2 cores.
 
 ## References
 

@@ -64,7 +64,9 @@ switched wiring.
 | largest fine step (ps) | 1 or less | 0.81 | 0.95 | 0.65 |
 | fine span over largest coarse step | above 1 | 1.06 | 1.08 | 1.04 |
 
-SKEW_SENTENCE
+The mismatch skew between the channels at equal codes is 6.20 ps sigma over 30 fixed-seed samples at
+typical on the extracted clock core (benches/clkcore_skew.sp, sign-off run, computed from its sample logs), so
+the least range (67.2 ps at fast) covers eight sigma (49.6 ps) with 17.6 ps to spare.
 
 **Layout.** The clock core is drawn by one Magic script (layout/clkcore.tcl) from the kit's device
 generators and standard cells, about 300 um by 91 um. prsw sits on the axis, VIP and VIN run from it to the
@@ -84,13 +86,14 @@ run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png
 
 ## Known limits of this cut
 
-- The record reads 55.9, 61.5 and 50.4 dB at typical, slow and fast (adc_sine, sign-off run), so fast meets
-  50 dB by only 0.4 dB.
-- The calibration edge crosses within 8 ps of B's sampling instant at its reset code at every corner, but its
-  slope at slow is 2.0 V/ns against 2.4 V/ns, so a fine step moves B's code by less than one LSB there
-  (cal_probe, schematic, doc/notes/cal-design.md).
+- SNDR_LIMIT
+- The calibration edge crosses within 17 ps of B's sampling instant at its reset code at every corner, but its
+  slope at slow is 2.05 V/ns against 2.4 V/ns, so a fine step moves B's code by less than one LSB there
+  (cal_probe, extracted clock core, sign-off run, doc/notes/cal-design.md).
 - Under calibration the sampler's devices see up to 587 mV more than VDD, the cascode of its gate discharge
   worst (bootsw_stress, doc/notes/boot-overstress.md).
-- Channel B's comparator offset is 2.68 mV sigma at 0.5 V against a 2.4 mV budget (30 fixed seeds, typical).
-- The calibration engine and output path run only in RTL with the real-number model, which does not yet take
-  its parameters from block simulations. The engine is not hardened, and the clock core is not drawn.
+- Channel B's comparator offset is 2.71 mV sigma at 0.5 V against a 2.4 mV budget (30 fixed seeds, typical).
+- At crossings of the corners beyond the locked three, the DCDL range, the DAC settling and the calibration
+  edge's crossing miss (doc/notes/crossed-corners.md).
+- The calibration engine is hardened through the stock flow, but its power after CALDONE is not computed, and
+  the real-number model takes typed figures rather than block simulations at each corner.

@@ -74,6 +74,18 @@
 | bin 13, 8.125 MHz | 54.91 | -0.63 | 17.95 | 0.321 | 0.344 | 50 min (10 runs on 8 cores) |
 | bin 23, 14.375 MHz | 55.45 | -0.65 | 12.47 | 0.320 | 0.345 | 52 min (10 runs on 8 cores) |
 
+## The reference line node stops a segment again
+- Case: in the clean-clone sign-off run with the extracted clock core, segment 1 of adc_sine at typical
+  (bin 15) stopped at 219.4 ns with "Timestep too small" and "trouble with node vref_l", the stop that bin 23
+  met on the first-cut cells. The other eleven segments were still running when the run was ended.
+- Cause: vref_l sits between the 1 ohm source resistance and the 1 nH line, with the 2 pF pad on it, a node
+  with a time constant of 2 ps beside the converter's largest current steps. Which event stalls the step
+  control there moves with the circuit and the input, so a run that converges says little about the next.
+- Fix: the bench's reference line is its 1 ohm alone. The on-chip decoupling (about 1 nF) still supplies the
+  MSB charge, so VREFP droop is still read against the same budget. adc_wakeup, cal_probe and cal_codes keep
+  their line, which has converged in every run.
+- Run: SINEFIX_RUN
+
 ## First pair of samples after wake-up in the skew bench
 - Case: with clkgen in the path, the skew bench read -0.90 ps at typical from the first sample pair after
   wake-up and 0.07 ps from the second (no mismatch, schematic).
