@@ -54,16 +54,18 @@ machine, and segment 1 of adc_sine at typical stopped with 'timestep too small' 
 (doc/notes/integration.md). The run was ended while the other adc_sine segments and channel_carry were still
 running, so it wrote no table; the sigma figures below were computed from its 30 sample logs with Python's
 statistics.stdev. After it, engine_flow got a 90-minute limit and the adc_sine bench a plain 1 ohm reference
-line, and the adc_sine rows come from `signoff sim` runs of the changed bench (block runs). channel_carry and
+line, and the adc_sine rows at typical and fast come from `signoff sim` runs of the changed bench (block
+runs). Its run at slow was stopped for time, so slow is from the previous sign-off run on the schematic clock
+core. Fast meets 50 dB by only 0.25 dB. channel_carry and
 dac_settling are from the previous sign-off run, since the channel has not changed since, and the flow rows
 from the `signoff sim` run of engine_flow on an idle machine.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| sndr_typical, sndr_corners (dB), extracted clock core (block runs) | 54 at typical, 50 at every corner | SNDR_T | SNDR_S | SNDR_F | adc_sine |
-| conversion_margin (ns) (block runs) | 0 or more | MARG_T | MARG_S | MARG_F | adc_sine |
-| power (mW) (block runs) | 2.0 or less at typical | POW_T | POW_S | POW_F | adc_sine |
-| VREFP droop (mV), project figure (block runs) | 0.44 or less | DROOP_T | DROOP_S | DROOP_F | adc_sine |
+| sndr_typical, sndr_corners (dB), extracted clock core (block runs; slow: previous sign-off run, schematic clock core) | 54 at typical, 50 at every corner | 56.7 | 61.5 | 50.3 |  adc_sine |
+| conversion_margin (ns) (block runs; slow as above) | 0 or more | 18.0 | 10.5 | 21.1 | adc_sine |
+| power (mW) (block runs; slow as above) | 2.0 or less at typical | 0.32 | 0.29 | 0.42 | adc_sine |
+| VREFP droop (mV), project figure (block runs, 1 ohm line; slow as above, 1 nH line) | 0.44 or less | 0.27 | 0.42 | 0.29 | adc_sine |
 | wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | 57.1 | 69.1 | 51.8 | adc_wakeup |
 | dcdl_range (ps), extracted clock core | 64 or more | 83.1 | 98.3 | 67.2 | clkcore_dcdl |
 | dcdl_monotonic, least step (ps) | 0 or more | 0.66 | 0.81 | 0.48 | clkcore_dcdl |

@@ -29,7 +29,7 @@ with estimated wire loads on the routes between them. No figure here comes from 
 about 3 ns a decision at the slow corner (1.08 V, -20 C), where the PMOS input pair of the comparator sits near
 threshold at the 0.5 V common mode, so ten decisions fit with margin only at 20 MS/s a channel. The channel
 bench at slow converts in 31.4 ns (schematic, benches/channel.sp with the present holders), and the least
-margin over the 64-sample record at slow is 10.5 ns (adc_sine, sign-off run).
+margin over the 64-sample record at slow is 10.5 ns (adc_sine, previous sign-off run, schematic clock core).
 
 **Unit capacitor.** The CDAC unit is a cap_cmim of 1.5 um square, 3.615 fF at typical (benches/cdac.sp). Each
 binary weight is made of whole unit instances, never one larger instance and never m, because the kit's MIM
@@ -86,7 +86,9 @@ run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png
 
 ## Known limits of this cut
 
-- SNDR_LIMIT
+- The record reads 56.7 dB at typical and 50.3 dB at fast on the extracted clock core (adc_sine, block runs
+  after the sign-off run), so fast meets 50 dB by only 0.25 dB. Slow read 61.5 dB on the schematic clock core
+  and was not rerun with the extracted one.
 - The calibration edge crosses within 17 ps of B's sampling instant at its reset code at every corner, but its
   slope at slow is 2.05 V/ns against 2.4 V/ns, so a fine step moves B's code by less than one LSB there
   (cal_probe, extracted clock core, sign-off run, doc/notes/cal-design.md).

@@ -84,7 +84,9 @@
 - Fix: the bench's reference line is its 1 ohm alone. The on-chip decoupling (about 1 nF) still supplies the
   MSB charge, so VREFP droop is still read against the same budget. adc_wakeup, cal_probe and cal_codes keep
   their line, which has converged in every run.
-- Run: SINEFIX_RUN
+- Run: adc_sine with the 1 ohm line at typical and fast on the extracted clock core, every segment through
+  (signoff sim): 56.66 and 50.25 dB, margin 17.97 and 21.06 ns, power 0.321 and 0.419 mW, VREFP droop 0.274
+  and 0.291 mV. The run at slow was stopped unfinished for time.
 
 ## First pair of samples after wake-up in the skew bench
 - Case: with clkgen in the path, the skew bench read -0.90 ps at typical from the first sample pair after
