@@ -96,7 +96,7 @@ from the `signoff sim` run of engine_flow on an idle machine.
 
 Channel B's comparator offset at 0.5 V, the slope of the calibration edge at slow and the sampler's device
 voltage miss and stand in signoff/pending with the model rows. doc/spectrum_typical.png is drawn by
-begtwin/plot.py from the codes of the typical adc_sine run of the sign-off run. The runs of the other tones
+begtwin/plot.py from the codes of the typical adc_sine block run with the extracted clock core. The runs of the other tones
 are in doc/notes/integration.md, and engine_bench's skew sweep in doc/notes/engine.md.
 
 ## Crossed corners
