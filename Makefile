@@ -29,7 +29,7 @@ build/layout/clkcore.mag: layout/clkcore.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/clkcore.tcl >clkcore.log 2>&1
 	@test -s $@ || { cat build/layout/clkcore.log; exit 1; }
 
-# Magic's extraction of the clock core, with the parallel fingers of each transistor merged into one device
+# Magic's extraction of the clock core, with identical parallel devices merged into one instance with m
 extracted: build/extracted/clkcore_merged.spice
 
 build/extracted/clkcore_merged.spice: build/layout/clkcore.mag $(NETLISTS) spice/clkcore.spice begtwin/merge.py
