@@ -7,14 +7,16 @@ PYTHON ?= python3
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
+.PHONY: all setup netlists symbols layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
   engine-reset model-parameters engine-synth engine-flow signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 without a netlist where HOME has no .xschem folder
-build/cells/%.spice: cells/%.sch
+# xschem exits 1 without a netlist where HOME has no .xschem folder. A symbol beside a schematic sets the
+# port order of its .subckt line, so the netlist is rebuilt when either changes.
+.SECONDEXPANSION:
+build/cells/%.spice: cells/%.sch $$(wildcard cells/$$*.sym)
 	@mkdir -p build/cells $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/build/cells -N $*.spice $*.sch >$(CURDIR)/build/cells/$*.log 2>&1
@@ -36,11 +38,15 @@ build/extracted/clkcore_merged.spice: build/layout/clkcore.mag $(NETLISTS) spice
 	signoff extract signoff/clkcore.toml clkcore
 	$(PYTHON) -m begtwin.merge build/extracted/clkcore.spice $@
 
+# Each leaf's symbol from its schematic's pins, and tests/cases/symbols.sch that places them all
+symbols:
+	$(PYTHON) -m begtwin.symbols
+
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(HOME)/.xschem
 
-test: setup
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # Main bench at the typical corner, with its spectrum plot. signoff sim exits non-zero when a row is
