@@ -24,7 +24,7 @@ from block simulations. The engine is hardened on sg13g2_stdcell by the stock Op
 
 | Block | Kind | File |
 |---|---|---|
-| bootsw, cdac, cdacdrv, comparator, sarlogic, dcdl, clkgen, caldrv, prsw | xschem leaf | cells/NAME.sch |
+| bootsw, cdac, cdacdrv, comparator, sarlogic, dcdl, clkgen, caldrv, prsw | xschem leaf | cells/NAME.sch, cells/NAME.sym |
 | channel, clkcore, begtwin_core | SPICE | spice/NAME.spice |
 | clock core layout (dcdl, bootsw, prsw and their placement) | Magic script | layout/clkcore.tcl |
 | benches | ngspice decks | benches/NAME.sp |
@@ -39,6 +39,36 @@ The clock core (about 300 um by 91 um) has prsw on the axis, the four samplers b
 capacitors at the corners, and the DCDLs outside. VIP and VIN run from the axis to the four samplers with
 equal lengths, and channel B is channel A mirrored (doc/notes/layout-clkcore.md). The picture is drawn by
 layout/plot.py from the GDS of `signoff extract`.
+
+## Views
+
+The views of begtwin are listed below. Those without a make target are sources, and every built view lands
+in build/, except the symbols, which are committed beside their schematics.
+
+| View | Source | Make target | Output |
+|---|---|---|---|
+| schematic of each leaf | cells/NAME.sch | | |
+| symbol of each leaf | cells/NAME.sch | make symbols | cells/NAME.sym |
+| SPICE netlist of each leaf | cells/NAME.sch, cells/NAME.sym | make netlists | build/cells/NAME.spice |
+| SPICE above the leaves (channel, clkcore, begtwin_core) | spice/NAME.spice | | |
+| clock core layout | layout/clkcore.tcl | make layout | build/layout/clkcore.mag |
+| extracted clock core, parallel devices merged | build/layout/clkcore.mag | make extracted | build/extracted/clkcore_merged.spice |
+| real-number model of the core | model/begtwin_model.sv | make engine (Icarus) | build/engine/engine_bench.log |
+| RTL of begtwin_ctrl | rtl/begtwin_ctrl.sv | make engine, make engine-synth | build/engine/begtwin_ctrl_synth.v |
+| routed engine | rtl/begtwin_ctrl.sv, flow/ | make engine-flow | build/flow/results/ihp-sg13g2/begtwin_ctrl/base/6_final.odb |
+
+Each symbol has its pins in the order of its schematic's ports (ipin, opin and iopin in file order), which
+is the order by which spice/ instantiates the leaves. Inputs are on the left, outputs and the other inout
+pins on the right, and the supplies at the bottom left. To place the cells in another schematic, xschem is
+started with the kit's xschemrc and XSCHEM_USER_LIBRARY_PATH set to the cells folder.
+
+Note that xschem takes the port order of a schematic's .subckt line from the symbol beside it, so a symbol
+with its pins out of order reorders build/cells too. tests/test_symbols.py (in `make test`) therefore
+netlists each schematic alone, with no symbol beside it, and fails when a symbol's pin names, order or
+directions differ from that netlist, when tests/cases/symbols.sch (every symbol placed once) netlists an
+instance with its nets in another order, or when build/cells/NAME.spice differs from it below its first
+line. After a change to a schematic's pins, `make symbols` writes the symbols and tests/cases/symbols.sch
+again.
 
 ## Results
 
@@ -121,10 +151,11 @@ Two commands do all the set-up on a fresh machine with the kit in $PDK_ROOT:
 
 ```
 make sine    # adc_sine at the typical corner, and doc/spectrum_typical.png
-make test    # the measurement code's tests
+make test    # the leaf netlists, then the tests of the measurement code and of the symbols
 make engine  # the engine's testbench around the model, its reset test and the model's parameter reader
 make engine-synth  # the engine in yosys, with the testbench run on the synthesised netlist
 make engine-flow  # the engine through the stock OpenROAD flow in build/flow, with its slack, routing and power
+make symbols  # the leaves' symbols from their schematics' pins
 make layout  # the clock core drawn by Magic into build/layout
 make extracted  # its extraction, with parallel fingers merged, as the benches take it
 make crossed  # each block's shortest bench at five crossed corners, outside the sign-off
