@@ -9,10 +9,10 @@ module begtwin_model (
     input  logic [7:0] FA,
     input  logic [3:0] CB,
     input  logic [7:0] FB,
-    output logic [9:0] DA,
-    output logic       DONEA,
-    output logic [9:0] DB,
-    output logic       DONEB,
+    output wire  [9:0] DA,
+    output wire        DONEA,
+    output wire  [9:0] DB,
+    output wire        DONEB,
     output logic       PHA
 );
 
@@ -174,26 +174,6 @@ module begtwin_model (
   logic edge_pol[0:1];
   logic [3:0] edge_cb[0:1];
   logic [7:0] edge_fb[0:1];
-  event sample_a, sample_b;
-
-  always @(negedge cks)
-    if (enable_sync) begin
-      if (divider) begin
-        edge_time[0] = $realtime;
-        edge_cal[0] = CAL;
-        edge_pol[0] = POL;
-        edge_cb[0] = CB;
-        edge_fb[0] = FB;
-        ->sample_a;
-      end else begin
-        edge_time[1] = $realtime;
-        edge_cal[1] = CAL;
-        edge_pol[1] = POL;
-        edge_cb[1] = CB;
-        edge_fb[1] = FB;
-        ->sample_b;
-      end
-    end
 
   function automatic real instant_ns(input integer channel);
     real delay;
@@ -257,68 +237,64 @@ module begtwin_model (
   logic [9:0] record_code[0:1];
   integer record_count[0:1];
 
+  // CHANNELS
+  logic [9:0] code_out[0:1];
+  logic done_out[0:1];
+
+  assign DA = code_out[0];
+  assign DONEA = done_out[0];
+  assign DB = code_out[1];
+  assign DONEB = done_out[1];
+
   initial begin
-    DA = '0;
-    DB = '0;
-    DONEA = 1'b0;
-    DONEB = 1'b0;
+    code_out[0] = '0;
+    code_out[1] = '0;
+    done_out[0] = 1'b0;
+    done_out[1] = 1'b0;
     record_count[0] = 0;
     record_count[1] = 0;
   end
 
-  // The decision latches clear at the sampling instant, so the code is unknown until DONE.
-  always @(sample_a) begin : channel_a
-    real instant, value;
-    logic [9:0] code;
-    instant = instant_ns(0);
-    value = input_v(0, instant);
-    code = convert(0, held_v(0, value));
-    #(instant - $realtime);
-    DONEA = 1'b0;
-    DA = 'x;
-    #(conversion_ns);
-    record_instant_ns[0] = instant;
-    record_input_v[0] = value;
-    record_cal[0] = edge_cal[0];
-    record_pol[0] = edge_pol[0];
-    record_cb[0] = edge_cb[0];
-    record_fb[0] = edge_fb[0];
-    record_code[0] = code;
-    record_count[0] += 1;
-    DA = code;
-    DONEA = 1'b1;
-  end
-
-  always @(sample_b) begin : channel_b
-    real instant, value;
-    logic [9:0] code;
-    instant = instant_ns(1);
-    value = input_v(1, instant);
-    code = convert(1, held_v(1, value));
-    #(instant - $realtime);
-    DONEB = 1'b0;
-    DB = 'x;
-    #(conversion_ns);
-    record_instant_ns[1] = instant;
-    record_input_v[1] = value;
-    record_cal[1] = edge_cal[1];
-    record_pol[1] = edge_pol[1];
-    record_cb[1] = edge_cb[1];
-    record_fb[1] = edge_fb[1];
-    record_code[1] = code;
-    record_count[1] += 1;
-    DB = code;
-    DONEB = 1'b1;
+  // A samples on the CKS falling edges that find the divider high and B on the others. The decision latches
+  // clear at the sampling instant, so the code is unknown until DONE.
+  for (genvar channel = 0; channel < 2; channel++) begin : path
+    always @(negedge cks)
+      if (enable_sync && divider == (channel == 0)) begin : conversion
+        real instant, value;
+        logic [9:0] code;
+        edge_time[channel] = $realtime;
+        edge_cal[channel] = CAL;
+        edge_pol[channel] = POL;
+        edge_cb[channel] = CB;
+        edge_fb[channel] = FB;
+        instant = instant_ns(channel);
+        value = input_v(channel, instant);
+        code = convert(channel, held_v(channel, value));
+        #(instant - $realtime);
+        done_out[channel] = 1'b0;
+        code_out[channel] = 'x;
+        #(conversion_ns);
+        record_instant_ns[channel] = instant;
+        record_input_v[channel] = value;
+        record_cal[channel] = edge_cal[channel];
+        record_pol[channel] = edge_pol[channel];
+        record_cb[channel] = edge_cb[channel];
+        record_fb[channel] = edge_fb[channel];
+        record_code[channel] = code;
+        record_count[channel] += 1;
+        code_out[channel] = code;
+        done_out[channel] = 1'b1;
+      end
   end
 
   // Sleep clears both channels, and a conversion in flight is dropped.
   always @(negedge EN) begin
-    disable channel_a;
-    disable channel_b;
-    DA = '0;
-    DB = '0;
-    DONEA = 1'b0;
-    DONEB = 1'b0;
+    disable path[0].conversion;
+    disable path[1].conversion;
+    code_out[0] = '0;
+    code_out[1] = '0;
+    done_out[0] = 1'b0;
+    done_out[1] = 1'b0;
   end
 
 endmodule
