@@ -8,7 +8,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
-  engine-reset model-parameters engine-synth engine-flow signoff clean
+  engine-reset model-parameters model-curves engine-synth engine-flow signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -129,6 +129,13 @@ model-parameters:
 	  grep -q 'model parameters:' build/engine/model_$$name.log || { cat build/engine/model_$$name.log; exit 1; }; \
 	done
 	@echo "model parameters: parameters.txt read as expected, $(words $(GARBLED)) garbled or missing files refused"
+
+# The datasheet curves from one nominal run of the model bench at the model's typical defaults (about a
+# minute of CPU): the convergence of three runs of its sweep, and the 4096-point spectrum around a
+# calibration at 20 ps and 5 mV.
+model-curves: setup
+	$(PYTHON) -m begtwin.modelrun --dir build/model-curves --curves
+	$(PYTHON) -m begtwin.modelplot build/model-curves doc
 
 engine: engine-bench engine-reset model-parameters
 	@grep -q '^failures = 0$$' build/engine/engine_bench.log || { echo "engine_bench: failed checks"; exit 1; }

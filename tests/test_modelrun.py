@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from begtwin import modelrun
+from begtwin import modelplot, modelrun
 
 LENGTH = modelrun.RECORD_LENGTH
 BIN = modelrun.RECORD_BIN
@@ -193,3 +193,30 @@ def test_sample_run_prints_the_record_figures(tmp_path, capsys):
 def test_missing_or_refused_parameter_file_fails(tmp_path, capsys, name):
     assert modelrun.main(["--parameters", str(CASES / "model" / name), "--dir", str(tmp_path), "--sample"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# CONVERGENCE CURVES
+
+def trace_file(path, runs):
+    lines = ["# " + " ".join(modelrun.TRACE_COLUMNS)]
+    for run in runs:
+        lines += [f"{run} {iteration} 8 0 {run + iteration / 10}" for iteration in range(13)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_convergence_traces_are_those_of_their_skews(tmp_path):
+    rows = [[run, skew, offset] + [8, 4, 0.1, 0.0, 0.1, 216, 216]
+            for run, (offset, skew) in enumerate([(-10.0, 0.0), (0.0, -25.0), (0.0, 0.0), (0.0, 25.0)], 1)]
+    sweep_file(tmp_path / "sweep.txt", rows)
+    trace_file(tmp_path / "convergence.txt", [1, 2, 3, 4])
+    traces = modelplot.convergence_traces(tmp_path)
+    assert [traces[skew]["run"][0] for skew in (-25.0, 0.0, 25.0)] == [2, 3, 4]
+    assert traces[0.0]["residual_skew_ps"][12] == pytest.approx(4.2)
+
+
+def test_convergence_trace_cut_short_fails(tmp_path):
+    rows = [[run, skew, 0.0] + [8, 4, 0.1, 0.0, 0.1, 216, 216] for run, skew in enumerate([-25.0, 0.0, 25.0], 1)]
+    sweep_file(tmp_path / "sweep.txt", rows)
+    trace_file(tmp_path / "convergence.txt", [1, 2])
+    with pytest.raises(ValueError):
+        modelplot.convergence_traces(tmp_path)
