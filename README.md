@@ -123,6 +123,7 @@ Two commands do all the set-up on a fresh machine with the kit in $PDK_ROOT:
 make sine    # adc_sine at the typical corner, and doc/spectrum_typical.png
 make test    # the measurement code's tests
 make engine  # the engine's testbench around the model, its reset test and the model's parameter reader
+make model-curves  # the model's calibration curves, doc/cal_convergence.png and doc/image_spur.png
 make engine-synth  # the engine in yosys, with the testbench run on the synthesised netlist
 make engine-flow  # the engine through the stock OpenROAD flow in build/flow, with its slack, routing and power
 make layout  # the clock core drawn by Magic into build/layout
@@ -153,6 +154,7 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 | bootsw_stress, clkgen, comparator, clkcore_dcdl, cdac | each corner, cdac also 30 seeds | 2.5 min or less |
 | clkcore_delay (signoff/clkcore.toml, Magic's unmerged extraction) | one at each corner | about 8 min |
 | engine_bench, engine_reset (Icarus, idle machine) | once, no corner | 4 s and under 1 s |
+| begtwin.modelrun (Icarus, model and engine) | nominal, or --sample for one mismatch sample | 57 to 60 s, 2 s |
 | engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min idle; over 25 min in the sign-off run |
 
 The previous sign-off run, on the schematic clock core, took 85 minutes of wall time on 8 cores. The last one

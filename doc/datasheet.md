@@ -6,7 +6,8 @@ falling edges of a 40 MHz clock. It runs from 1.08 to 1.32 V and -20 to 85 C on 
 
 Every figure here names the bench that made it. The clock core (both DCDLs, the four samplers and prsw) is
 simulated from its extracted layout (capacitance only, Magic), and the other blocks from their schematics
-with estimated wire loads on the routes between them. No figure here comes from the real-number model.
+with estimated wire loads on the routes between them. Only the two calibration curves come from the
+real-number model.
 
 ## Ports
 
@@ -83,6 +84,23 @@ cap_cmim. Ron is 63 to 81 ohm over the input range at typical and up to 114 ohm 
 
 The table of results in the README holds every row of the specification at every corner, from the sign-off
 run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png.
+
+## Calibration
+
+The engine searches B's coarse code in four iterations and then steps its fine code in eight. Both curves are
+from the real-number model at its typical defaults with the engine's RTL in Icarus (`make model-curves`), not
+from block simulations at a corner, and will be drawn again when the model takes its parameters from them.
+
+![convergence of the skew calibration](cal_convergence.png)
+
+From -25, 0 and +25 ps of initial skew B ends within 0.8 ps of A. The worst over -30 to +30 ps in 0.25 ps
+steps at offset differences up to 10 mV is 0.908 ps, with the offset left at 0.311 LSB or less and 216
+conversions a channel.
+
+![image spur before and after calibration](image_spur.png)
+
+With 20 ps of skew and 5 mV of offset difference the image at fs/2 - fin reads -65.1 dBc before calibration
+and -98.4 dBc after it, and the SNDR of the 4096 points rises from 46.8 to 59.1 dB.
 
 ## Known limits of this cut
 

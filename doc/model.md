@@ -4,7 +4,9 @@ The model is a real-number SystemVerilog description of the two channels that ru
 Icarus Verilog (model/begtwin_model.sv). It runs with the engine in engine_bench on defaults typed from the
 typical figures of the README, and reads a parameter file in their place (doc/notes/engine.md). The command
 bench that writes that file from block simulations is not built yet, so the model rows stand in
-signoff/pending. This note fixes how it must take its parameters.
+signoff/pending. Its second half is built: `python3 -m begtwin.modelrun --parameters FILE --dir DIR [--sample]`
+runs the model and the engine on the file and prints the model rows' figures (doc/notes/engine.md). This note
+fixes how the model must take its parameters.
 
 - Every parameter comes from a block simulation at the same corner in the same CI run: offset, gain, CDAC
   weights, DCDL delay against code, the calibration edge's position and slope (cal_probe) and comparator noise.

@@ -159,7 +159,9 @@ and prints every output that was X or Z at any of the falling edges it looked at
 ## Results
 
 All figures are from the model at its typical defaults, from runs of `make engine` and of the sweep in
-0.25 ps steps on the code of commit 6891c5c.
+0.25 ps steps on the code of commit 6891c5c. Both were run again after the two channels' conversion was
+folded into one generate loop (commit cdaac01) and gave the same figures, and `make engine` printed the same
+log line for line.
 
 | Figure | default sweep (5 ps) | sweep in 0.25 ps steps |
 |---|---|---|
@@ -178,6 +180,97 @@ with room, so the fine search was kept as designed.
 
 The offset residual is the quarter-LSB rounding plus the noise of 128 codes, because the model has the same
 offsets at both common modes in this sweep.
+
+## Model testbench
+
+tb/model_bench.sv runs begtwin_ctrl and the model on one parameter file and writes what it measures into its
+folder. It has no checks of its own, because engine_bench checks the engine. `python3 -m begtwin.modelrun
+--parameters FILE --dir DIR` compiles it in DIR, runs it and prints the figures below as `name = number`
+lines. The driver holds the sweep, the record lengths and the tone, and passes them to the testbench as
+plusargs. It exits non-zero when iverilog or vvp fails, the model refuses the file, a file that the testbench should
+have written is missing or garbled, or a figure can't be computed. Without --parameters the model runs at its
+typical defaults. With --sample it runs the records only, for one mismatch sample.
+
+| Figure | Mode | How it is made |
+|---|---|---|
+| cal_conversions | nominal | conversions under CAL of either channel, worst over the sweep |
+| residual_skew_ps | nominal | B's sampling instant less A's after calibration, worst absolute value over the sweep |
+| offset_residual_lsb | nominal | offset difference at the 0.5 V common mode less the correction, worst absolute value over the sweep |
+| sndr_db | both | 4096 DOUT words after one calibration |
+| image_spur_dbc | both | the image at fs/2 - fin of the same record against the tone |
+| image_spur_uncal_dbc | both | the same with CB 1000, FB zero and no correction |
+| sndr64_db | nominal | the 64-sample record of adc_sine, noise off, no calibration |
+
+The sweep calibrates at initial skews from -30 to +30 ps in 0.25 ps steps, half of the skew on A, at offset
+differences of -10, 0 and +10 mV. The difference is added half to each channel on top of the file's own
+offsets at both common modes. The engine calibrates on the VDD/2 offsets and the residual is judged on the
+0.5 V ones, so a difference between the two common modes in the file shows up in offset_residual_lsb. A vvp
+run of the testbench in 10 ps steps on a file with A's offset at 1 mV at 0.5 V and 0 mV at VDD/2 (B at -0.5 mV
+at both) read 0.66 LSB worst, which the 0.57 LSB between A's two offsets explains.
+
+Comparator noise is on in the sweep. Each calibration takes its run number as noise seed and as the phase of
+EN against CK, as engine_bench does, so at the typical defaults the sweep repeats engine_bench's sweep in
+0.25 ps steps run for run. The correction and both residuals of all 723 runs were compared with the run lines
+of engine_bench and agreed.
+
+The 4096-point records follow one calibration at the file's own skew_ps and offsets, with noise on and the
+file's seed. The input is a sine at -1 dBFS of the model's vref with the DC at zero, so it sits at the signal
+common mode. 9.404 MHz is not on a bin of 4096 points at 40 MS/s, so the tone is moved to the nearest odd bin,
+963 (9.404296875 MHz). That bin shares no factor with 4096, so the record is coherent with no window, and the
+image lands exactly on bin 1085. For the uncalibrated record the testbench holds the engine in reset and drives
+the model with CAL low, CB 1000 and FB zero, and takes each code on the CK rising edge where the engine would
+capture it, as four times the code. sndr_db and image_spur_dbc come from begtwin/spectrum.py's power spectrum.
+
+sndr64_db repeats adc_sine at the model. The driver reads the record length, bin, rate, reference and pre-roll
+from the .param lines of benches/adc_sine.sp. adc_sine starts each of its four segments from wake-up with the
+sine moved on by the samples before it, so its joined record equals one run from EN at 5 ns with the sine from
+time zero, less its first two conversions. The model bench runs exactly that, with A at 0111 and all fine units,
+B at 1000 with no fine unit, CAL low and noise off, and the SNDR is computed by spectrum.sndr_db on bin 15, as
+for the transistor record.
+
+begtwin/modelrun.py is tested in tests/test_modelrun.py. Interleaved records with gains of 1.01 and 0.99 on
+alternate samples (image at -40 dBc), with 1.02 and 0.98 (-33.98 dBc) and with B late by 20 ps (-64.57 dBc at
+9.404296875 MHz) must read within 0.5 dB, also with tones of -30 and -35 dBc one bin either side of the image
+and with the tone above fs/4. Copies of the code that read the image one bin off on either side, at fs/4 less
+the tone, in 20 log10 of the power ratio or at four times its power each failed five tests, and copies that
+took the largest residual skew with its sign or left out B's conversions each failed two. The sweep's worsts
+are tested with unequal values in both orders, and missing, short or garbled files of every kind must fail,
+as must a missing or refused parameter file in a real Icarus run.
+
+### Model figures at the typical defaults
+
+The nominal run of `make model-curves` on commit 71e55b8 (model at its typical defaults, no parameter file)
+printed:
+
+| Figure | Value |
+|---|---|
+| cal_conversions | 216 |
+| residual_skew_ps | 0.908 |
+| offset_residual_lsb | 0.311 |
+| sndr_db | 59.10 |
+| image_spur_dbc | -93.56 |
+| image_spur_uncal_dbc | -89.29 |
+| sndr64_db | 61.02 |
+
+The sweep's figures equal engine_bench's in 0.25 ps steps. At the defaults the two channels differ only by the
+0.78 ps that CB 1000 leaves against A's 0111 with all fine units, so both image figures sit at the noise floor
+of one bin (about -92 dBc for 59 dB over 2048 bins). A run of the records alone, which start at another
+phase of the sine, read -88.7 dBc after calibration and -90.7 dBc before it. sndr64_db is the ideal 10-bit figure at -1 dBFS, 4.3 dB above the 56.7 dB of the extracted
+transistor run at typical, because the defaults hold no CDAC or comparator error.
+
+Two nominal runs took 57 and 60 s of Icarus CPU, about 63 s with Python, on the loaded machine. A --sample run
+on tests/cases/model/parameters.txt took 2.0 s of Icarus CPU.
+
+### Datasheet curves
+
+`make model-curves` runs the nominal run at the typical defaults with --curves, which adds one calibration at
+20 ps and 5 mV of offset difference with its two 4096-point records, and begtwin/modelplot.py draws two PNGs
+from that folder. doc/cal_convergence.png shows CB, the fine units of FB and B's instant less A's after every
+iteration for the sweep's runs at -25, 0 and +25 ps with no added offset difference. doc/image_spur.png shows
+the spectrum of the 20 ps records before and after calibration, with the image marked. The image reads
+-65.1 dBc before calibration (the 20 ps less the 0.78 ps at CB 1000 predict -64.9 dBc) and -98.4 dBc after it.
+Both curves are from the model at its typical defaults, and will be drawn again when the command bench supplies
+parameters from block simulations.
 
 ## Hardening
 
@@ -223,8 +316,6 @@ GDS were not run, and the engine is not checked by a `kind block` sign-off.
 
 ## Not built yet
 
-- The model command bench, which writes the parameter file from block simulations at each corner, judges the
-  model rows and runs the 4096-point and 64-sample records. Until then the model takes README figures.
-- Offsets that differ between the two common modes (D1), gain mismatch and CDAC weights from the cdac bench
-  in the sweep.
+- The model command bench, which writes the parameter file from block simulations at each corner and runs
+  begtwin.modelrun on it. Until then the model takes README figures.
 - Power of the engine after calibration, with its clock stopped, and LVS and DRC of its layout.
