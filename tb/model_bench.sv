@@ -93,8 +93,6 @@ module model_bench;
     #(22.2 - 1.9 * (((seed % 12) + 12) % 12)) EN = 1'b1;
   endtask
 
-  real wake_time, cal_time_ns;
-
   task automatic calibrate(input real skew_ps, input real difference_mv, input integer seed);
     sleep();
     engine_drives = 1'b1;
@@ -103,7 +101,6 @@ module model_bench;
     model.input_dc_v = 0.5;
     model.input_amplitude_v = 0.0;
     wake(seed);
-    wake_time = $realtime;
     fork : wait_done
       @(posedge CALDONE) disable wait_done;
       begin
@@ -112,7 +109,6 @@ module model_bench;
                skew_ps, difference_mv);
       end
     join
-    cal_time_ns = $realtime - wake_time;
   endtask
 
   // SINE RECORDS
