@@ -44,6 +44,15 @@ def segment_deck(template, header, netlist, segment, signal_bin=None, defined=()
     return f"{lines[0]}, segment {segment}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
+def enable_time(deck):
+    """The EN time of a deck, from its '.param ... ten=VALUE' line (s)."""
+    match = re.search(r"(?mi)^\.param\b.*\bten=([0-9.]+(?:e-?\d+)?)([fpnum]?)\b", Path(deck).read_text())
+    if not match:
+        raise ValueError(f"{deck} has no '.param ... ten=' line for the EN time")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match.group(2).lower()]
+    return float(match.group(1)) * scale
+
+
 def subcircuits(netlist):
     return re.findall(r"(?mi)^\.subckt\s+(\S+)", Path(netlist).read_text())
 
@@ -79,20 +88,24 @@ def progress(message):
     print(f"adc_sine: {message}", file=sys.stderr, flush=True)
 
 
-def segment_codes(table, threshold, length, preroll):
+def segment_codes(table, threshold, length, preroll, after=0.0):
     """Both channels of one segment, and its interleaved codes after the pre-roll."""
-    channels = [conversion.from_table(table, name, threshold) for name in ("a", "b")]
+    channels = [conversion.from_table(table, name, threshold, after) for name in ("a", "b")]
     codes, _ = conversion.interleave(*channels)
     if len(codes) < preroll + length:
         raise ValueError(f"{len(codes)} conversions, fewer than {preroll} of pre-roll and {length} to keep")
     return channels, codes[preroll:preroll + length]
 
 
-def measure(tables, threshold, length, preroll, signal_bin):
-    """SNDR of the joined record, and the least margin over every conversion of every segment."""
+def measure(tables, threshold, length, preroll, signal_bin, after=0.0):
+    """SNDR of the joined record, and the least margin over every conversion of every segment.
+
+    Phase edges before `after` (EN) are left out: while the supplies ramp, the phase buffers can pulse
+    through the threshold before clkgen holds them low.
+    """
     record, every = [], {"A": [], "B": []}
     for table in tables:
-        channels, codes = segment_codes(table, threshold, length, preroll)
+        channels, codes = segment_codes(table, threshold, length, preroll, after)
         record.append(codes)
         for one in channels:
             every[one.name].append(one.margins)
@@ -118,7 +131,7 @@ def main(argv=None):
                           args.bin)
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     tables = [waves.read_table(place / "adc_sine.txt") for place in places]
-    figures, record = measure(tables, threshold, args.length, args.preroll, args.bin)
+    figures, record = measure(tables, threshold, args.length, args.preroll, args.bin, enable_time(args.deck))
     np.savetxt(folder / "codes.txt", np.column_stack([np.arange(len(record)), record]), fmt="%d",
                header="sample, code (joined segments)")
     extra = {}

@@ -289,3 +289,32 @@ def test_wakeup_without_synchroniser_edge_fails():
     table["ens"] = np.zeros_like(table["time"])
     with pytest.raises(ValueError, match="synchroniser"):
         wakeup.capture_delay(table, VDD / 2)
+
+
+# POWER-UP
+
+def test_phase_pulse_before_enable_is_left_out(tmp_path):
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2])
+    shift = 10e-9
+    moved = {name: np.concatenate([np.zeros(int(round(shift / STEP))), values]) for name, values in table.items()
+             if name != "time"}
+    moved["time"] = np.arange(len(moved["phida"])) * STEP
+    # a supply-ramp pulse on B's phase at 2 ns with no DONE after it
+    moved["phidb"] = moved["phidb"] + square(moved["time"], [2e-9], 0.5e-9)
+    with pytest.raises(ValueError):
+        segments.measure([moved], VDD / 2, 64, 4, 15)
+    clean = segments.measure([table], VDD / 2, 64, 4, 15)
+    late = segments.measure([moved], VDD / 2, 64, 4, 15, after=5e-9)
+    assert late[1].tolist() == clean[1].tolist()
+    assert late[0]["conversion_margin_ns"] == pytest.approx(clean[0]["conversion_margin_ns"], abs=0.05)
+
+
+def test_enable_time_from_the_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param ten=5n tstop={20*tck}\n")
+    assert segments.enable_time(deck) == pytest.approx(5e-9)
+    deck.write_text("title\n.param tstop=1u\n")
+    with pytest.raises(ValueError):
+        segments.enable_time(deck)
+    assert segments.enable_time(Path(__file__).parent.parent / "benches/adc_sine.sp") == pytest.approx(5e-9)
