@@ -10,7 +10,6 @@ import numpy as np
 from . import waves
 
 CODES = ["0100", "0111", "1000", "1001", "1100"]
-SETTINGS = [("pos", code) for code in CODES] + [("neg", code) for code in CODES]
 RESET_CODE = "1000"
 HOLD_S = 3e-9             # the held differential is read this long after the sampling instant
 SHIFT_S = 30e-12          # A must stay unclipped with its sampling instant moved this far either way
@@ -53,11 +52,15 @@ def crossing(instants, values):
     return instants[first] - values[first] / slope, slope
 
 
-def samples(table, channel, threshold, start, segment):
+def settings(codes):
+    return [("pos", code) for code in codes] + [("neg", code) for code in codes]
+
+
+def samples(table, channel, threshold, start, segment, codes=CODES):
     """Sampling instant of the channel in each setting's window, one falling edge of its phase a window."""
     falls = waves.edges(table["time"], table[f"phid{channel}"], threshold, rising=False)
     found = []
-    for index, setting in enumerate(SETTINGS):
+    for index, setting in enumerate(settings(codes)):
         inside = falls[(falls > start + index * segment) & (falls <= start + (index + 1) * segment)]
         if len(inside) != 1:
             raise ValueError(f"channel {channel.upper()}: {len(inside)} sampling edges in the window of {setting}")
@@ -65,17 +68,19 @@ def samples(table, channel, threshold, start, segment):
     return found
 
 
-def measure(table, threshold, start, segment, full_scale):
+def measure(table, threshold, start, segment, full_scale, codes=CODES):
+    if RESET_CODE not in codes:
+        raise ValueError(f"the settings must include B's reset code {RESET_CODE}")
+    every = settings(codes)
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise ValueError(f"the waveforms have no column {', '.join(missing)}")
-    instants = {name: dict(zip(SETTINGS, samples(table, name, threshold, start, segment))) for name in ("a", "b")}
+    instants = {name: dict(zip(every, samples(table, name, threshold, start, segment, codes))) for name in ("a", "b")}
     figures = {}
     margins = {"early": [], "late": []}
     for pol in ("pos", "neg"):
-        codes = [code for sign, code in SETTINGS if sign == pol]
         # CK is periodic, so each instant counts from the start of its own window
-        times = [instants["b"][pol, code] - start - SETTINGS.index((pol, code)) * segment for code in codes]
+        times = [instants["b"][pol, code] - start - every.index((pol, code)) * segment for code in codes]
         values = [held(table, "b", instants["b"][pol, code]) for code in codes]
         for code, value in zip(codes, values):
             figures[f"held_b_{pol}_{code}_mv"] = value * 1e3

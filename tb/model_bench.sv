@@ -167,6 +167,8 @@ module model_bench;
   endtask
 
   // CALIBRATION SWEEP
+  // The initial skew runs 30 ps either way about the corner's own skew at equal codes, so a skew that the
+  // clock path builds in moves the whole sweep.
   task automatic sweep();
     integer file, run, skew_index, offset_index, skew_count, offset_count;
     real skew_ps, difference_mv, lsb_mv, residual_skew, residual_offset, correction;
@@ -183,7 +185,7 @@ module model_bench;
       for (skew_index = 0; skew_index <= skew_count; skew_index++) begin
         run += 1;
         trace_run = run;
-        skew_ps = -sweep_limit_ps + skew_index * sweep_step_ps;
+        skew_ps = own_skew_ps - sweep_limit_ps + skew_index * sweep_step_ps;
         difference_mv = -offset_limit_mv + offset_index * offset_step_mv;
         calibrate(skew_ps, difference_mv, run);
         repeat (2) @(negedge CK);

@@ -22,13 +22,13 @@ def instant_of(channel, index, code):
 def probe_table(crossing_b, slope_b, held_a):
     """Held top plates of both channels: B on a straight edge through crossing_b (s, from its instant at 1000)
     with slope_b (V/s, POL high; POL low is its negative), A at the given held values, one a setting."""
-    time = np.arange(0, START + len(calprobe.SETTINGS) * SEGMENT, STEP)
+    time = np.arange(0, START + len(calprobe.settings(calprobe.CODES)) * SEGMENT, STEP)
     table = {"time": time}
     for channel in ("a", "b"):
         phase = np.zeros_like(time)
         diff = np.zeros_like(time)
-        instants = [instant_of(channel, index, code) for index, (_, code) in enumerate(calprobe.SETTINGS)]
-        for index, ((pol, code), instant) in enumerate(zip(calprobe.SETTINGS, instants)):
+        instants = [instant_of(channel, index, code) for index, (_, code) in enumerate(calprobe.settings(calprobe.CODES))]
+        for index, ((pol, code), instant) in enumerate(zip(calprobe.settings(calprobe.CODES), instants)):
             # phase high for the 12.5 ns of track, 20 ps ramp centred on the instant
             rise = (time > instant - 12.5e-9) & (time <= instant - 10e-12)
             phase[rise] = VDD
@@ -123,7 +123,7 @@ def test_missing_sampling_edge_fails():
 
 def test_short_record_fails():
     table = probe_table(0.0, 3e9, [0.1] * 10)
-    cut = table["time"] < instant_of("b", len(calprobe.SETTINGS) - 1, "1100") + 1e-9
+    cut = table["time"] < instant_of("b", len(calprobe.settings(calprobe.CODES)) - 1, "1100") + 1e-9
     with pytest.raises(ValueError, match="ends before"):
         measure({name: values[cut] for name, values in table.items()})
 

@@ -1,0 +1,231 @@
+"""The model command bench: block simulations at one corner, the model's parameter file, then the model.
+
+Each block run is a plain deck from benches/ with the corner's models and the cells of $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, run one after the other in its own folder under $SIGNOFF_DIR. A mismatch sample
+($SIGNOFF_SEED set) runs the same decks with the sample's draws.
+"""
+
+import argparse
+import fcntl
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import calprobe, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|measure.*failed|\bno such vector\b")
+
+# Codes of B about its reset code, for the calibration edge's crossing and slope
+CAL_CODES = ["0111", "1000"]
+CAL_START = 40e-9
+CAL_SEGMENT = 50e-9
+SKEW_SHARE_A = 0.5        # the model's default, which the parameter file leaves alone
+
+
+# DECKS
+def assemble(template, header, netlist, defined=()):
+    """A bench deck with the corner's models and the cells in place of its own copies."""
+    lines = Path(template).read_text().split("\n")
+    body = flatten_probes("\n".join(lines[1:]), Path(netlist).read_text())
+    body = re.sub(r"(?m)^\.end\s*$", "", body)
+    for name in defined:
+        body = re.sub(rf"(?mi)^\.include\s+spice/{re.escape(name)}\.spice\s*$", f"* {name} from the netlist", body)
+    body = re.sub(r"(?m)^\.include\s+spice/", f".include {ROOT}/spice/", body)
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def flatten_probes(body, cells):
+    """Inner nets of an extracted cell carry their schematic path with underscores (xsbp.gate is xsbp_gate)."""
+    names = set(re.findall(r"[\w.]+", cells.lower()))
+
+    def flat(match):
+        top, inner = match.group(1), match.group(2)
+        joined = inner.replace(".", "_")
+        return f"{top}.{joined}" if joined.lower() in names else match.group(0)
+
+    return re.sub(r"\b(x\w+)\.((?:x\w+\.)+\w+)\b", flat, body)
+
+
+def subcircuits(netlist):
+    return re.findall(r"(?mi)^\.subckt\s+(\S+)", Path(netlist).read_text())
+
+
+def simulate(name, header, netlist, folder):
+    """Run benches/NAME.sp in folder/NAME and return its log."""
+    place = folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run.sp").write_text(assemble(ROOT / "benches" / f"{name}.sp", header, netlist, subcircuits(netlist)))
+    started = time.process_time(), time.monotonic()
+    with open(place / "run.log", "w") as log:
+        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    text = (place / "run.log").read_text(errors="replace")
+    bad = [line.strip() for line in text.split("\n") if FAILURE.search(line) and "redefinition" not in line]
+    if process.returncode or bad:
+        raise RuntimeError(f"{name}: ngspice exit {process.returncode}; {'; '.join(bad[:3]) or 'no message'}")
+    progress(f"{name} ran in {time.monotonic() - started[1]:.0f} s")
+    return text
+
+
+def figures(text, names):
+    """The named 'name = value' lines of a log; a missing or non-finite one fails."""
+    found = {name: float(value) for name, value in FIGURE.findall(text)}
+    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
+    if missing:
+        raise ValueError(f"no finite value printed for {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+# PARAMETERS
+def cdac_parameters(text):
+    """Weights in units of the channel's mean unit, and the rest of its top-plate capacitance as the dummy.
+
+    The model uses one weight a bit for each channel, so the P and N arrays are averaged in units of their
+    own top-plate capacitance.
+    """
+    printed = figures(text, [f"weight_{index}" for index in range(36)] + [f"top_{side}" for side in range(4)])
+    weights = np.array([printed[f"weight_{index}"] for index in range(36)]).reshape(4, 9)
+    top = np.array([printed[f"top_{side}"] for side in range(4)])
+    if np.any(weights <= 0) or np.any(top <= weights.sum(axis=1)):
+        raise ValueError("a CDAC weight is not positive, or a top plate is smaller than its array")
+    found = {}
+    for channel, sides in (("a", (0, 1)), ("b", (2, 3))):
+        ratio = np.mean([weights[side] / top[side] for side in sides], axis=0)
+        unit = ratio.sum() / 511
+        for bit in range(9):
+            found[f"weight_{channel} {bit}"] = ratio[bit] / unit
+        found[f"dummy_{channel}"] = 1 / unit - 511
+    return found
+
+
+def dcdl_parameters(text):
+    """B's delay against its coarse code at no fine unit, and against the count of fine units at 1000."""
+    printed = figures(text, [f"delay_{index}" for index in range(26)])
+    delay = np.array([printed[f"delay_{index}"] for index in range(26)]) * 1e12
+    coarse, fine = delay[:16], delay[16:25]
+    if np.any(np.diff(coarse) <= 0) or np.any(np.diff(fine) <= 0):
+        raise ValueError("the DCDL delay is not monotonic in its codes")
+    found = {f"coarse_ps {code}": coarse[code] - coarse[0] for code in range(16)}
+    found.update({f"fine_ps {count}": fine[count] - fine[0] for count in range(9)})
+    return found, delay
+
+
+def cal_parameters(folder, vdd, vref):
+    table = waves.read_table(folder / "model_cal" / "cal_probe.txt")
+    found = calprobe.measure(table, vdd / 2, CAL_START, CAL_SEGMENT, vref, CAL_CODES)
+    return {
+        "crossing_pos_ps": found["crossing_ps_pos"],
+        "crossing_neg_ps": found["crossing_ps_neg"],
+        "slope_pos_v_per_ns": found["slope_v_per_ns_pos"],
+        "slope_neg_v_per_ns": found["slope_v_per_ns_neg"],
+    }
+
+
+def nominal_header(header, folder):
+    """The corner's header with the mismatch model sections replaced by their nominal ones."""
+    text = Path(header).read_text()
+    nominal = re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+    path = folder / "header_nominal.spice"
+    path.write_text(nominal)
+    return path
+
+
+def corner_parameters(folder, header, netlist, vdd, vref):
+    """DCDL tables, skew at equal codes, calibration edge and noise, on nominal devices.
+
+    They are run once a corner in a folder beside the runs, and every run at that corner (the nominal one
+    and each mismatch sample) takes them from there. The first run to arrive holds the lock while it
+    simulates, and the others wait for its file.
+    """
+    shared = folder.parent / f"corner_{os.environ.get('SIGNOFF_CORNER', 'unnamed')}"
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = shared / "parameters.json"
+        if result.exists():
+            progress(f"corner parameters from {shared}")
+            return json.loads(result.read_text())
+        header = nominal_header(header, shared)
+        found = {}
+        dcdl, _ = dcdl_parameters(simulate("model_dcdl", header, netlist, shared))
+        found.update(dcdl)
+
+        # clkcore_skew prints A's instant less B's at equal codes; the model's skew_ps is B's less A's
+        skew = figures(simulate("clkcore_skew", header, netlist, shared), ["skew_ps"])
+        found["skew_ps"] = -skew["skew_ps"]
+
+        # The run reads the crossing against B's own instant at 1000, which sits the model's share of the
+        # skew away from the nominal instant that the model counts the crossing from.
+        simulate("model_cal", header, netlist, shared)
+        edge = cal_parameters(shared, vdd, vref)
+        for polarity in ("pos", "neg"):
+            edge[f"crossing_{polarity}_ps"] += (1 - SKEW_SHARE_A) * found["skew_ps"]
+        found.update(edge)
+
+        noise = figures(simulate("comparator", header, netlist, shared), ["noise_uv_estimate"])
+        found["noise_mv"] = noise["noise_uv_estimate"] / 1000
+        found = {name: float(value) for name, value in found.items()}
+        result.write_text(json.dumps(found, indent=1))
+        return found
+
+
+def run_parameters(folder, header, netlist):
+    """Comparator offsets at both common modes and CDAC weights, with this run's mismatch draws."""
+    found = figures(simulate("comparator_offset", header, netlist, folder),
+                    ["offset_a_signal_mv", "offset_b_signal_mv", "offset_a_cal_mv", "offset_b_cal_mv"])
+    found.update(cdac_parameters(simulate("model_cdac", header, netlist, folder)))
+    return found
+
+
+def block_parameters(folder, header, netlist, vdd, vref, seed):
+    parameters = {"vref": vref, "seed": seed or 1, "skew_share_a": SKEW_SHARE_A}
+    parameters.update(run_parameters(folder, header, netlist))
+    parameters.update(corner_parameters(folder, header, netlist, vdd, vref))
+    return parameters
+
+
+def write_parameters(path, parameters):
+    lines = ["# written by begtwin/model.py from the block runs beside this file"]
+    for name, value in parameters.items():
+        lines.append(f"{name} {value:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def progress(message):
+    # on stderr, because every "name = number" line on stdout is a figure
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks-only", action="store_true", help="write the parameter file and stop")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else 0
+
+    parameters = block_parameters(folder, header, netlist, vdd, vref, seed)
+    write_parameters(folder / "parameters.txt", parameters)
+    for name, value in parameters.items():
+        progress(f"{name} {value:.4g}")
+    if args.blocks_only:
+        return 0
+
+    command = [sys.executable, "-m", "begtwin.modelrun", "--parameters", str(folder / "parameters.txt"),
+               "--dir", str(folder / "model")]
+    if seed:
+        command.append("--sample")
+    return subprocess.run(command, cwd=ROOT).returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())

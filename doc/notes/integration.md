@@ -88,6 +88,17 @@
   (signoff sim): 56.66 and 50.25 dB, margin 17.97 and 21.06 ns, power 0.321 and 0.419 mW, VREFP droop 0.274
   and 0.291 mV. The run at slow was stopped unfinished for time.
 
+## Phase pulse during the supply ramp at slow
+
+The CI run of commit 076239e failed the spec check on adc_sine at slow. Its four segments ran through (43.5 min
+each in a block run of the same commit), but the measurement stopped with "channel B: no DONE after the sampling
+edge at 1.964 ns". While VDD ramps from zero over the first 2 ns, both delayed phases rise to about 0.69 V and
+fall back before clkgen holds them low. At slow the threshold of the reader is VDD/2 = 0.54 V, so that pulse
+counted as a sampling edge with no conversion behind it. The reader now leaves out every phase edge before
+EN (5 ns, read from the deck's `ten` parameter), with a test on a synthetic record that carries such a pulse.
+On the same waveforms the slow record then reads 59.86 dB, 14.18 ns of least margin and 0.295 mW (extracted
+clock core, 1 ohm reference line).
+
 ## First pair of samples after wake-up in the skew bench
 - Case: with clkgen in the path, the skew bench read -0.90 ps at typical from the first sample pair after
   wake-up and 0.07 ps from the second (no mismatch, schematic).
