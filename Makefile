@@ -8,7 +8,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
-  engine-reset model-parameters engine-synth engine-flow signoff clean
+  engine-reset model-parameters engine-synth engine-flow engine-layout signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -154,7 +154,18 @@ engine-synth:
 engine-flow:
 	@flow/run.sh
 
-signoff: netlists extracted
+# The same flow in build/engine_layout, with the netlist of its routed database written as CDL, for the
+# engine's DRC and LVS in signoff/clkcore.toml. The engine_flow bench deletes build/flow when it starts, so the
+# checked layout is kept in a folder of its own.
+ENGINE_LAYOUT := $(CURDIR)/build/engine_layout
+engine-layout:
+	@FLOW_WORK=$(ENGINE_LAYOUT) flow/run.sh
+	@RESULTS=$(ENGINE_LAYOUT)/results/ihp-sg13g2/begtwin_ctrl/base CDL=$(ENGINE_LAYOUT)/begtwin_ctrl.cdl \
+	  FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} openroad -no_init -no_splash -exit flow/cdl.tcl >$(ENGINE_LAYOUT)/cdl.log 2>&1 \
+	  || { cat $(ENGINE_LAYOUT)/cdl.log; exit 1; }
+	@test -s $(ENGINE_LAYOUT)/begtwin_ctrl.cdl
+
+signoff: netlists extracted engine-layout
 	signoff run signoff/begtwin.toml
 	signoff run signoff/clkcore.toml
 
