@@ -6,8 +6,8 @@ set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS)/6_final.spef
 
 # ACTIVITY
-# Every net of the engine takes its activity from the gate-level simulation after CALDONE. A net that the
-# VCD misses would fall back on the default activity, so the session fails on any.
+# Every pin of the engine takes its activity from the gate-level simulation after CALDONE. A pin that the
+# VCD misses would fall back on the default activity, so run.sh fails when the count printed here is not zero.
 read_vcd -scope $::env(VCD_SCOPE) $::env(VCD)
 report_activity_annotation -report_unannotated
 report_power -digits 6

@@ -87,5 +87,7 @@ echo "idle_word_changes = $word_changes"
 RESULTS="$results" ENGINE_SDC="$root/flow/begtwin_ctrl.sdc" VCD="$work/engine_idle.vcd" VCD_SCOPE=engine_idle/dut \
   openroad -no_init -no_splash -exit "$root/flow/idle_power.tcl" >"$work/idle_power.log" 2>&1 ||
   { tail -n 20 "$work/idle_power.log"; echo "engine flow: idle power failed"; exit 1; }
+unannotated=$(sed -n 's/^unannotated *\([0-9]*\)$/\1/p' "$work/idle_power.log")
+[ "$unannotated" = 0 ] || { echo "engine flow: ${unannotated:-an unknown number of} pins without activity from the VCD"; exit 1; }
 idle_power=$(read_figure idle_power_mw "$work/idle_power.log") || exit 1
 echo "idle_power_mw = $idle_power"
