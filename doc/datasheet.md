@@ -97,5 +97,4 @@ run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png
 - Channel B's comparator offset is 2.71 mV sigma at 0.5 V against a 2.4 mV budget (30 fixed seeds, typical).
 - At crossings of the corners beyond the locked three, the DCDL range, the DAC settling and the calibration
   edge's crossing miss (doc/notes/crossed-corners.md).
-- The calibration engine is hardened through the stock flow, but its power after CALDONE is not computed, and
-  the real-number model takes typed figures rather than block simulations at each corner.
+- The real-number model takes typed figures rather than block simulations at each corner.

@@ -216,10 +216,92 @@ took 7 and 8 minutes on two threads of the loaded machine, and the bench allows 
 | route violations | 0 | |
 
 The worst setup path runs from the input DB[2] to the correction register. The worst hold path is
-the second flop of the reset synchroniser. The routed engine draws 0.149 mW from the typical Liberty with
-the engine clock running, as during calibration, and the data inputs toggling on one CK edge in ten. Power
-after CALDONE, with the gated clock stopped, has not been computed. The flow's LVS and the KLayout DRC of the
-GDS were not run, and the engine is not checked by a `kind block` sign-off.
+the second flop of the reset synchroniser. With the engine clock running, as during calibration, and the data
+inputs toggling on one CK edge in ten, the routed engine draws 0.149 mW from the typical Liberty (power_mw).
+
+### Power after calibration
+
+The power that adds to the converter's is the engine's after CALDONE, with the gated clock stopped and the
+output path taking a code on every CK edge. run.sh computes it after the timing sessions and prints it as
+idle_power_mw, which the project row engine_idle_power records at typical. The goal power_with_engine_mw adds
+it to the core's power row and holds the sum to the specification's 2.0 mW.
+
+- tb/engine_idle.sv simulates the routed netlist (6_final.v) with the kit's cell models and the real-number
+  model in Icarus. The model converts a 0.85 V sine at 9.404 MHz, with 12 ps of skew, 4 mV of offset
+  difference and its noise on (seed 1). The engine wakes and calibrates, and CALDONE rises at 10.96 us, as in
+  the RTL. After 16 more CK periods the engine alone is dumped to a VCD for 400 periods (10 us).
+- The testbench counts the gated clock's edges, the invalid words and the words that changed in that window.
+  run.sh fails unless the first two are zero and some word changed.
+- OpenROAD reads 6_final.odb, the typical Liberty (sg13g2_stdcell_typ_1p20V_25C, 1.2 V, 25 C), the SDC and the
+  flow's SPEF, and takes every pin's activity from the VCD with read_vcd (flow/idle_power.tcl). All 4944 pins
+  were annotated, and run.sh fails if any is not.
+
+Icarus ignores the cells' specify blocks, so the simulation has zero delay. Glitches, and their power, are
+not in the figure.
+
+| Figure | Value |
+|---|---|
+| idle_power_mw | 0.2711 mW |
+| sequential, combinational, clock | 0.047, 0.174, 0.049 mW |
+| internal, switching, leakage | 0.151, 0.120, 0.0002 mW |
+| words in the window, changed | 400, 399 |
+
+The figures are from `signoff sim signoff/begtwin.toml engine_flow --corner typical --out work/flow_idle` on
+commit 4cbe10f (routed layout, the flow's own extraction, typical Liberty). `make engine-layout` on the same
+commit printed the same slack, violations and power.
+
+The engine draws more after calibration than the 0.149 mW above. Every code of the sine changes about half of
+its bits on each capture (1960 bit changes on DA and 2044 on DB in the 400 periods, an activity of 0.49 against
+0.1), and DONEA, DONEB and PHA toggle every period. The combinational logic behind DA and DB follows them
+although the gated registers hold, and takes 64 % of the figure. Holding the calibration datapath's operands
+after CALDONE would save part of it. This was not tried, because the sum with the core's 0.32 mW at typical
+(adc_sine block run, README) is 0.59 mW against 2.0 mW.
+
+### DRC and LVS
+
+The routed engine is a cell of signoff/clkcore.toml, of kind analog, which was the smallest setup that the
+sign-off command offers for it. Its layout is the flow's 6_final.gds from `make engine-layout`, which runs the
+same flow into build/engine_layout and then writes the netlist of the routed database as CDL (flow/cdl.tcl,
+OpenROAD's write_cdl with the platform's cell CDL). The engine_flow bench deletes build/flow when it starts, so
+the checked layout has a folder of its own. The sign-off's drc runs the kit's KLayout decks, the main and the
+maximal rules, on the GDS. Its lvs extracts the flattened GDS with Magic and matches it against the CDL at
+transistor level with netgen, and its pex extracts the wiring capacitance. A configuration of kind block was
+not tried.
+
+| Check | Result |
+|---|---|
+| drc | no violation |
+| lvs | 11176 devices and 55 ports match |
+| pex | 10331 fF of wiring, capacitance only |
+| area, bounding box | 53694 um2 |
+
+These are from `signoff run -j 2` of a private configuration with the engine alone (the corners of
+signoff/clkcore.toml and this cell, kept out of git) on the layout of `make engine-layout` at commit 4cbe10f,
+and from `signoff run -j 2 --only drc,lvs,pex signoff/clkcore.toml --out work/clk_decks` on commit 2af0c05,
+which also passed the four cells of the clock core.
+
+The CDL and the GDS come from the same database, so LVS shows that the GDS holds the database's cells and
+wiring, not that the database does what the RTL does. The simulation of the routed netlist above calibrates
+and reaches CALDONE at the same instant as the RTL, which is one run and no proof of equivalence. Antenna and
+density rules were not run. The sign-off's drc leaves the antenna rules out and runs density only on a
+finished tile, and the engine has no metal fill.
+
+### Run time
+
+The steps below were timed with /usr/bin/time on this machine while four ngspice runs of other work held
+four of its eight cores.
+
+| Step | Wall | CPU |
+|---|---|---|
+| `make engine-layout`, the second flow run and its CDL, two threads | 8 min 50 s | 746 s |
+| drc, lvs and pex of the engine alone, `signoff run -j 2` | 2 min 27 s | 283 s |
+| idle simulation and power inside engine_flow | 3 s | 3 s |
+
+clkcore.toml's planted fault reruns lvs in a copy of the project, with the engine in it, which adds about
+2 minutes and 2 CPU minutes more. In .ci/run the layout target starts in the background before the netlists
+and the tests, and signoff/clkcore.toml starts once it has finished. The other configurations start at once,
+since none reads build/engine_layout. The added work is about 21 CPU minutes beside a run of about 95 minutes
+on eight cores, and the configuration that takes longest, signoff/begtwin.toml, does not wait for it.
 
 ## Not built yet
 
@@ -227,4 +309,4 @@ GDS were not run, and the engine is not checked by a `kind block` sign-off.
   model rows and runs the 4096-point and 64-sample records. Until then the model takes README figures.
 - Offsets that differ between the two common modes (D1), gain mismatch and CDAC weights from the cdac bench
   in the sweep.
-- Power of the engine after calibration, with its clock stopped, and LVS and DRC of its layout.
+- Antenna and density rules on the engine's GDS, and a sign-off of kind block for it.
