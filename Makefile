@@ -8,7 +8,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all setup netlists layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
-  engine-reset model-parameters engine-synth engine-flow engine-layout signoff clean
+  engine-reset model-parameters engine-synth engine-flow engine-layout engine-antenna signoff clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -165,7 +165,20 @@ engine-layout:
 	  || { cat $(ENGINE_LAYOUT)/cdl.log; exit 1; }
 	@test -s $(ENGINE_LAYOUT)/begtwin_ctrl.cdl
 
-signoff: netlists extracted engine-layout
+# The kit's antenna deck on the engine's GDS, which the sign-off's drc leaves out. The target fails on any
+# marker and on a missing report.
+DRC_DECKS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
+ANTENNA_REPORT := build/engine_antenna/6_final_begtwin_ctrl_antenna.lyrdb
+engine-antenna:
+	@test -n "$(PYTHON_EXE)" || { echo "engine-antenna: PYTHON_EXE must name a python with the klayout module"; exit 1; }
+	@rm -rf build/engine_antenna && mkdir -p build/engine_antenna
+	@$(PYTHON_EXE) $(DRC_DECKS)/run_drc.py --path=$(ENGINE_LAYOUT)/results/ihp-sg13g2/begtwin_ctrl/base/6_final.gds \
+	  --topcell=begtwin_ctrl --antenna_only --mp=1 --run_dir=$(CURDIR)/build/engine_antenna >build/engine_antenna/run.log 2>&1 \
+	  || { tail -n 20 build/engine_antenna/run.log; exit 1; }
+	@grep -q '</report-database>' $(ANTENNA_REPORT) || { echo "engine-antenna: no whole report"; exit 1; }
+	@markers=$$(grep -c '<item>' $(ANTENNA_REPORT)); echo "antenna_markers = $$markers"; test "$$markers" = 0
+
+signoff: netlists extracted engine-layout engine-antenna
 	signoff run signoff/begtwin.toml
 	signoff run signoff/clkcore.toml
 

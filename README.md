@@ -95,6 +95,7 @@ from the `signoff sim` run of engine_flow on an idle machine.
 | engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist (block run) | stretch, in the goal below | 0.271 | | | engine_flow |
 | power_with_engine_mw, goal: power plus engine_idle_power (block runs, the sum of the two rows) | 2.0 or less | 0.59 | | | adc_sine, engine_flow |
 | DRC and LVS of the routed engine (signoff/clkcore.toml, --only drc,lvs,pex) | no error | no error | | | |
+| antenna markers on the routed engine's GDS (make engine-antenna) | 0 | 0 | | | |
 | the 64-sample record with bin 13 and bin 23 at typical, with the 1 nH line (outside the sign-off, block runs) | | 54.9, 55.5 dB | | | adc_sine |
 
 Channel B's comparator offset at 0.5 V, the slope of the calibration edge at slow and the sampler's device
@@ -129,6 +130,7 @@ make engine  # the engine's testbench around the model, its reset test and the m
 make engine-synth  # the engine in yosys, with the testbench run on the synthesised netlist
 make engine-flow  # the engine through the stock OpenROAD flow in build/flow, with its slack, routing and power
 make engine-layout  # the same flow in build/engine_layout, with the CDL that signoff/clkcore.toml checks it against
+make engine-antenna  # the kit's antenna deck on that GDS
 make layout  # the clock core drawn by Magic into build/layout
 make extracted  # its extraction, with parallel fingers merged, as the benches take it
 make crossed  # each block's shortest bench at five crossed corners, outside the sign-off
@@ -160,6 +162,7 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 | engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min idle; over 25 min in the sign-off run |
 | make engine-layout, before signoff/clkcore.toml (two threads, half-loaded machine) | once | 8 min 50 s of wall, 12.5 min of CPU |
 | drc, lvs and pex of the engine in signoff/clkcore.toml (-j 2, half-loaded machine) | once | 2.5 min of wall, 4.7 min of CPU |
+| make engine-antenna (one thread) | once | 39 s |
 
 The previous sign-off run, on the schematic clock core, took 85 minutes of wall time on 8 cores. The last one
 ran the clock core extracted, the clkcore configuration beside the main one and the engine's flow, and had

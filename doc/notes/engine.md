@@ -280,11 +280,16 @@ signoff/clkcore.toml and this cell, kept out of git) on the layout of `make engi
 and from `signoff run -j 2 --only drc,lvs,pex signoff/clkcore.toml --out work/clk_decks` on commit 2af0c05,
 which also passed the four cells of the clock core.
 
+The sign-off's drc leaves the antenna rules out, so `make engine-antenna` runs the kit's antenna deck
+(run_drc.py --antenna_only, one thread) on the same GDS and fails on any marker or on a report that is cut
+short. It found 0 markers on the layout of commit 4cbe10f, as did OpenROAD's check_antennas after detailed
+routing (5_2_route.json). The target was also seen to fail on a copy of the report with one marker added and
+on one cut short. The density rules were not run, because the sign-off's drc runs them only on a finished
+tile and the engine has no metal fill.
+
 The CDL and the GDS come from the same database, so LVS shows that the GDS holds the database's cells and
 wiring, not that the database does what the RTL does. The simulation of the routed netlist above calibrates
-and reaches CALDONE at the same instant as the RTL, which is one run and no proof of equivalence. Antenna and
-density rules were not run. The sign-off's drc leaves the antenna rules out and runs density only on a
-finished tile, and the engine has no metal fill.
+and reaches CALDONE at the same instant as the RTL, which is one run and no proof of equivalence.
 
 ### Run time
 
@@ -295,13 +300,17 @@ four of its eight cores.
 |---|---|---|
 | `make engine-layout`, the second flow run and its CDL, two threads | 8 min 50 s | 746 s |
 | drc, lvs and pex of the engine alone, `signoff run -j 2` | 2 min 27 s | 283 s |
+| `make engine-antenna`, one thread | 39 s | 37 s |
 | idle simulation and power inside engine_flow | 3 s | 3 s |
+| clkcore.toml's planted fault with the engine in it, `signoff run -j 2 --only faults` | 2 min 49 s | 178 s |
 
-clkcore.toml's planted fault reruns lvs in a copy of the project, with the engine in it, which adds about
-2 minutes and 2 CPU minutes more. In .ci/run the layout target starts in the background before the netlists
-and the tests, and signoff/clkcore.toml starts once it has finished. The other configurations start at once,
-since none reads build/engine_layout. The added work is about 21 CPU minutes beside a run of about 95 minutes
-on eight cores, and the configuration that takes longest, signoff/begtwin.toml, does not wait for it.
+The planted fault of clkcore.toml runs lvs on a clean copy and on the planted one, and the engine is
+extracted in both. We did not time the fault without the engine. In .ci/run the layout target starts in the
+background before the netlists and the tests. Once it has finished, the antenna target runs and then
+signoff/clkcore.toml starts. The other configurations start at once, since none reads build/engine_layout.
+The added work is about 22 CPU minutes beside a run of about 95 minutes on eight cores, and
+signoff/begtwin.toml, the longest configuration, does not wait for it. The whole of .ci/run was not run here,
+because its benches run ngspice.
 
 ## Not built yet
 
@@ -309,4 +318,4 @@ on eight cores, and the configuration that takes longest, signoff/begtwin.toml, 
   model rows and runs the 4096-point and 64-sample records. Until then the model takes README figures.
 - Offsets that differ between the two common modes (D1), gain mismatch and CDAC weights from the cdac bench
   in the sweep.
-- Antenna and density rules on the engine's GDS, and a sign-off of kind block for it.
+- The density rules on the engine's GDS, and a sign-off of kind block for it.
