@@ -252,9 +252,9 @@ commit printed the same slack, violations and power.
 
 The engine draws more after calibration than the 0.149 mW above. Every code of the sine changes about half of
 its bits on each capture (1960 bit changes on DA and 2044 on DB in the 400 periods, an activity of 0.49 against
-0.1), and DONEA, DONEB and PHA toggle every period. The combinational logic behind DA and DB follows them
-although the gated registers hold, and takes 64 % of the figure. Holding the calibration datapath's operands
-after CALDONE would save part of it. This was not tried, because the sum with the core's 0.32 mW at typical
+0.1), and DONEA, DONEB and PHA toggle every period. Combinational cells take 64 % of the figure. We take most
+of that to be the logic behind DA and DB, which follows the codes although the gated registers hold, but the
+figure was not split by cone. Holding the calibration datapath's operands after CALDONE would save part of it. This was not tried, because the sum with the core's 0.32 mW at typical
 (adc_sine block run, README) is 0.59 mW against 2.0 mW.
 
 ### DRC and LVS
@@ -293,8 +293,8 @@ and reaches CALDONE at the same instant as the RTL, which is one run and no proo
 
 ### Run time
 
-The steps below were timed with /usr/bin/time on this machine while four ngspice runs of other work held
-four of its eight cores.
+The steps below were timed with /usr/bin/time on this machine, shared with other work, with a load average
+near 8 on its eight cores during the flow runs.
 
 | Step | Wall | CPU |
 |---|---|---|
@@ -308,7 +308,8 @@ The planted fault of clkcore.toml runs lvs on a clean copy and on the planted on
 extracted in both. We did not time the fault without the engine. In .ci/run the layout target starts in the
 background before the netlists and the tests. Once it has finished, the antenna target runs and then
 signoff/clkcore.toml starts. The other configurations start at once, since none reads build/engine_layout.
-The added work is about 22 CPU minutes beside a run of about 95 minutes on eight cores, and
+The added work is about 18 CPU minutes and the fault's share, beside a run of about 95 minutes on eight
+cores, and
 signoff/begtwin.toml, the longest configuration, does not wait for it. The whole of .ci/run was not run here,
 because its benches run ngspice.
 
