@@ -248,7 +248,8 @@ not in the figure.
 
 The figures are from `signoff sim signoff/begtwin.toml engine_flow --corner typical --out work/flow_idle` on
 commit 4cbe10f (routed layout, the flow's own extraction, typical Liberty). `make engine-layout` on the same
-commit printed the same slack, violations and power.
+commit, and the same bench again on commit 0533395 (out work/flow_idle2), printed the same slack, violations
+and power.
 
 The engine draws more after calibration than the 0.149 mW above. Every code of the sine changes about half of
 its bits on each capture (1960 bit changes on DA and 2044 on DB in the 400 periods, an activity of 0.49 against
