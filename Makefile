@@ -139,9 +139,12 @@ model-parameters:
 # The datasheet curves from one nominal run of the model bench at the model's typical defaults (about a
 # minute of CPU): the convergence of three runs of its sweep, and the 4096-point spectrum around a
 # calibration at 20 ps and 5 mV.
+# The model's curves at its typical defaults, or on the parameter file that a model bench run wrote
+# (MODEL_PARAMETERS=FILE MODEL_SOURCE="words for the titles").
+MODEL_SOURCE ?= model at its typical defaults
 model-curves: setup
-	$(PYTHON) -m begtwin.modelrun --dir build/model-curves --curves
-	$(PYTHON) -m begtwin.modelplot build/model-curves doc
+	$(PYTHON) -m begtwin.modelrun --dir build/model-curves --curves $(if $(MODEL_PARAMETERS),--parameters $(MODEL_PARAMETERS))
+	$(PYTHON) -m begtwin.modelplot build/model-curves doc "$(MODEL_SOURCE)"
 
 engine: engine-bench engine-reset model-parameters
 	@grep -q '^failures = 0$$' build/engine/engine_bench.log || { echo "engine_bench: failed checks"; exit 1; }
@@ -162,17 +165,19 @@ engine-synth:
 	  grep -v '^run'
 	@grep -q '^failures = 0$$' build/engine/engine_bench_synth.log || { echo "engine_bench on the netlist: failed"; exit 1; }
 
-# The engine hardened by the stock OpenROAD flow in build/flow, on two threads because the machine's other
-# cores run ngspice. It fails only when the flow stops or a figure can't be read, so that signoff judges them.
-engine-flow:
-	@flow/run.sh
-
-# The same flow in build/engine_layout, with the netlist of its routed database written as CDL, for the
-# engine's DRC and LVS in signoff/clkcore.toml. The engine_flow bench deletes build/flow when it starts, so the
-# checked layout is kept in a folder of its own.
+# The engine hardened by the stock OpenROAD flow, on two threads because the machine's other cores run ngspice.
+# It fails only when the flow stops or a figure can't be read, so that signoff judges them. The routed engine
+# lives in build/engine_layout, which engine-layout and engine-flow share under a lock: the one that comes
+# second waits, and keeps the layout while rtl/ and flow/ are older than it.
 ENGINE_LAYOUT := $(CURDIR)/build/engine_layout
+ENGINE_FLOW := mkdir -p build && flock build/engine_layout.lock env FLOW_WORK=$(ENGINE_LAYOUT) FLOW_REUSE=1 flow/run.sh
+engine-flow:
+	@$(ENGINE_FLOW)
+
+# The routed engine, with the netlist of its routed database written as CDL, for the engine's DRC and LVS in
+# signoff/clkcore.toml.
 engine-layout:
-	@FLOW_WORK=$(ENGINE_LAYOUT) flow/run.sh
+	@$(ENGINE_FLOW)
 	@RESULTS=$(ENGINE_LAYOUT)/results/ihp-sg13g2/begtwin_ctrl/base CDL=$(ENGINE_LAYOUT)/begtwin_ctrl.cdl \
 	  FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} openroad -no_init -no_splash -exit flow/cdl.tcl >$(ENGINE_LAYOUT)/cdl.log 2>&1 \
 	  || { cat $(ENGINE_LAYOUT)/cdl.log; exit 1; }

@@ -19,12 +19,17 @@ SOURCE = "model at its typical defaults"
 
 
 def convergence_traces(folder, skews=CONVERGENCE_SKEWS_PS):
-    """{initial skew: trace columns} for the sweep's runs at those skews with no added offset difference."""
+    """{initial skew: trace columns} for the sweep's runs at those skews with no added offset difference.
+
+    The skews count from the middle of the sweep, which is the parameter file's own skew.
+    """
     sweep = modelrun.read_table(Path(folder) / "sweep.txt", modelrun.SWEEP_COLUMNS)
     trace = modelrun.read_table(Path(folder) / "convergence.txt", modelrun.TRACE_COLUMNS)
+    middle = (sweep["skew_ps"].min() + sweep["skew_ps"].max()) / 2
     traces = {}
     for skew in skews:
-        runs = sweep["run"][(sweep["skew_ps"] == skew) & (sweep["offset_difference_mv"] == 0)]
+        near = np.abs(sweep["skew_ps"] - (middle + skew)) < 0.01
+        runs = sweep["run"][near & (sweep["offset_difference_mv"] == 0)]
         if len(runs) != 1:
             raise ValueError(f"{folder}: {len(runs)} sweep runs at {skew} ps and 0 mV, expected 1")
         rows = trace["run"] == runs[0]
@@ -34,7 +39,7 @@ def convergence_traces(folder, skews=CONVERGENCE_SKEWS_PS):
     return traces
 
 
-def plot_convergence(folder, png):
+def plot_convergence(folder, png, source=SOURCE):
     traces = convergence_traces(folder)
     figure, (codes, skew) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
     for (initial, columns), colour in zip(traces.items(), ("C0", "C1", "C2")):
@@ -53,12 +58,12 @@ def plot_convergence(folder, png):
     skew.set_xticks(range(13))
     for axes in (codes, skew):
         axes.grid(alpha=0.3)
-    codes.set_title(f"Skew calibration, {SOURCE}, noise on", fontsize=10)
+    codes.set_title(f"Skew calibration, {source}, noise on", fontsize=10)
     figure.tight_layout()
     figure.savefig(png)
 
 
-def plot_image_spur(folder, png):
+def plot_image_spur(folder, png, source=SOURCE):
     full_scale = (1024 / 2) ** 2 / 2
     length = modelrun.RECORD_LENGTH
     frequency = np.arange(length // 2 + 1) * modelrun.RATE_HZ / length / 1e6
@@ -78,7 +83,7 @@ def plot_image_spur(folder, png):
     axes.set_ylabel("power (dBFS)")
     axes.set_ylim(-130, 5)
     axes.legend(fontsize=8, loc="upper right")
-    axes.set_title(f"{length} points, {CURVE_SKEW_PS:.0f} ps and {CURVE_OFFSET_MV:.0f} mV before calibration, {SOURCE}",
+    axes.set_title(f"{length} points, {CURVE_SKEW_PS:.0f} ps and {CURVE_OFFSET_MV:.0f} mV before calibration, {source}",
                    fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -87,5 +92,6 @@ def plot_image_spur(folder, png):
 
 if __name__ == "__main__":
     folder, doc = Path(sys.argv[1]), Path(sys.argv[2])
-    plot_convergence(folder, doc / "cal_convergence.png")
-    plot_image_spur(folder, doc / "image_spur.png")
+    source = sys.argv[3] if len(sys.argv) > 3 else SOURCE
+    plot_convergence(folder, doc / "cal_convergence.png", source)
+    plot_image_spur(folder, doc / "image_spur.png", source)

@@ -9,15 +9,22 @@ threads=${FLOW_THREADS:-2}
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 # FLOW
-rm -rf "$work" && mkdir -p "$work"
-start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$threads" \
-    >"$work/flow.log" 2>&1; then
-  tail -n 40 "$work/flow.log"
-  echo "engine flow: the stock flow stopped, see $work/flow.log"
-  exit 1
+# With FLOW_REUSE=1 a routed engine in the same folder is kept while no file of rtl/ or flow/ is newer than it.
+stamp=$work/flow.stamp
+if [ "${FLOW_REUSE:-0}" = 1 ] && [ -e "$stamp" ] && [ -z "$(find "$root/rtl" "$root/flow" -type f -newer "$stamp")" ]; then
+  echo "engine flow: the routed engine in $work is newer than rtl/ and flow/, kept" >&2
+else
+  rm -rf "$work" && mkdir -p "$work"
+  start=$(date +%s)
+  if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$threads" \
+      >"$work/flow.log" 2>&1; then
+    tail -n 40 "$work/flow.log"
+    echo "engine flow: the stock flow stopped, see $work/flow.log"
+    exit 1
+  fi
+  echo "flow_minutes = $(( ($(date +%s) - start + 59) / 60 ))"
+  touch "$stamp"
 fi
-echo "flow_minutes = $(( ($(date +%s) - start + 59) / 60 ))"
 
 for file in 6_final.odb 6_final.sdc 6_final.spef 6_final.v 6_final.gds; do
   [ -s "$results/$file" ] || { echo "engine flow: $file is missing"; exit 1; }

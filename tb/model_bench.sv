@@ -166,12 +166,24 @@ module model_bench;
     uncalibrated_record({name, "_uncal.txt"}, 8, record_length);
   endtask
 
+  // One code at the comparator input, VREF times the mean unit over the top plate's whole capacitance. The
+  // dummy's share (comparator, sampler, routes) shrinks it below 2 VREF / 1024, so an offset in millivolts is
+  // that many more codes than the nominal LSB gives.
+  function automatic real code_step_mv(input integer channel);
+    real switched, total;
+    integer index;
+    switched = 0.0;
+    for (index = 0; index < 9; index++) switched += channel == 0 ? model.weight_a[index] : model.weight_b[index];
+    total = switched + (channel == 0 ? model.dummy_a : model.dummy_b);
+    code_step_mv = 1000.0 * model.vref * (switched / 511.0) / total;
+  endfunction
+
   // CALIBRATION SWEEP
   // The initial skew runs 30 ps either way about the corner's own skew at equal codes, so a skew that the
   // clock path builds in moves the whole sweep.
   task automatic sweep();
     integer file, run, skew_index, offset_index, skew_count, offset_count;
-    real skew_ps, difference_mv, lsb_mv, residual_skew, residual_offset, correction;
+    real skew_ps, difference_mv, lsb_a_mv, lsb_b_mv, residual_skew, residual_offset, correction;
     file = $fopen("sweep.txt", "w");
     trace_file = $fopen("convergence.txt", "w");
     if (file == 0 || trace_file == 0) $fatal(1, "model bench: cannot write the sweep files");
@@ -179,7 +191,8 @@ module model_bench;
     $fdisplay(trace_file, "# run iteration cb fine_units residual_skew_ps");
     skew_count = $rtoi(2.0 * sweep_limit_ps / sweep_step_ps + 0.5);
     offset_count = $rtoi(2.0 * offset_limit_mv / offset_step_mv + 0.5);
-    lsb_mv = 2000.0 * model.vref / 1024.0;
+    lsb_a_mv = code_step_mv(0);
+    lsb_b_mv = code_step_mv(1);
     run = 0;
     for (offset_index = 0; offset_index <= offset_count; offset_index++) begin
       for (skew_index = 0; skew_index <= skew_count; skew_index++) begin
@@ -191,7 +204,7 @@ module model_bench;
         repeat (2) @(negedge CK);
         correction = $signed(dut.correction) / 4.0;
         residual_skew = model.skew_now_ps();
-        residual_offset = (model.offset_a_signal_mv - model.offset_b_signal_mv) / lsb_mv - correction;
+        residual_offset = model.offset_a_signal_mv / lsb_a_mv - model.offset_b_signal_mv / lsb_b_mv - correction;
         $fdisplay(file, "%0d %0.2f %0.1f %0d %0d %0.4f %0.2f %0.4f %0d %0d", run, skew_ps, difference_mv, CB,
                   $countones(FB), residual_skew, correction, residual_offset, cal_conversions[0], cal_conversions[1]);
       end

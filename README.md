@@ -55,7 +55,7 @@ in build/, except the symbols, which are committed beside their schematics.
 | extracted clock core, parallel devices merged | build/layout/clkcore.mag | make extracted | build/extracted/clkcore_merged.spice |
 | real-number model of the core | model/begtwin_model.sv | make engine (Icarus) | build/engine/engine_bench.log |
 | RTL of begtwin_ctrl | rtl/begtwin_ctrl.sv | make engine, make engine-synth | build/engine/begtwin_ctrl_synth.v |
-| routed engine | rtl/begtwin_ctrl.sv, flow/ | make engine-flow | build/flow/results/ihp-sg13g2/begtwin_ctrl/base/6_final.odb |
+| routed engine | rtl/begtwin_ctrl.sv, flow/ | make engine-flow or make engine-layout | build/engine_layout/results/ihp-sg13g2/begtwin_ctrl/base/6_final.odb |
 
 Each symbol has its pins in the order of its schematic's ports (ipin, opin and iopin in file order), which
 is the order by which spice/ instantiates the leaves. Inputs are on the left, outputs and the other inout
@@ -159,9 +159,9 @@ make test    # the leaf netlists, then the tests of the measurement code and of 
 make engine  # the engine's testbench around the model, its reset test and the model's parameter reader
 make model-curves  # the model's calibration curves, doc/cal_convergence.png and doc/image_spur.png
 make engine-synth  # the engine in yosys, with the testbench run on the synthesised netlist
-make engine-flow  # the engine through the stock OpenROAD flow in build/flow, with its slack, routing and power
+make engine-flow  # the engine through the stock OpenROAD flow in build/engine_layout, with its slack, routing and power
 make symbols  # the leaves' symbols from their schematics' pins
-make engine-layout  # the same flow in build/engine_layout, with the CDL that signoff/clkcore.toml checks it against
+make engine-layout  # the same routed engine, with the CDL that signoff/clkcore.toml checks it against
 make engine-antenna  # the kit's antenna deck on that GDS
 make layout  # the clock core drawn by Magic into build/layout
 make extracted  # its extraction, with parallel fingers merged, as the benches take it

@@ -7,7 +7,7 @@ falling edges of a 40 MHz clock. It runs from 1.08 to 1.32 V and -20 to 85 C on 
 Every figure here names the bench that made it. The clock core (both DCDLs, the four samplers and prsw) is
 simulated from its extracted layout (capacitance only, Magic), and the other blocks from their schematics
 with estimated wire loads on the routes between them. Only the two calibration curves come from the
-real-number model.
+real-number model, on parameters from block simulations at the typical corner.
 
 ## Ports
 
@@ -65,6 +65,12 @@ switched wiring.
 | largest fine step (ps) | 1 or less | 0.81 | 0.95 | 0.65 |
 | fine span over largest coarse step | above 1 | 1.06 | 1.08 | 1.04 |
 
+![DCDL delay against code](dcdl_delay.png)
+
+The curves are channel B's delay from the falling clock to its sampler's gate, from the model bench's
+benches/model_dcdl.sp at each corner on the extracted clock core (block run, the same figures as the sign-off's
+clkcore_dcdl to 0.01 ps at typical).
+
 The mismatch skew between the channels at equal codes is 6.20 ps sigma over 30 fixed-seed samples at
 typical on the extracted clock core (benches/clkcore_skew.sp, sign-off run, computed from its sample logs), so
 the least range (67.2 ps at fast) covers eight sigma (49.6 ps) with 17.6 ps to spare.
@@ -82,31 +88,32 @@ cap_cmim. Ron is 63 to 81 ohm over the input range at typical and up to 114 ohm 
 
 ## Main figures
 
-The table of results in the README holds every row of the specification at every corner, from the sign-off
-run. The spectrum of the 64-sample record at typical is doc/spectrum_typical.png.
+The table of results in the README holds every row of the specification at every corner. The spectrum below
+is the 64-sample record at typical on the extracted clock core (adc_sine, block run, 56.66 dB).
+
+![spectrum of the 64-sample record at typical](spectrum_typical.png)
 
 ## Calibration
 
 The engine searches B's coarse code in four iterations and then steps its fine code in eight. Both curves are
-from the real-number model at its typical defaults with the engine's RTL in Icarus (`make model-curves`), not
-from block simulations at a corner, and will be drawn again when the model takes its parameters from them.
+from the real-number model with the engine's RTL in Icarus, on the parameter file that the model bench wrote
+from block simulations at typical (`make model-curves MODEL_PARAMETERS=...`, doc/model.md).
 
 ![convergence of the skew calibration](cal_convergence.png)
 
-From -25, 0 and +25 ps of initial skew B ends within 0.8 ps of A. The worst over -30 to +30 ps in 0.25 ps
-steps at offset differences up to 10 mV is 0.908 ps, with the offset left at 0.311 LSB or less and 216
-conversions a channel.
+From -25, 0 and +25 ps of initial skew B ends within 0.5 ps of A. The model bench's sweep over -30 to +30 ps
+in 0.25 ps steps at offset differences up to 10 mV leaves at most 0.92 / 1.15 / 0.70 ps of skew (typical /
+slow / fast) and 0.31 LSB of offset, after 216 conversions a channel.
 
 ![image spur before and after calibration](image_spur.png)
 
-With 20 ps of skew and 5 mV of offset difference the image at fs/2 - fin reads -65.1 dBc before calibration
-and -98.4 dBc after it, and the SNDR of the 4096 points rises from 46.8 to 59.1 dB.
+With 20 ps of skew and 5 mV of offset difference the image at fs/2 - fin reads -64.6 dBc before calibration
+and -89.3 dBc after it, and the SNDR of the 4096 points rises from 46.9 to 59.4 dB.
 
 ## Known limits of this cut
 
-- The record reads 56.7 dB at typical and 50.3 dB at fast on the extracted clock core (adc_sine, block runs
-  after the sign-off run), so fast meets 50 dB by only 0.25 dB. Slow read 61.5 dB on the schematic clock core
-  and was not rerun with the extracted one.
+- The record reads 56.7 dB at typical, 59.9 dB at slow and 50.3 dB at fast on the extracted clock core
+  (adc_sine, block runs), so fast meets 50 dB by only 0.25 dB.
 - The calibration edge crosses within 17 ps of B's sampling instant at its reset code at every corner, but its
   slope at slow is 2.05 V/ns against 2.4 V/ns, so a fine step moves B's code by less than one LSB there
   (cal_probe, extracted clock core, sign-off run, doc/notes/cal-design.md).
@@ -115,4 +122,6 @@ and -98.4 dBc after it, and the SNDR of the 4096 points rises from 46.8 to 59.1 
 - Channel B's comparator offset is 2.71 mV sigma at 0.5 V against a 2.4 mV budget (30 fixed seeds, typical).
 - At crossings of the corners beyond the locked three, the DCDL range, the DAC settling and the calibration
   edge's crossing miss (doc/notes/crossed-corners.md).
-- The real-number model takes typed figures rather than block simulations at each corner.
+- The real-number model on typical block parameters reads 62.5 dB on the 64-sample record against 56.7 dB
+  from the transistors, so it does not yet agree within 2 dB. It holds the CDAC weights, offsets, skew, DCDL
+  tables and calibration edge, but none of the sampler, settling or kickback errors (model bench, block run).

@@ -37,3 +37,14 @@ with the real-number model.
   Both words equal the captured code plus the correction, so the engine was right.
 - Fix: the first valid word is held within 2 LSB of the input, as the first code after wake-up is, which
   still tells it from the last calibration sample near code 512.
+
+## Offset residual counted in the nominal LSB
+- Case: the model bench on block parameters (`signoff sim signoff/begtwin.toml model`, nominal runs at all
+  three corners) read offset_residual_lsb = 0.561 at every corner against 0.5, where the model at its typical
+  defaults read 0.311. The worst runs were at -10 mV of offset difference, where the engine corrected by
+  6.25 LSB against a difference of 5.69 nominal LSB.
+- Cause: the bench divided the offset in millivolts by 2 VREF / 1024. The CDAC run puts 22 units of comparator,
+  sampler and route capacitance on each top plate beside the 512 of the array, so one code is 1.684 mV at the
+  comparator and 10 mV is 5.94 codes. The engine's correction was right in codes.
+- Fix: tb/model_bench.sv takes each channel's code step from its own weights and dummy. On the same typical
+  parameter file the sweep then reads 0.312 LSB.

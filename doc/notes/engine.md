@@ -275,7 +275,7 @@ parameters from block simulations.
 ## Hardening
 
 `make engine-flow` runs flow/run.sh, which hardens the engine with the stock OpenROAD flow for ihp-sg13g2 out
-of tree in build/flow, on two threads. The flow reads the RTL with read_slang and times and repairs at the slow
+of tree in build/engine_layout, on two threads. The flow reads the RTL with read_slang and times and repairs at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of sg13g2_stdcell together, with a hold margin of 0.1 ns.
 The script then reads 6_final.odb and the flow's SPEF in one OpenROAD session for each corner and prints the
 worst setup and hold slack, and it takes the count of violations left by detailed routing from the flow's
@@ -354,10 +354,11 @@ figure was not split by cone. Holding the calibration datapath's operands after 
 ### DRC and LVS
 
 The routed engine is a cell of signoff/clkcore.toml, of kind analog, which was the smallest setup that the
-sign-off command offers for it. Its layout is the flow's 6_final.gds from `make engine-layout`, which runs the
-same flow into build/engine_layout and then writes the netlist of the routed database as CDL (flow/cdl.tcl,
-OpenROAD's write_cdl with the platform's cell CDL). The engine_flow bench deletes build/flow when it starts, so
-the checked layout has a folder of its own. The sign-off's drc runs the kit's KLayout decks, the main and the
+sign-off command offers for it. Its layout is the flow's 6_final.gds from `make engine-layout`, which takes the
+routed engine and writes the netlist of its routed database as CDL (flow/cdl.tcl, OpenROAD's write_cdl with the
+platform's cell CDL). engine-layout and engine-flow share build/engine_layout under a lock (flock), and the
+second to come keeps the routed engine while no file of rtl/ or flow/ is newer than it, so CI runs the flow
+once. The sign-off's drc runs the kit's KLayout decks, the main and the
 maximal rules, on the GDS. Its lvs extracts the flattened GDS with Magic and matches it against the CDL at
 transistor level with netgen, and its pex extracts the wiring capacitance. A configuration of kind block was
 not tried.
