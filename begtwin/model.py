@@ -7,7 +7,7 @@ $SIGNOFF_NETLIST, run one after the other in its own folder under $SIGNOFF_DIR. 
 
 import argparse
 import fcntl
-import json
+import hashlib
 import os
 import re
 import subprocess
@@ -137,43 +137,99 @@ def nominal_header(header, folder):
     return path
 
 
+def definitions(netlist_text):
+    """{subcircuit name: its text} of a netlist."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", netlist_text):
+        found.setdefault(match.group(1).lower(), match.group(0))
+    return found
+
+
+def instantiated(text):
+    """Subcircuit names that the instance lines of a text call (the last field that is not a parameter)."""
+    names = set()
+    text = re.sub(r"\n\+", " ", text)
+    for line in re.findall(r"(?m)^x\S*\s+.*$", text, flags=re.IGNORECASE):
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) > 1:
+            names.add(fields[-1].lower())
+    return names
+
+
+def deck_key(template, header, netlist):
+    """A digest of all that a nominal block run reads: the deck, the header and every subcircuit it reaches."""
+    deck = Path(template).read_text()
+    cells = definitions(Path(netlist).read_text())
+    for name in re.findall(r"(?mi)^\.include\s+spice/(\S+)\.spice\s*$", deck):
+        if name.lower() not in cells:
+            deck += (ROOT / "spice" / f"{name}.spice").read_text()
+    reached, queue = set(), list(instantiated(deck))
+    while queue:
+        name = queue.pop()
+        if name in reached or name not in cells:
+            continue
+        reached.add(name)
+        queue.extend(instantiated(cells[name]))
+    digest = hashlib.sha256()
+    for part in [deck, Path(header).read_text()] + [cells[name] for name in sorted(reached)]:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:16]
+
+
+def cache_root(folder):
+    """The outermost folder above a run that holds a spec folder: the sign-off's own, which a fault's copy
+    sits inside too, so a fault reruns only the blocks that its patch reaches."""
+    root = None
+    for parent in folder.parents:
+        if (parent / "spec").is_dir():
+            root = parent
+    return (root or folder.parent) / "model_blocks"
+
+
+def shared_run(name, header, netlist, folder):
+    """A nominal block run, made once for all runs that read the same deck, header and cells.
+
+    The first run to need it simulates under a lock while the others wait, and the rest read its folder.
+    """
+    place = cache_root(folder) / f"{name}-{deck_key(ROOT / 'benches' / f'{name}.sp', header, netlist)}"
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (place / "done").exists():
+            progress(f"{name} from {place}")
+            return (place / name / "run.log").read_text(errors="replace"), place
+        text = simulate(name, header, netlist, place)
+        (place / "done").touch()
+        return text, place
+
+
 def corner_parameters(folder, header, netlist, vdd, vref):
     """DCDL tables, skew at equal codes, calibration edge and noise, on nominal devices.
 
-    They are run once a corner in a folder beside the runs, and every run at that corner (the nominal one
-    and each mismatch sample) takes them from there. The first run to arrive holds the lock while it
-    simulates, and the others wait for its file.
+    Mismatch moves them little against what it does to the offsets and the CDAC, so every run at a corner
+    (the nominal one and each mismatch sample) takes them from one nominal run of each deck.
     """
-    shared = folder.parent / f"corner_{os.environ.get('SIGNOFF_CORNER', 'unnamed')}"
-    shared.mkdir(parents=True, exist_ok=True)
-    with open(shared / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = shared / "parameters.json"
-        if result.exists():
-            progress(f"corner parameters from {shared}")
-            return json.loads(result.read_text())
-        header = nominal_header(header, shared)
-        found = {}
-        dcdl, _ = dcdl_parameters(simulate("model_dcdl", header, netlist, shared))
-        found.update(dcdl)
+    header = nominal_header(header, folder)
+    found = {}
+    dcdl, _ = dcdl_parameters(shared_run("model_dcdl", header, netlist, folder)[0])
+    found.update(dcdl)
 
-        # clkcore_skew prints A's instant less B's at equal codes; the model's skew_ps is B's less A's
-        skew = figures(simulate("clkcore_skew", header, netlist, shared), ["skew_ps"])
-        found["skew_ps"] = -skew["skew_ps"]
+    # clkcore_skew prints A's instant less B's at equal codes; the model's skew_ps is B's less A's
+    skew = figures(shared_run("clkcore_skew", header, netlist, folder)[0], ["skew_ps"])
+    found["skew_ps"] = -skew["skew_ps"]
 
-        # The run reads the crossing against B's own instant at 1000, which sits the model's share of the
-        # skew away from the nominal instant that the model counts the crossing from.
-        simulate("model_cal", header, netlist, shared)
-        edge = cal_parameters(shared, vdd, vref)
-        for polarity in ("pos", "neg"):
-            edge[f"crossing_{polarity}_ps"] += (1 - SKEW_SHARE_A) * found["skew_ps"]
-        found.update(edge)
+    # The run reads the crossing against B's own instant at 1000, which sits the model's share of the skew
+    # away from the nominal instant that the model counts the crossing from.
+    _, place = shared_run("model_cal", header, netlist, folder)
+    edge = cal_parameters(place, vdd, vref)
+    for polarity in ("pos", "neg"):
+        edge[f"crossing_{polarity}_ps"] += (1 - SKEW_SHARE_A) * found["skew_ps"]
+    found.update(edge)
 
-        noise = figures(simulate("comparator", header, netlist, shared), ["noise_uv_estimate"])
-        found["noise_mv"] = noise["noise_uv_estimate"] / 1000
-        found = {name: float(value) for name, value in found.items()}
-        result.write_text(json.dumps(found, indent=1))
-        return found
+    noise = figures(shared_run("comparator", header, netlist, folder)[0], ["noise_uv_estimate"])
+    found["noise_mv"] = noise["noise_uv_estimate"] / 1000
+    return {name: float(value) for name, value in found.items()}
 
 
 def run_parameters(folder, header, netlist):

@@ -122,3 +122,43 @@ def test_probes_of_an_extracted_cell_are_flattened():
     cells = ".subckt clkcore A B\nC1 xsbp_gate VSS 1f\n.ends\n.subckt comparator INP\nxm1 q INP 0 0 n\n.ends\n"
     deck = "save v(xdut.xsbp.gate) v(xa.q) v(xdut.xsap.gate)"
     assert model.flatten_probes(deck, cells) == "save v(xdut.xsbp_gate) v(xa.q) v(xdut.xsap.gate)"
+
+
+# SHARED NOMINAL RUNS
+NETLIST = """.subckt inner A Y VDD VSS
+xm1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt outer A Y VDD VSS
+xi A Y VDD VSS
++ inner
+.ends
+.subckt unused A Y
+r1 A Y 1k
+.ends
+"""
+
+
+def key(tmp_path, deck, header="* header\n", netlist=NETLIST):
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(netlist)
+    return model.deck_key(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_deck_key_follows_what_the_deck_reaches(tmp_path):
+    deck = "title\nxdut a y vdd 0\n+ outer\n.end\n"
+    base = key(tmp_path, deck)
+    assert key(tmp_path, deck) == base
+    assert key(tmp_path, deck, netlist=NETLIST.replace("r1 A Y 1k", "r1 A Y 2k")) == base
+    assert key(tmp_path, deck, netlist=NETLIST.replace("w=1u", "w=2u")) != base
+    assert key(tmp_path, deck, header="* other corner\n") != base
+    assert key(tmp_path, deck.replace("title", "title 2")) != base
+
+
+def test_cache_root_is_the_outermost_report_folder(tmp_path):
+    main = tmp_path / "begtwin" / "spec" / "model" / "typical"
+    fault = tmp_path / "begtwin" / "faults" / "planted" / "run" / "spec" / "model" / "typical"
+    main.mkdir(parents=True)
+    fault.mkdir(parents=True)
+    assert model.cache_root(main) == tmp_path / "begtwin" / "model_blocks"
+    assert model.cache_root(fault) == tmp_path / "begtwin" / "model_blocks"

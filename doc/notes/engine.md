@@ -195,14 +195,14 @@ typical defaults. With --sample it runs the records only, for one mismatch sampl
 |---|---|---|
 | cal_conversions | nominal | conversions under CAL of either channel, worst over the sweep |
 | residual_skew_ps | nominal | B's sampling instant less A's after calibration, worst absolute value over the sweep |
-| offset_residual_lsb | nominal | offset difference at the 0.5 V common mode less the correction, worst absolute value over the sweep |
+| offset_residual_lsb | nominal | offset difference at the 0.5 V common mode, in each channel's own code step, less the correction, worst absolute value over the sweep |
 | sndr_db | both | 4096 DOUT words after one calibration |
 | image_spur_dbc | both | the image at fs/2 - fin of the same record against the tone |
 | image_spur_uncal_dbc | both | the same with CB 1000, FB zero and no correction |
 | sndr64_db | nominal | the 64-sample record of adc_sine, noise off, no calibration |
 
-The sweep calibrates at initial skews from -30 to +30 ps in 0.25 ps steps, half of the skew on A, at offset
-differences of -10, 0 and +10 mV. The difference is added half to each channel on top of the file's own
+The sweep calibrates at initial skews from 30 ps below to 30 ps above the file's own skew in 0.25 ps steps,
+half of the skew on A, at offset differences of -10, 0 and +10 mV. The difference is added half to each channel on top of the file's own
 offsets at both common modes. The engine calibrates on the VDD/2 offsets and the residual is judged on the
 0.5 V ones, so a difference between the two common modes in the file shows up in offset_residual_lsb. A vvp
 run of the testbench in 10 ps steps on a file with A's offset at 1 mV at 0.5 V and 0 mV at VDD/2 (B at -0.5 mV
@@ -271,6 +271,37 @@ the spectrum of the 20 ps records before and after calibration, with the image m
 -65.1 dBc before calibration (the 20 ps less the 0.78 ps at CB 1000 predict -64.9 dBc) and -98.4 dBc after it.
 Both curves are from the model at its typical defaults, and will be drawn again when the command bench supplies
 parameters from block simulations.
+
+## Model command bench
+
+The bench model in signoff/begtwin.toml runs `python3 -m begtwin.model` at each corner and for each mismatch
+sample. It simulates the blocks of doc/model.md through the corner's header and netlist, writes parameters.txt
+and runs begtwin.modelrun on it. The decks that run on nominal devices (model_dcdl, clkcore_skew, model_cal and
+comparator) are made once for every run that reads the same deck, header and cells. Their folder is
+model_blocks beside the sign-off's spec folder, named by a digest of those inputs, so the mismatch samples of a
+corner share them, and a planted fault's copy reruns only the decks whose cells its patch changes.
+
+| Figure (block runs, extracted clock core) | limit | typical | slow | fast |
+|---|---|---|---|---|
+| cal_conversions | 384 or less | 216 | 216 | 216 |
+| residual_skew_ps | 2 or less | 0.917 | 1.147 | 0.703 |
+| offset_residual_lsb (after the fix of the code step) | 0.5 or less | 0.312 | | |
+| sndr_db, 4096 points, stretch | 57 or more | 59.35 | 60.11 | 58.33 |
+| sndr64_db | goal: within 2 dB of adc_sine | 62.48 | 60.06 | 62.50 |
+| skew at equal codes (ps), nominal | | -0.087 | | |
+| crossing (ps), POL high and low | | -3.63, -9.19 | | |
+| slope (V/ns), POL high and low | | 3.31, 3.32 | | |
+
+The rows come from `signoff sim signoff/begtwin.toml model --corner typical,slow,fast --samples 0` before the
+code-step fix of the testbench (offset_residual_lsb read 0.561 at every corner, doc/notes/engine-failures.md)
+and from begtwin.modelrun on the typical parameter file of that run after it. The planted fault
+tests/faults/phib_inverter_chain.patch puts four inverters ahead of phiB's buffer in clkgen. The sweep then runs
+about a skew that the DCDL cannot take back, and model_residual_skew must fail.
+
+The block runs took, on the loaded machine, 47 to 58 s (comparator_offset) and 25 to 28 s (model_cdac) for
+each run, and 126 to 132 s (model_dcdl), 66 to 73 s (clkcore_skew), 313 to 330 s (model_cal) and 15 to 19 s
+(comparator) once a corner. model_dcdl and model_cal load the top plates with each weight as one cap_cmim of m
+units, which took model_dcdl from 198 to 130 s with the same table to 0.001 ps at typical.
 
 ## Hardening
 
