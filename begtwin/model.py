@@ -128,12 +128,20 @@ def cal_parameters(folder, vdd, vref):
     }
 
 
+def nominal_text(text):
+    """A corner's header with its mismatch model sections replaced by the nominal ones.
+
+    The comment lines and the seed, which name the sample, go too, so that every run at a corner writes the
+    same header and shares its nominal block runs.
+    """
+    text = re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+    text = re.sub(r"(?m)^\*.*\n", "", text)
+    return re.sub(r"(?mi)^(\.options?\b.*?)\s+seed=\d+", r"\1", text)
+
+
 def nominal_header(header, folder):
-    """The corner's header with the mismatch model sections replaced by their nominal ones."""
-    text = Path(header).read_text()
-    nominal = re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
     path = folder / "header_nominal.spice"
-    path.write_text(nominal)
+    path.write_text(nominal_text(Path(header).read_text()))
     return path
 
 

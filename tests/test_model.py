@@ -162,3 +162,13 @@ def test_cache_root_is_the_outermost_report_folder(tmp_path):
     fault.mkdir(parents=True)
     assert model.cache_root(main) == tmp_path / "begtwin" / "model_blocks"
     assert model.cache_root(fault) == tmp_path / "begtwin" / "model_blocks"
+
+
+def test_nominal_header_is_the_same_for_every_sample():
+    nominal = "* typical\n.lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerCAP.lib cap_typ\n.option seed=1 reltol=1e-4\n.temp 27\n"
+    sample = ("* typical sample 2\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerCAP.lib cap_typ_mismatch\n"
+              ".option seed=2 reltol=1e-4\n.temp 27\n")
+    assert model.nominal_text(sample) == model.nominal_text(nominal)
+    assert "mismatch" not in model.nominal_text(sample)
+    assert ".option reltol=1e-4" in model.nominal_text(sample)
+    assert model.nominal_text(nominal.replace(".temp 27", ".temp 85")) != model.nominal_text(nominal)

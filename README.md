@@ -125,7 +125,8 @@ only 0.25 dB.
 | antenna markers on the routed engine's GDS (make engine-antenna) | 0 | 0 | | | |
 | model_cal_conversions, model on block parameters (block runs) | 384 or less | 216 | 216 | 216 | model |
 | model_residual_skew (ps), worst over the sweep (block runs) | 2 or less | 0.92 | 1.15 | 0.70 | model |
-| model_offset_residual (LSB), worst over the sweep (modelrun on the typical block parameters) | 0.5 or less | 0.31 | | | model |
+| model_offset_residual (LSB), worst over the sweep (block runs) | 0.5 or less | 0.31 | 0.42 | 0.29 | model |
+| model_image_spur (dBc), after calibration, worst of 5 fixed-seed samples (block runs) | -60 or less | -79.4 | -78.0 (2 of 5 samples) | not run | model |
 | model_sndr_corners (dB), 4096 points after calibration, stretch (block runs) | 57 or more | 59.3 | 60.1 | 58.3 | model |
 | model_sndr64 (dB), goal model_agreement_db against sndr_typical (block run) | within 2 dB | 62.5 | | | model |
 | the 64-sample record with bin 13 and bin 23 at typical, with the 1 nH line (outside the sign-off, block runs) | | 54.9, 55.5 dB | | | adc_sine |
