@@ -149,8 +149,11 @@ instant with slow transistors and fast passives, against 30 ps.
 
 The project needs the `signoff` command that this machine provides. It runs every bench at the typical, slow
 and fast corners and holds each figure to the specification's limits in signoff/begtwin.limits.toml. Only a
-run whose last line is SIGNOFF PASS is signed off. Until the whole specification is built the run ends in
-SIGNOFF OPEN, and signoff/pending lists every open row, part and planted fault with its reason.
+run whose last line is SIGNOFF PASS is signed off. Until every row is met the run ends in SIGNOFF OPEN, and
+signoff/pending lists every open row and part with its reason. Four planted faults, each a patch applied to a
+copy, must be caught: clkgen's divider on the wrong clock edge (clkgen_min_pulse), four inverters ahead of phiB's
+buffer (model_residual_skew, through the model bench), one discard in the engine (engine_bench_failures) and the
+clock core's coarse-code labels reversed (LVS of signoff/clkcore.toml).
 
 ## Use
 
@@ -161,6 +164,7 @@ make sine    # adc_sine at the typical corner, and doc/spectrum_typical.png
 make test    # the leaf netlists, then the tests of the measurement code and of the symbols
 make engine  # the engine's testbench around the model, its reset test and the model's parameter reader
 make model-curves  # the model's calibration curves, doc/cal_convergence.png and doc/image_spur.png
+                   # (MODEL_PARAMETERS=FILE takes a parameters.txt that the model bench wrote)
 make engine-synth  # the engine in yosys, with the testbench run on the synthesised netlist
 make engine-flow  # the engine through the stock OpenROAD flow in build/engine_layout, with its slack, routing and power
 make symbols  # the leaves' symbols from their schematics' pins
@@ -194,7 +198,9 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 | bootsw_stress, clkgen, comparator, clkcore_dcdl, cdac | each corner, cdac also 30 seeds | 2.5 min or less |
 | clkcore_delay (signoff/clkcore.toml, Magic's unmerged extraction) | one at each corner | about 8 min |
 | engine_bench, engine_reset (Icarus, idle machine) | once, no corner | 4 s and under 1 s |
-| begtwin.modelrun (Icarus, model and engine) | nominal, or --sample for one mismatch sample | 57 to 60 s, 2 s |
+| begtwin.modelrun (Icarus, model and engine) | nominal, or --sample for one mismatch sample | 57 to 67 s, 2 s |
+| model bench: comparator_offset and model_cdac | each run, 3 nominal and 15 samples | 75 to 115 s together |
+| model bench: model_dcdl, clkcore_skew, model_cal and comparator on nominal devices | once a corner | 8.5 to 10 min together |
 | engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min idle; over 25 min in the sign-off run |
 | make engine-layout, before signoff/clkcore.toml (two threads, half-loaded machine) | once | 8 min 50 s of wall, 12.5 min of CPU |
 | drc, lvs and pex of the engine in signoff/clkcore.toml (-j 2, half-loaded machine) | once | 2.5 min of wall, 4.7 min of CPU |

@@ -296,7 +296,16 @@ The rows come from `signoff sim signoff/begtwin.toml model --corner typical,slow
 code-step fix of the testbench (offset_residual_lsb read 0.561 at every corner, doc/notes/engine-failures.md)
 and from begtwin.modelrun on the typical parameter file of that run after it. The planted fault
 tests/faults/phib_inverter_chain.patch puts four inverters ahead of phiB's buffer in clkgen. The sweep then runs
-about a skew that the DCDL cannot take back, and model_residual_skew must fail.
+about a skew that the DCDL cannot take back, and model_residual_skew must fail. Applied by hand to a copy of
+commit aa9c20d and run with `signoff sim ... model --samples 0` at every corner, it read a skew at equal codes
+of 108 / 172 / 76 ps (B late, typical / slow / fast) and model_residual_skew of 152.6 ps at slow and 72.7 ps at
+fast, so every corner missed.
+
+The mismatch samples of model_image_spur read -80.2, -90.9, -84.4, -89.8 and -79.4 dBc at typical and -78.0 and
+-91.5 dBc in the first two samples at slow (block run of commit 663de66, ended before the other samples,
+because the samples did not yet share their corner's nominal runs, so each ran them again). The uncalibrated
+image of the same samples lies within 3 dB of the calibrated one, because gain mismatch from the CDAC sets it
+once the skew is gone.
 
 The block runs took, on the loaded machine, 47 to 58 s (comparator_offset) and 25 to 28 s (model_cdac) for
 each run, and 126 to 132 s (model_dcdl), 66 to 73 s (clkcore_skew), 313 to 330 s (model_cal) and 15 to 19 s
