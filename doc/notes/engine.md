@@ -304,7 +304,7 @@ fast, so every corner missed.
 The mismatch samples of model_image_spur read -80.2, -90.9, -84.4, -89.8 and -79.4 dBc at typical and -78.0 and
 -91.5 dBc in the first two samples at slow (block run of commit 663de66, ended before the other samples,
 because the samples did not yet share their corner's nominal runs, so each ran them again). The uncalibrated
-image of the same samples lies within 3 dB of the calibrated one, because gain mismatch from the CDAC sets it
+image of the same samples lies within 5 dB of the calibrated one, because gain mismatch from the CDAC sets it
 once the skew is gone.
 
 The block runs took, on the loaded machine, 47 to 58 s (comparator_offset) and 25 to 28 s (model_cdac) for
