@@ -299,7 +299,10 @@ tests/faults/phib_inverter_chain.patch puts four inverters ahead of phiB's buffe
 about a skew that the DCDL cannot take back, and model_residual_skew must fail. Applied by hand to a copy of
 commit aa9c20d and run with `signoff sim ... model --samples 0` at every corner, it read a skew at equal codes
 of 108 / 172 / 76 ps (B late, typical / slow / fast) and model_residual_skew of 152.6 ps at slow and 72.7 ps at
-fast, so every corner missed.
+fast, so every corner missed. Each corner's run took about 12 minutes of wall time on the loaded machine
+(comparator_offset 75 s, model_cdac 36 s, model_dcdl 150 s, clkcore_skew 85 s, model_cal 344 to 370 s,
+comparator 24 s, Icarus 67 s). In the sign-off the fault's copy takes model_dcdl and comparator from the clean
+run's shared folder, since the patch does not reach their cells, and reruns the other two.
 
 The mismatch samples of model_image_spur read -80.2, -90.9, -84.4, -89.8 and -79.4 dBc at typical and -78.0 and
 -91.5 dBc in the first two samples at slow (block run of commit 663de66, ended before the other samples,
