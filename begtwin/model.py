@@ -1,8 +1,9 @@
 """The model command bench: block simulations at one corner, the model's parameter file, then the model.
 
 Each block run is a plain deck from benches/ with the corner's models and the cells of $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, run one after the other in its own folder under $SIGNOFF_DIR. A mismatch sample
-($SIGNOFF_SEED set) runs the same decks with the sample's draws.
+$SIGNOFF_NETLIST, run one after the other in its own folder. The offset and CDAC decks run in $SIGNOFF_DIR with
+the run's own draws; the decks on nominal devices run once for every run that reads the same inputs
+(doc/model.md).
 """
 
 import argparse
@@ -27,7 +28,7 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s
 CAL_CODES = ["0111", "1000"]
 CAL_START = 40e-9
 CAL_SEGMENT = 50e-9
-SKEW_SHARE_A = 0.5        # the model's default, which the parameter file leaves alone
+SKEW_SHARE_A = 0.5        # the model's default, also written into the parameter file
 
 
 # DECKS
