@@ -1,4 +1,4 @@
-clkcore delay bench: sampling delay of channel B against its codes, the clock core alone
+clkcore delay bench: channel B's delay range between its least and greatest codes, the clock core alone
 
 * OPTIONS
 .options method=gear reltol=1e-4
@@ -23,26 +23,14 @@ vca1 ca1 0 {vdd}
 vca0 ca0 0 {vdd}
 vfa fa 0 {vdd}
 
-* channel B codes, one per clock cycle: three settling cycles, CB 0000 to 1111 at FB 0, FB 0 to 8 units
-* at CB 1000, then CB 1111 with eight units. Each code changes 2.5 ns after a falling clock edge, because
-* at slow the edge is still inside the line 0.5 ns after it.
-vcb3 cb3 0 pwl(0 0 57.50n 0 57.55n {vdd})
-vcb2 cb2 0 pwl(0 0 37.50n 0 37.55n {vdd} 57.50n {vdd} 57.55n 0 77.50n 0 77.55n {vdd} 97.50n {vdd} 97.55n 0 142.50n 0 142.55n {vdd})
-vcb1 cb1 0 pwl(0 0 27.50n 0 27.55n {vdd} 37.50n {vdd} 37.55n 0 47.50n 0 47.55n {vdd} 57.50n {vdd} 57.55n 0 67.50n 0 67.55n {vdd} 77.50n {vdd} 77.55n 0 87.50n 0 87.55n {vdd} 97.50n {vdd} 97.55n 0 142.50n 0 142.55n {vdd})
-vcb0 cb0 0 pwl(0 0 22.50n 0 22.55n {vdd} 27.50n {vdd} 27.55n 0 32.50n 0 32.55n {vdd} 37.50n {vdd} 37.55n 0 42.50n 0 42.55n {vdd} 47.50n {vdd} 47.55n 0 52.50n 0 52.55n {vdd} 57.50n {vdd} 57.55n 0 62.50n 0 62.55n {vdd} 67.50n {vdd} 67.55n 0 72.50n 0 72.55n {vdd} 77.50n {vdd} 77.55n 0 82.50n 0 82.55n {vdd} 87.50n {vdd} 87.55n 0 92.50n 0 92.55n {vdd} 97.50n {vdd} 97.55n 0 142.50n 0 142.55n {vdd})
-vfb7 fb7 0 pwl(0 0 137.50n 0 137.55n {vdd})
-vfb6 fb6 0 pwl(0 0 132.50n 0 132.55n {vdd})
-vfb5 fb5 0 pwl(0 0 127.50n 0 127.55n {vdd})
-vfb4 fb4 0 pwl(0 0 122.50n 0 122.55n {vdd})
-vfb3 fb3 0 pwl(0 0 117.50n 0 117.55n {vdd})
-vfb2 fb2 0 pwl(0 0 112.50n 0 112.55n {vdd})
-vfb1 fb1 0 pwl(0 0 107.50n 0 107.55n {vdd})
-vfb0 fb0 0 pwl(0 0 102.50n 0 102.55n {vdd})
+* channel B at 0000 with no fine unit for four clock cycles, then 1111 with all eight units from 22.5 ns,
+* a whole cycle ahead of the falling edge at 30 ns that is measured at that code
+vcb cb 0 pwl(0 0 22.50n 0 22.55n {vdd})
 
 * DUT
 .include spice/clkcore.spice
 xdut vip vin phia phib ca3 ca2 ca1 ca0 fa fa fa fa fa fa fa fa
-+ cb3 cb2 cb1 cb0 fb7 fb6 fb5 fb4 fb3 fb2 fb1 fb0 edge edge pol cal
++ cb cb cb cb cb cb cb cb cb cb cb cb edge edge pol cal
 + topap topan topbp topbn phida phidb vdd 0 clkcore
 
 * loads: each CDAC side as its top-plate capacitance to the reference (1.85 pF, cdac bench at typical),
@@ -70,27 +58,12 @@ cwvin vin 0 20f
 * because the boost capacitors leave the operating point without a unique solution.
 .control
 save v(phib) v(xdut.xsbp.gate) v(vdd)
-tran 10p 148n uic
+tran 10p 33n uic
 let half = vecmax(v(vdd))/2
-let delay = vector(26)
-let k = 0
-while k lt 26
-  let start = 5n*k + 19.5n
-  meas tran d trig v(phib) val=$&half fall=1 td=$&start targ v(xdut.xsbp.gate) val=0.9 fall=1 td=$&start
-  set index = $&k
-  let delay[$index] = d
-  let k = k + 1
-end
-let coarse = delay[0,15]
-let fine = delay[16,24]
-let coarse_step = coarse[1,15] - coarse[0,14]
-let fine_steps = fine[1,8] - fine[0,7]
-let delay_ps = 1e12*coarse[0]
-let range_ps = 1e12*(delay[25] - coarse[0])
-let least_step_ps = 1e12*min(vecmin(coarse_step), vecmin(fine_steps))
-let fine_step_ps = 1e12*vecmax(fine_steps)
-let coarse_step_ps = 1e12*vecmax(coarse_step)
-let fine_span_ratio = (fine[8] - fine[0])/vecmax(coarse_step)
-print delay_ps range_ps least_step_ps fine_step_ps coarse_step_ps fine_span_ratio
+meas tran d_low trig v(phib) val=$&half fall=1 td=19.5n targ v(xdut.xsbp.gate) val=0.9 fall=1 td=19.5n
+meas tran d_high trig v(phib) val=$&half fall=1 td=29.5n targ v(xdut.xsbp.gate) val=0.9 fall=1 td=29.5n
+let delay_ps = 1e12*d_low
+let range_ps = 1e12*(d_high - d_low)
+print delay_ps range_ps
 .endc
 .end
