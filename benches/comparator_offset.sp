@@ -7,8 +7,9 @@ comparator offset of both channels at the signal and the calibration common mode
 * The signal sits at 0.5 V common mode; the calibration edge crosses at VDD/2.
 .param vcm_signal=0.5 vcm_cal={vdd/2}
 .param vspan=10m vkick=-50m ctop=1.9p
-* Each ramp takes 40 evaluations of 5 ns, 0.5 mV apart, from -vspan to +vspan (4 sigma of the budget).
-.param tramp=200n
+* Each ramp takes 20 evaluations of 5 ns, 1 mV apart, from -vspan to +vspan (4 sigma of the budget). The
+* half-step error is uniform, 0.29 mV rms, against 13 % of sampling error in a sigma of 30 samples.
+.param tramp=100n
 .param t1=10n t2={t1+tramp} t3={t2+10n} t4={t3+tramp}
 
 * FORCE
@@ -50,10 +51,10 @@ crb rdyb 0 10f
 * input at the first P of each ramp, so a positive offset needs TOPP above TOPN by that much.
 .control
 save v(vd) v(xa.q) v(xb.q) v(half)
-tran 100p 430n
+tran 100p 230n
 let vh = v(half)[0]
 let t1 = 10n
-let t3 = 220n
+let t3 = 120n
 meas tran ta_signal when v(xa.q)=$&vh rise=1 td=$&t1
 meas tran tb_signal when v(xb.q)=$&vh rise=1 td=$&t1
 meas tran ta_cal when v(xa.q)=$&vh rise=1 td=$&t3
@@ -62,11 +63,11 @@ meas tran va_signal find v(vd) at=$&ta_signal
 meas tran vb_signal find v(vd) at=$&tb_signal
 meas tran va_cal find v(vd) at=$&ta_cal
 meas tran vb_cal find v(vd) at=$&tb_cal
-* the first P comes anywhere within one 0.5 mV step above the offset, so half a step is taken off
-let offset_a_signal_mv = va_signal * 1e3 - 0.25
-let offset_b_signal_mv = vb_signal * 1e3 - 0.25
-let offset_a_cal_mv = va_cal * 1e3 - 0.25
-let offset_b_cal_mv = vb_cal * 1e3 - 0.25
+* the first P comes anywhere within one 1 mV step above the offset, so half a step is taken off
+let offset_a_signal_mv = va_signal * 1e3 - 0.5
+let offset_b_signal_mv = vb_signal * 1e3 - 0.5
+let offset_a_cal_mv = va_cal * 1e3 - 0.5
+let offset_b_cal_mv = vb_cal * 1e3 - 0.5
 let offset_difference_signal_mv = offset_a_signal_mv - offset_b_signal_mv
 let offset_difference_cal_mv = offset_a_cal_mv - offset_b_cal_mv
 print offset_a_signal_mv offset_b_signal_mv offset_a_cal_mv offset_b_cal_mv

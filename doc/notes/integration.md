@@ -121,7 +121,9 @@ All at typical with 30 fixed seeds, schematic, `signoff sim signoff/begtwin.toml
 | sampling skew A - B at equal codes, through clkgen's phase gates | 6.69 ps | clkcore_skew |
 
 The comparator_offset figures were made with a 20 ps print step; the bench now uses 100 ps, which read
--0.089 mV against -0.087 mV with no mismatch. The offset bench puts two comparators (one for each channel, each with its own draw) on one slow ramp over
+-0.089 mV against -0.087 mV with no mismatch. Its ramps now step 1 mV an evaluation in place of 0.5 mV, which halves the run
+for the sign-off's 30 samples and the model bench; with no mismatch it reads -0.18 mV at 0.5 V and -0.17 mV at
+VDD/2 (block run), and the half-step error adds 0.29 mV rms in quadrature to each sample. The offset bench puts two comparators (one for each channel, each with its own draw) on one slow ramp over
 1.9 pF inputs, once at 0.5 V and once at VDD/2, and takes the input at the first P decision less half a ramp
 step. Channel B's sigma at 0.5 V is over the 2.4 mV budget, while the other three are under it. The offset
 difference moves by 0.96 mV sigma between the two common modes, which the model must take from both (D1).
