@@ -7,6 +7,7 @@ the run's own draws; the decks on nominal devices run once for every run that re
 """
 
 import argparse
+import concurrent.futures
 import fcntl
 import hashlib
 import os
@@ -213,46 +214,51 @@ def shared_run(name, header, netlist, folder):
         return text, place
 
 
-def corner_parameters(folder, header, netlist, vdd, vref):
-    """DCDL tables, skew at equal codes, calibration edge and noise, on nominal devices.
-
-    Mismatch moves them little against what it does to the offsets and the CDAC, so every run at a corner
-    (the nominal one and each mismatch sample) takes them from one nominal run of each deck.
-    """
-    header = nominal_header(header, folder)
+def corner_parameters(runs, vdd, vref):
+    """DCDL tables, skew at equal codes, calibration edge and noise from the nominal runs' logs."""
     found = {}
-    dcdl, _ = dcdl_parameters(shared_run("model_dcdl", header, netlist, folder)[0])
+    dcdl, _ = dcdl_parameters(runs["model_dcdl"][0])
     found.update(dcdl)
 
     # clkcore_skew prints A's instant less B's at equal codes; the model's skew_ps is B's less A's
-    skew = figures(shared_run("clkcore_skew", header, netlist, folder)[0], ["skew_ps"])
-    found["skew_ps"] = -skew["skew_ps"]
+    found["skew_ps"] = -figures(runs["clkcore_skew"][0], ["skew_ps"])["skew_ps"]
 
     # The run reads the crossing against B's own instant at 1000, which sits the model's share of the skew
     # away from the nominal instant that the model counts the crossing from.
-    _, place = shared_run("model_cal", header, netlist, folder)
-    edge = cal_parameters(place, vdd, vref)
+    edge = cal_parameters(runs["model_cal"][1], vdd, vref)
     for polarity in ("pos", "neg"):
         edge[f"crossing_{polarity}_ps"] += (1 - SKEW_SHARE_A) * found["skew_ps"]
     found.update(edge)
 
-    noise = figures(shared_run("comparator", header, netlist, folder)[0], ["noise_uv_estimate"])
-    found["noise_mv"] = noise["noise_uv_estimate"] / 1000
+    found["noise_mv"] = figures(runs["comparator"][0], ["noise_uv_estimate"])["noise_uv_estimate"] / 1000
     return {name: float(value) for name, value in found.items()}
 
 
-def run_parameters(folder, header, netlist):
+def run_parameters(offsets, cdac):
     """Comparator offsets at both common modes and CDAC weights, with this run's mismatch draws."""
-    found = figures(simulate("comparator_offset", header, netlist, folder),
-                    ["offset_a_signal_mv", "offset_b_signal_mv", "offset_a_cal_mv", "offset_b_cal_mv"])
-    found.update(cdac_parameters(simulate("model_cdac", header, netlist, folder)))
+    found = figures(offsets, ["offset_a_signal_mv", "offset_b_signal_mv", "offset_a_cal_mv", "offset_b_cal_mv"])
+    found.update(cdac_parameters(cdac))
     return found
 
 
 def block_parameters(folder, header, netlist, vdd, vref, seed):
+    """Every block run of one model run.
+
+    Offsets and the CDAC run with this run's draws. The DCDL tables, the skew, the edge and the noise run on
+    nominal devices, since mismatch moves them little against what it does to the offsets and the CDAC, and
+    every run at a corner shares them. The decks do not depend on each other, so they run side by side: a
+    planted fault's copy, which runs once the other benches are done, then takes as long as its longest deck.
+    """
+    nominal = nominal_header(header, folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        offsets = pool.submit(simulate, "comparator_offset", header, netlist, folder)
+        cdac = pool.submit(simulate, "model_cdac", header, netlist, folder)
+        shared = {name: pool.submit(shared_run, name, nominal, netlist, folder)
+                  for name in ("model_dcdl", "clkcore_skew", "model_cal", "comparator")}
+        concurrent.futures.wait([offsets, cdac] + list(shared.values()))
     parameters = {"vref": vref, "seed": seed or 1, "skew_share_a": SKEW_SHARE_A}
-    parameters.update(run_parameters(folder, header, netlist))
-    parameters.update(corner_parameters(folder, header, netlist, vdd, vref))
+    parameters.update(run_parameters(offsets.result(), cdac.result()))
+    parameters.update(corner_parameters({name: run.result() for name, run in shared.items()}, vdd, vref))
     return parameters
 
 
