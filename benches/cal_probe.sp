@@ -47,6 +47,21 @@ vcb0 cb0 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+te
 + {t6} 0 {t6+tedge} {vdd} {t7} {vdd} {t7+tedge} 0 {t8} 0 {t8+tedge} {vdd} {t9} {vdd} {t9+tedge} 0)
 
 * DUT
+* The top plates are loaded by each weight as one cap_cmim instance of m units, which is the cdac cell without
+* its unit mismatch at a third of the cost; the cdac bench and model_cdac run the cell itself.
+.subckt cdac_nominal TOP BOT8 BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 VSS
+xc8 TOP BOT8 cap_cmim w=1.5u l=1.5u m=256
+xc7 TOP BOT7 cap_cmim w=1.5u l=1.5u m=128
+xc6 TOP BOT6 cap_cmim w=1.5u l=1.5u m=64
+xc5 TOP BOT5 cap_cmim w=1.5u l=1.5u m=32
+xc4 TOP BOT4 cap_cmim w=1.5u l=1.5u m=16
+xc3 TOP BOT3 cap_cmim w=1.5u l=1.5u m=8
+xc2 TOP BOT2 cap_cmim w=1.5u l=1.5u m=4
+xc1 TOP BOT1 cap_cmim w=1.5u l=1.5u m=2
+xc0 TOP BOT0 cap_cmim w=1.5u l=1.5u m=1
+xcd TOP VSS cap_cmim w=1.5u l=1.5u m=1
+.ends
+
 xclkgen ck en cal phia phib phis pha vdd 0 clkgen
 xcaldrv ck cal edgep edgen vdd 0 caldrv
 xsp inp vip phis vdd 0 bootsw
@@ -58,10 +73,10 @@ xclkcore vip vin phia phib lo hi hi hi hi hi hi hi hi hi hi hi
 .include spice/clkcore.spice
 
 * CDAC arrays with every driver input low, so each bottom plate sits at VREFP through its PMOS holder
-xcdacap topap botap8 botap7 botap6 botap5 botap4 botap3 botap2 botap1 botap0 0 cdac
-xcdacan topan botan8 botan7 botan6 botan5 botan4 botan3 botan2 botan1 botan0 0 cdac
-xcdacbp topbp botbp8 botbp7 botbp6 botbp5 botbp4 botbp3 botbp2 botbp1 botbp0 0 cdac
-xcdacbn topbn botbn8 botbn7 botbn6 botbn5 botbn4 botbn3 botbn2 botbn1 botbn0 0 cdac
+xcdacap topap botap8 botap7 botap6 botap5 botap4 botap3 botap2 botap1 botap0 0 cdac_nominal
+xcdacan topan botan8 botan7 botan6 botan5 botan4 botan3 botan2 botan1 botan0 0 cdac_nominal
+xcdacbp topbp botbp8 botbp7 botbp6 botbp5 botbp4 botbp3 botbp2 botbp1 botbp0 0 cdac_nominal
+xcdacbn topbn botbn8 botbn7 botbn6 botbn5 botbn4 botbn3 botbn2 botbn1 botbn0 0 cdac_nominal
 xdrvap lo lo lo lo lo lo lo lo lo botap8 botap7 botap6 botap5 botap4 botap3 botap2 botap1 botap0 vrefp vdd 0 cdacdrv
 xdrvan lo lo lo lo lo lo lo lo lo botan8 botan7 botan6 botan5 botan4 botan3 botan2 botan1 botan0 vrefp vdd 0 cdacdrv
 xdrvbp lo lo lo lo lo lo lo lo lo botbp8 botbp7 botbp6 botbp5 botbp4 botbp3 botbp2 botbp1 botbp0 vrefp vdd 0 cdacdrv

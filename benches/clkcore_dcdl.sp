@@ -40,6 +40,21 @@ vfb1 fb1 0 pwl(0 0 107.50n 0 107.55n {vdd})
 vfb0 fb0 0 pwl(0 0 102.50n 0 102.55n {vdd})
 
 * DUT
+* The top plates are loaded by each weight as one cap_cmim instance of m units, which is the cdac cell without
+* its unit mismatch at a third of the cost; the cdac bench and model_cdac run the cell itself.
+.subckt cdac_nominal TOP BOT8 BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 VSS
+xc8 TOP BOT8 cap_cmim w=1.5u l=1.5u m=256
+xc7 TOP BOT7 cap_cmim w=1.5u l=1.5u m=128
+xc6 TOP BOT6 cap_cmim w=1.5u l=1.5u m=64
+xc5 TOP BOT5 cap_cmim w=1.5u l=1.5u m=32
+xc4 TOP BOT4 cap_cmim w=1.5u l=1.5u m=16
+xc3 TOP BOT3 cap_cmim w=1.5u l=1.5u m=8
+xc2 TOP BOT2 cap_cmim w=1.5u l=1.5u m=4
+xc1 TOP BOT1 cap_cmim w=1.5u l=1.5u m=2
+xc0 TOP BOT0 cap_cmim w=1.5u l=1.5u m=1
+xcd TOP VSS cap_cmim w=1.5u l=1.5u m=1
+.ends
+
 .include spice/clkcore.spice
 xdut vip vin phia phib ca3 ca2 ca1 ca0 fa fa fa fa fa fa fa fa
 + cb3 cb2 cb1 cb0 fb7 fb6 fb5 fb4 fb3 fb2 fb1 fb0 edge edge pol cal
@@ -48,10 +63,10 @@ xdut vip vin phia phib ca3 ca2 ca1 ca0 fa fa fa fa fa fa fa fa
 * loads: a CDAC side on each top plate with its bottom plates at the reference, and a
 * SAR logic PHI input on each delayed clock
 vbot bot 0 {vref}
-xcap topap bot bot bot bot bot bot bot bot bot 0 cdac
-xcan topan bot bot bot bot bot bot bot bot bot 0 cdac
-xcbp topbp bot bot bot bot bot bot bot bot bot 0 cdac
-xcbn topbn bot bot bot bot bot bot bot bot bot 0 cdac
+xcap topap bot bot bot bot bot bot bot bot bot 0 cdac_nominal
+xcan topan bot bot bot bot bot bot bot bot bot 0 cdac_nominal
+xcbp topbp bot bot bot bot bot bot bot bot bot 0 cdac_nominal
+xcbn topbn bot bot bot bot bot bot bot bot bot 0 cdac_nominal
 xsara phida sara vdd 0 sg13g2_inv_1
 xsarb phidb sarb vdd 0 sg13g2_inv_1
 * routes around the clock core, as in spice/begtwin_core.spice
