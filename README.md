@@ -77,22 +77,18 @@ capacitance only, identical parallel devices merged), and every other block from
 estimated wire loads on the routes between blocks. The rows of the engine come from the RTL and the
 real-number model in Icarus.
 
-Most figures come from the last sign-off run: one run of .ci/run in a clean clone with an empty HOME at
-commit ec1745b, which was ended before it finished and wrote no table; the sigma figures were computed from its
-30 sample logs with Python's statistics.stdev. The adc_sine rows come from `signoff sim` runs of the bench with
-its 1 ohm reference line on the extracted clock core (block runs, typical and fast at commit 076239e, slow read
-again from the waveforms of a block run of that commit after the fix of doc/notes/integration.md, "Phase pulse
-during the supply ramp at slow"). channel_carry and dac_settling are from the sign-off run before that, since
-the channel has not changed since, and the flow rows from `signoff sim` runs of engine_flow. The model rows come
-from `signoff sim` runs of the model bench (doc/notes/engine.md, "Model command bench"). Fast meets 50 dB by
-only 0.25 dB.
+The figures come from the last sign-off run, one run of .ci/run in a clean clone with an empty HOME at commit
+1efb1ea, unless a row names another run. It ended SIGNOFF OPEN for signoff/begtwin.toml (every failed item on
+the pending list, all three planted faults caught) and SIGNOFF PASS for signoff/clkcore.toml, with exit 0, but
+it took 124.5 minutes of wall time (885 minutes of CPU), over CI's 120. The benches were made cheaper after it
+and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| sndr_typical, sndr_corners (dB), extracted clock core (block runs) | 54 at typical, 50 at every corner | 56.7 | 59.9 | 50.3 | adc_sine |
-| conversion_margin (ns) (block runs) | 0 or more | 18.0 | 14.2 | 21.1 | adc_sine |
-| power (mW) (block runs) | 2.0 or less at typical | 0.32 | 0.30 | 0.42 | adc_sine |
-| VREFP droop (mV), project figure (block runs, 1 ohm line) | 0.44 or less | 0.27 | 0.28 | 0.29 | adc_sine |
+| sndr_typical, sndr_corners (dB), extracted clock core | 54 at typical, 50 at every corner | 56.7 | 59.9 | 50.3 | adc_sine |
+| conversion_margin (ns) | 0 or more | 18.0 | 14.2 | 21.1 | adc_sine |
+| power (mW) | 2.0 or less at typical | 0.32 | 0.30 | 0.42 | adc_sine |
+| VREFP droop (mV), project figure (1 ohm line) | 0.44 or less | 0.27 | 0.28 | 0.29 | adc_sine |
 | wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | 57.1 | 69.1 | 51.8 | adc_wakeup |
 | dcdl_range (ps), extracted clock core | 64 or more | 83.1 | 98.3 | 67.2 | clkcore_dcdl |
 | dcdl_monotonic, least step (ps) | 0 or more | 0.66 | 0.81 | 0.48 | clkcore_dcdl |
@@ -100,8 +96,8 @@ only 0.25 dB.
 | dcdl_fine_span | 1 or more | 1.06 | 1.08 | 1.04 | clkcore_dcdl |
 | skew_mismatch_sigma (ps), 30 seeds, extracted clock core | stretch, 8 sigma inside the range | 6.20 | | | clkcore_skew |
 | clkcore_range (ps), the clock core alone (signoff/clkcore.toml) | 64 or more | 83.8 | 99.0 | 68.1 | clkcore_delay |
-| channel_carry (LSB), project row (previous sign-off run) | 1 or less | 0 | 0 | 0 | channel_carry |
-| dac_settling (LSB), project row (previous sign-off run) | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
+| channel_carry (LSB), project row | 1 or less | 0 | 0 | 0 | channel_carry |
+| dac_settling (LSB), project row | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
 | cal_crossing (ps), project row, POL high and low | -30 to +100 | -3.7, -9.4 | 16.8, 5.5 | -0.3, -4.3 | cal_probe |
 | cal_slope (V/ns), project row, POL high and low | 2.4 or more | 3.29, 3.45 | 2.05, 2.04 | 4.88, 4.90 | cal_probe |
 | cal_a_margin (mV), project row, early and late | 0 or more | 809, 765 | 799, 849 | 753, 731 | cal_probe |
@@ -116,19 +112,19 @@ only 0.25 dB.
 | phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.85 | 1.10 | 0.74 | clkgen |
 | engine_bench_failures, RTL and model | 0 | 0 | | | engine_bench |
 | engine_reset_unknowns, RTL | 0 | 0 | | | engine_reset |
-| engine_setup_slack (ns), routed engine, 5 % derate (block run) | 0 or more | | 8.070 | 12.113 | engine_flow |
-| engine_hold_slack (ns), routed engine, 5 % derate (block run) | 0 or more | | 0.296 | 0.125 | engine_flow |
-| engine_route_violations, routed engine (block run) | 0 | 0 | | | engine_flow |
-| engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist (block run) | stretch, in the goal below | 0.271 | | | engine_flow |
-| power_with_engine_mw, goal: power plus engine_idle_power (block runs, the sum of the two rows) | 2.0 or less | 0.59 | | | adc_sine, engine_flow |
-| DRC and LVS of the routed engine (signoff/clkcore.toml, --only drc,lvs,pex) | no error | no error | | | |
+| engine_setup_slack (ns), routed engine, 5 % derate | 0 or more | | 8.070 | 12.113 | engine_flow |
+| engine_hold_slack (ns), routed engine, 5 % derate | 0 or more | | 0.296 | 0.125 | engine_flow |
+| engine_route_violations, routed engine | 0 | 0 | | | engine_flow |
+| engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist | stretch, in the goal below | 0.271 | | | engine_flow |
+| power_with_engine_mw, goal: power plus engine_idle_power | 2.0 or less | 0.59 | | | adc_sine, engine_flow |
+| DRC and LVS of the routed engine (signoff/clkcore.toml) | no error | no error | | | |
 | antenna markers on the routed engine's GDS (make engine-antenna) | 0 | 0 | | | |
-| model_cal_conversions, model on block parameters (block runs) | 384 or less | 216 | 216 | 216 | model |
-| model_residual_skew (ps), worst over the sweep (block runs) | 2 or less | 0.92 | 1.15 | 0.70 | model |
-| model_offset_residual (LSB), worst over the sweep (block runs) | 0.5 or less | 0.31 | 0.42 | 0.29 | model |
-| model_image_spur (dBc), after calibration, worst of 5 fixed-seed samples (block runs) | -60 or less | -79.4 | -78.0 (2 of 5 samples) | not run | model |
-| model_sndr_corners (dB), 4096 points after calibration, stretch (block runs) | 57 or more | 59.3 | 60.1 | 58.3 | model |
-| model_sndr64 (dB), goal model_agreement_db against sndr_typical (block run) | within 2 dB | 62.5 | | | model |
+| model_cal_conversions, model on block parameters | 384 or less | 216 | 216 | 216 | model |
+| model_residual_skew (ps), worst over the sweep | 2 or less | 0.92 | 1.15 | 0.70 | model |
+| model_offset_residual (LSB), worst over the sweep | 0.5 or less | 0.31 | 0.42 | 0.29 | model |
+| model_image_spur (dBc), after calibration, worst of 5 fixed-seed samples | -60 or less | -79.4 | -78.0 | -78.1 | model |
+| model_sndr_corners (dB), 4096 points after calibration, stretch | 57 or more | 59.3 | 60.1 | 58.3 | model |
+| model_sndr64 (dB), goal model_agreement_db against sndr_typical (5.81 dB apart) | within 2 dB | 62.5 | | | model |
 | the 64-sample record with bin 13 and bin 23 at typical, with the 1 nH line (outside the sign-off, block runs) | | 54.9, 55.5 dB | | | adc_sine |
 
 Channel B's comparator offset at 0.5 V, the slope of the calibration edge at slow, the sampler's device
@@ -212,6 +208,19 @@ about twenty simulations on the cores for its first hour. Each adc_sine segment 
 core, so the whole run would have taken about 100 minutes, against CI's limit of 120. Merging the extracted
 fingers (begtwin/merge.py) keeps the clock core at about the schematic's cost: unmerged, it tripled the
 clkcore_dcdl run. The whole run does not fit on 2 cores.
+
+The sign-off run of commit 1efb1ea took 124.5 minutes of wall time and 885 minutes of CPU on 8 cores: 115
+minutes for the spec check and 9 for the planted faults, of which the model fault took the most. After it the
+following were made cheaper, each checked in a block run and none in a whole run:
+
+| Change | Check | CPU saved, estimated |
+|---|---|---|
+| clkcore_delay reads its range from two codes, 33 ns in place of 148 ns | 83.80 ps at typical, as before | 18 min |
+| comparator_offset steps its ramps 1 mV an evaluation in place of 0.5 mV | -0.18 mV with no mismatch | 20 min over its 30 samples and the model bench |
+| clkcore_skew, clkcore_dcdl and cal_probe load the top plates with one cap_cmim of m units a weight | clkcore_dcdl 83.0996 ps against 83.0995 ps, cal_probe -3.66 / -9.34 ps and 3.29 / 3.49 V/ns at typical | about 25 min |
+| the model bench runs its block decks side by side | one nominal run and two samples at typical | about 3 min of the faults' wall time |
+
+The estimate for the next whole run is about 115 minutes, which leaves little margin under CI's 120.
 
 ## References
 

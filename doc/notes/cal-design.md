@@ -100,3 +100,9 @@ phiB falls 4.6 ps (fast) to 8.1 ps (slow) after phiA in this bench because phiB 
 
 ### Cost
 A cal_probe run takes 10 to 14 minutes of one core, a cal_codes run about 22 minutes at slow, and a clkgen run about 3 minutes.
+
+## cal_probe on three codes
+To save CPU time, cal_probe was tried with B at 0111, 1000 and 1001 only (6 windows in place of 10). At slow,
+where the POL-high crossing lies 17 ps past B's instant at 1000 and so past 1001, the slope then came from the
+pair 1000 and 1001 and read 1.87 V/ns against 2.05 V/ns from the pair that brackets the crossing (block run).
+The five codes were kept, so that the slope row reads the edge at its crossing.

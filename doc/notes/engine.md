@@ -304,6 +304,10 @@ fast, so every corner missed. Each corner's run took about 12 minutes of wall ti
 comparator 24 s, Icarus 67 s). In the sign-off the fault's copy takes model_dcdl and comparator from the clean
 run's shared folder, since the patch does not reach their cells, and reruns the other two.
 
+In the sign-off run of commit 1efb1ea (clean clone, .ci/run) the rows read as in the table above at every
+corner, the goal model_agreement_db read 5.81 dB against 2, and the faults check caught the inverter chain with
+the other two planted faults (3 of 3, 554 s for the three).
+
 The mismatch samples of model_image_spur read -80.2, -90.9, -84.4, -89.8 and -79.4 dBc at typical and -78.0 and
 -91.5 dBc in the first two samples at slow (block run of commit 663de66, ended before the other samples,
 because the samples did not yet share their corner's nominal runs, so each ran them again). The uncalibrated
