@@ -63,7 +63,9 @@ alterparam tcks = $&edge
 reset
 
 * WAKE-UP
-tran 50p 270n 0 200p uic
+* 250 ns holds three conversions of each channel with their next track start (A's third at 239 ns at
+* slow), which is what the reader needs; the sign-off run's waveforms cut at 250 ns read the same figures.
+tran 50p 250n 0 200p uic
 let en = v(en)
 let ens = v(xdut.xclkgen.ens)
 let phida = v(xdut.phida)
