@@ -94,7 +94,7 @@ and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
 | dcdl_monotonic, least step (ps) | 0 or more | 0.66 | 0.81 | 0.48 | clkcore_dcdl |
 | dcdl_fine_step (ps), extracted clock core | 1 or less | 0.81 | 0.95 | 0.65 | clkcore_dcdl |
 | dcdl_fine_span | 1 or more | 1.06 | 1.08 | 1.04 | clkcore_dcdl |
-| skew_mismatch_sigma (ps), 30 seeds, extracted clock core | stretch, 8 sigma inside the range | 6.20 | | | clkcore_skew |
+| skew_mismatch_sigma (ps), 30 seeds, extracted clock core (6.57 in a block run after the CDAC loads were lumped) | stretch, 8 sigma inside the range | 6.20 | | | clkcore_skew |
 | clkcore_range (ps), the clock core alone (signoff/clkcore.toml) | 64 or more | 83.8 | 99.0 | 68.1 | clkcore_delay |
 | channel_carry (LSB), project row | 1 or less | 0 | 0 | 0 | channel_carry |
 | dac_settling (LSB), project row | 0.25 or less | 0.135 | 0.102 | 0.204 | channel_carry |
@@ -104,8 +104,8 @@ and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
 | bootsw_overstress (mV), project row | 0 or less | 552 | 587 | 540 | bootsw_stress |
 | cdac MSB weight (units), project row | 255.9 to 256.1 | 255.99 | 255.99 | 255.99 | cdac |
 | cdac_msb_dnl (LSB), sigma of 30 seeds, stretch | 0.25 or less | 0.173 | | | cdac |
-| comparator offset sigma (mV), A and B at 0.5 V, 30 seeds | 2.4 or less | 2.18, 2.71 | | | comparator_offset |
-| comparator offset sigma (mV), A and B at VDD/2, 30 seeds | 2.4 or less | 1.76, 2.10 | | | comparator_offset |
+| comparator offset sigma (mV), A and B at 0.5 V, 30 seeds (2.17, 2.68 in a block run with 1 mV ramp steps) | 2.4 or less | 2.18, 2.71 | | | comparator_offset |
+| comparator offset sigma (mV), A and B at VDD/2, 30 seeds (1.85, 2.14 with 1 mV steps) | 2.4 or less | 1.76, 2.10 | | | comparator_offset |
 | comparator noise (uV rms, .noise estimate), project row | 440 or less | 372 | 291 | 435 | comparator |
 | comparator first decision at 0.9 mV (ns), project row | 3 or less | 0.71 | 1.48 | 0.46 | comparator |
 | shortest phiA or phiB pulse (ns), project row | 10 or more | 12.19 | 12.00 | 12.28 | clkgen |

@@ -73,7 +73,7 @@ clkcore_dcdl to 0.01 ps at typical).
 
 The mismatch skew between the channels at equal codes is 6.20 ps sigma over 30 fixed-seed samples at
 typical on the extracted clock core (benches/clkcore_skew.sp, sign-off run, computed from its sample logs), so
-the least range (67.2 ps at fast) covers eight sigma (49.6 ps) with 17.6 ps to spare.
+the least range (67.2 ps at fast) covers eight sigma (49.6 ps) with 17.6 ps to spare. With the CDAC loads of the bench as one cap_cmim of m units a weight, which draws other mismatch, a block run of the 30 seeds read 6.57 ps, eight sigma 52.6 ps, 14.6 ps to spare.
 
 **Layout.** The clock core is drawn by one Magic script (layout/clkcore.tcl) from the kit's device
 generators and standard cells, about 300 um by 91 um. prsw sits on the axis, VIP and VIN run from it to the
