@@ -106,3 +106,11 @@ To save CPU time, cal_probe was tried with B at 0111, 1000 and 1001 only (6 wind
 where the POL-high crossing lies 17 ps past B's instant at 1000 and so past 1001, the slope then came from the
 pair 1000 and 1001 and read 1.87 V/ns against 2.05 V/ns from the pair that brackets the crossing (block run).
 The five codes were kept, so that the slope row reads the edge at its crossing.
+
+## Instants of the probe move between runs
+With the CDAC loads of cal_probe lumped into one cap_cmim of m units a weight (same capacitance), a block run
+at slow read the POL-low crossing at 7.07 ps and the slope at 1.83 V/ns, against 5.46 ps and 2.04 V/ns in the
+sign-off run of 1efb1ea. The held values at 1000 and 1001 moved by under 2 mV, but B's instants, read where
+PHIDB falls through VDD/2, lay 7.7 ps apart against 5.9 ps. The slope over one coarse step is only as good as
+that spacing, so the slow slope rows carry about 15 % of run-to-run spread. Not mended: reading the instants
+from the DCDL table of the same corner in place of the waveform would remove it.
