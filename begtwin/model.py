@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from . import calprobe, waves
+from .segments import deck_body, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
@@ -36,11 +37,7 @@ SKEW_SHARE_A = 0.5        # the model's default, also written into the parameter
 def assemble(template, header, netlist, defined=()):
     """A bench deck with the corner's models and the cells in place of its own copies."""
     lines = Path(template).read_text().split("\n")
-    body = flatten_probes("\n".join(lines[1:]), Path(netlist).read_text())
-    body = re.sub(r"(?m)^\.end\s*$", "", body)
-    for name in defined:
-        body = re.sub(rf"(?mi)^\.include\s+spice/{re.escape(name)}\.spice\s*$", f"* {name} from the netlist", body)
-    body = re.sub(r"(?m)^\.include\s+spice/", f".include {ROOT}/spice/", body)
+    body = deck_body(flatten_probes("\n".join(lines[1:]), Path(netlist).read_text()), defined)
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
@@ -54,10 +51,6 @@ def flatten_probes(body, cells):
         return f"{top}.{joined}" if joined.lower() in names else match.group(0)
 
     return re.sub(r"\b(x\w+)\.((?:x\w+\.)+\w+)\b", flat, body)
-
-
-def subcircuits(netlist):
-    return re.findall(r"(?mi)^\.subckt\s+(\S+)", Path(netlist).read_text())
 
 
 def simulate(name, header, netlist, folder):

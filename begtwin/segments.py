@@ -22,6 +22,15 @@ MEASURE = re.compile(r"(?m)^(power_mw|vrefp_droop_mv)\s*=\s*(\S+)")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed")
 
 
+def deck_body(body, defined=()):
+    """A deck's lines after its title, without its .end, its includes of spice/ made absolute, and those of
+    the blocks that the netlist already defines left out."""
+    body = re.sub(r"(?m)^\.end\s*$", "", body)
+    for name in defined:
+        body = re.sub(rf"(?mi)^\.include\s+spice/{re.escape(name)}\.spice\s*$", f"* {name} from the netlist", body)
+    return re.sub(r"(?m)^\.include\s+spice/", f".include {ROOT}/spice/", body)
+
+
 def segment_deck(template, header, netlist, segment, signal_bin=None, defined=()):
     """The sine deck for one segment, with the corner's models and the cells.
 
@@ -29,11 +38,7 @@ def segment_deck(template, header, netlist, segment, signal_bin=None, defined=()
     the deck's own include of its SPICE, which would replace it without a word from ngspice.
     """
     lines = template.read_text().split("\n")
-    body = "\n".join(lines[1:])
-    body = re.sub(r"(?m)^\.end\s*$", "", body)
-    for name in defined:
-        body = re.sub(rf"(?mi)^\.include\s+spice/{re.escape(name)}\.spice\s*$", f"* {name} from the netlist", body)
-    body = re.sub(r"(?m)^\.include\s+spice/", f".include {ROOT}/spice/", body)
+    body = deck_body("\n".join(lines[1:]), defined)
     body, count = re.subn(r"(?m)^\.param segment=0 ", f".param segment={segment} ", body)
     if count != 1:
         raise ValueError(f"{template} has no '.param segment=0' line to set the segment in")
