@@ -14,7 +14,7 @@ from . import model
 
 def tables(folder):
     """Coarse delays at no fine unit, and fine delays at coarse 1000, in ps from the delay at code zero."""
-    text = (Path(folder) / "model_dcdl" / "run.log").read_text(errors="replace")
+    text = (Path(folder) / "clkcore_dcdl" / "run.log").read_text(errors="replace")
     found, delay = model.dcdl_parameters(text)
     coarse = np.array([found[f"coarse_ps {code}"] for code in range(16)])
     fine = np.array([found[f"fine_ps {count}"] for count in range(9)]) + coarse[8]
@@ -41,7 +41,7 @@ def plot(runs, png, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("png")
-    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, a model bench run folder")
+    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, a folder that holds clkcore_dcdl/run.log")
     parser.add_argument("--source", default="extracted clock core, model bench block runs")
     args = parser.parse_args(argv)
     runs = [run.split("=", 1) for run in args.runs]

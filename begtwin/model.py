@@ -210,7 +210,7 @@ def shared_run(name, header, netlist, folder):
 def corner_parameters(runs, vdd, vref):
     """DCDL tables, skew at equal codes, calibration edge and noise from the nominal runs' logs."""
     found = {}
-    dcdl, _ = dcdl_parameters(runs["model_dcdl"][0])
+    dcdl, _ = dcdl_parameters(runs["clkcore_dcdl"][0])
     found.update(dcdl)
 
     # clkcore_skew prints A's instant less B's at equal codes; the model's skew_ps is B's less A's
@@ -247,7 +247,7 @@ def block_parameters(folder, header, netlist, vdd, vref, seed):
         offsets = pool.submit(simulate, "comparator_offset", header, netlist, folder)
         cdac = pool.submit(simulate, "model_cdac", header, netlist, folder)
         shared = {name: pool.submit(shared_run, name, nominal, netlist, folder)
-                  for name in ("model_dcdl", "clkcore_skew", "model_cal", "comparator")}
+                  for name in ("clkcore_dcdl", "clkcore_skew", "model_cal", "comparator")}
         concurrent.futures.wait([offsets, cdac] + list(shared.values()))
     parameters = {"vref": vref, "seed": seed or 1, "skew_share_a": SKEW_SHARE_A}
     parameters.update(run_parameters(offsets.result(), cdac.result()))

@@ -94,6 +94,7 @@ while k lt 26
   meas tran d trig v(phib) val=$&half fall=1 td=$&start targ v(xdut.xsbp.gate) val=0.9 fall=1 td=$&start
   set index = $&k
   let delay[$index] = d
+  echo "delay_$index = $&d"
   let k = k + 1
 end
 let coarse = delay[0,15]

@@ -196,7 +196,7 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 | engine_bench, engine_reset (Icarus, idle machine) | once, no corner | 4 s and under 1 s |
 | begtwin.modelrun (Icarus, model and engine) | nominal, or --sample for one mismatch sample | 57 to 67 s, 2 s |
 | model bench: comparator_offset and model_cdac | each run, 3 nominal and 15 samples | 75 to 115 s together |
-| model bench: model_dcdl, clkcore_skew, model_cal and comparator on nominal devices | once a corner | 8.5 to 10 min together |
+| model bench: clkcore_dcdl, clkcore_skew, model_cal and comparator on nominal devices | once a corner | 8.5 to 10 min together |
 | engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min idle; over 25 min in the sign-off run |
 | make engine-layout, before signoff/clkcore.toml (two threads, half-loaded machine) | once | 8 min 50 s of wall, 12.5 min of CPU |
 | drc, lvs and pex of the engine in signoff/clkcore.toml (-j 2, half-loaded machine) | once | 2.5 min of wall, 4.7 min of CPU |

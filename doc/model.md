@@ -15,7 +15,7 @@ layout. Two kinds of run are made.
 |---|---|---|
 | offset of each channel at 0.5 V and at VDD/2 | benches/comparator_offset.sp | this run's draws |
 | CDAC weights of each channel, and the rest of its top-plate capacitance as the dummy | benches/model_cdac.sp | this run's draws |
-| B's delay at each coarse code with no fine unit, and at 0 to 8 fine units at 1000 | benches/model_dcdl.sp | nominal |
+| B's delay at each coarse code with no fine unit, and at 0 to 8 fine units at 1000 | benches/clkcore_dcdl.sp | nominal |
 | skew at equal codes | benches/clkcore_skew.sp | nominal |
 | crossing and slope of the calibration edge, both polarities | benches/model_cal.sp | nominal |
 | comparator noise (.noise estimate) | benches/comparator.sp | nominal |
@@ -27,7 +27,7 @@ layout. Two kinds of run are made.
 - The two CDAC arrays of a channel are averaged, each in units of its own top-plate capacitance, because
   the model has one weight a bit for each channel. The dummy carries the comparator input, the off sampler
   and the top-plate routes as well as the dummy unit.
-- In model_dcdl and model_cal the arrays load the top plates as one cap_cmim instance of m units a weight.
+- In clkcore_dcdl, clkcore_skew and model_cal the arrays load the top plates as one cap_cmim instance of m units a weight.
   Without mismatch that is the cdac cell, and it takes a third off the DCDL run.
 - Each channel's offset is taken at two common modes: VDD/2, where the calibration edge crosses, and 0.5 V,
   where the signal sits. The model calibrates with the VDD/2 value and judges model_offset_residual with the

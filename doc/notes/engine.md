@@ -276,7 +276,7 @@ parameters from block simulations.
 
 The bench model in signoff/begtwin.toml runs `python3 -m begtwin.model` at each corner and for each mismatch
 sample. It simulates the blocks of doc/model.md through the corner's header and netlist, writes parameters.txt
-and runs begtwin.modelrun on it. The decks that run on nominal devices (model_dcdl, clkcore_skew, model_cal and
+and runs begtwin.modelrun on it. The decks that run on nominal devices (clkcore_dcdl, clkcore_skew, model_cal and
 comparator) are made once for every run that reads the same deck, header and cells. Their folder is
 model_blocks beside the sign-off's spec folder, named by a digest of those inputs, so the mismatch samples of a
 corner share them, and a planted fault's copy reruns only the decks whose cells its patch changes.
@@ -317,7 +317,8 @@ once the skew is gone.
 The block runs took, on the loaded machine, 47 to 58 s (comparator_offset) and 25 to 28 s (model_cdac) for
 each run, and 126 to 132 s (model_dcdl), 66 to 73 s (clkcore_skew), 313 to 330 s (model_cal) and 15 to 19 s
 (comparator) once a corner. model_dcdl and model_cal load the top plates with each weight as one cap_cmim of m
-units, which took model_dcdl from 198 to 130 s with the same table to 0.001 ps at typical.
+units, which took model_dcdl from 198 to 130 s with the same table to 0.001 ps at typical. model_dcdl was
+clkcore_dcdl with its table printed; clkcore_dcdl now prints the table itself and serves the model.
 
 ## Hardening
 
