@@ -136,11 +136,10 @@ model-parameters:
 	done
 	@echo "model parameters: parameters.txt read as expected, $(words $(GARBLED)) garbled or missing files refused"
 
-# The datasheet curves from one nominal run of the model bench at the model's typical defaults (about a
-# minute of CPU): the convergence of three runs of its sweep, and the 4096-point spectrum around a
-# calibration at 20 ps and 5 mV.
-# The model's curves at its typical defaults, or on the parameter file that a model bench run wrote
-# (MODEL_PARAMETERS=FILE MODEL_SOURCE="words for the titles").
+# The datasheet curves from one nominal run of the model (about a minute of CPU): the convergence of three
+# runs of its sweep, and the 4096-point spectrum around a calibration at 20 ps and 5 mV. The model runs at
+# its typical defaults, or on the parameter file that a model bench run wrote (MODEL_PARAMETERS=FILE
+# MODEL_SOURCE="words for the titles").
 MODEL_SOURCE ?= model at its typical defaults
 model-curves: setup
 	$(PYTHON) -m begtwin.modelrun --dir build/model-curves --curves $(if $(MODEL_PARAMETERS),--parameters $(MODEL_PARAMETERS))
@@ -170,6 +169,7 @@ engine-synth:
 # lives in build/engine_layout, which engine-layout and engine-flow share under a lock: the one that comes
 # second waits, and keeps the layout while rtl/ and flow/ are older than it.
 ENGINE_LAYOUT := $(CURDIR)/build/engine_layout
+ENGINE_RESULTS := $(ENGINE_LAYOUT)/results/ihp-sg13g2/begtwin_ctrl/base
 ENGINE_FLOW := mkdir -p build && flock build/engine_layout.lock env FLOW_WORK=$(ENGINE_LAYOUT) FLOW_REUSE=1 flow/run.sh
 engine-flow:
 	@$(ENGINE_FLOW)
@@ -178,7 +178,7 @@ engine-flow:
 # signoff/clkcore.toml.
 engine-layout:
 	@$(ENGINE_FLOW)
-	@RESULTS=$(ENGINE_LAYOUT)/results/ihp-sg13g2/begtwin_ctrl/base CDL=$(ENGINE_LAYOUT)/begtwin_ctrl.cdl \
+	@RESULTS=$(ENGINE_RESULTS) CDL=$(ENGINE_LAYOUT)/begtwin_ctrl.cdl \
 	  FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} openroad -no_init -no_splash -exit flow/cdl.tcl >$(ENGINE_LAYOUT)/cdl.log 2>&1 \
 	  || { cat $(ENGINE_LAYOUT)/cdl.log; exit 1; }
 	@test -s $(ENGINE_LAYOUT)/begtwin_ctrl.cdl
@@ -190,7 +190,7 @@ ANTENNA_REPORT := build/engine_antenna/6_final_begtwin_ctrl_antenna.lyrdb
 engine-antenna:
 	@test -n "$(PYTHON_EXE)" || { echo "engine-antenna: PYTHON_EXE must name a python with the klayout module"; exit 1; }
 	@rm -rf build/engine_antenna && mkdir -p build/engine_antenna
-	@$(PYTHON_EXE) $(DRC_DECKS)/run_drc.py --path=$(ENGINE_LAYOUT)/results/ihp-sg13g2/begtwin_ctrl/base/6_final.gds \
+	@$(PYTHON_EXE) $(DRC_DECKS)/run_drc.py --path=$(ENGINE_RESULTS)/6_final.gds \
 	  --topcell=begtwin_ctrl --antenna_only --mp=1 --run_dir=$(CURDIR)/build/engine_antenna >build/engine_antenna/run.log 2>&1 \
 	  || { tail -n 20 build/engine_antenna/run.log; exit 1; }
 	@grep -q '</report-database>' $(ANTENNA_REPORT) || { echo "engine-antenna: no whole report"; exit 1; }
