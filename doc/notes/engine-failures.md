@@ -48,3 +48,12 @@ with the real-number model.
   comparator and 10 mV is 5.94 codes. The engine's correction was right in codes.
 - Fix: tb/model_bench.sv takes each channel's code step from its own weights and dummy. On the same typical
   parameter file the sweep then reads 0.312 LSB.
+
+## Mismatch samples not sharing their corner's nominal runs
+- Case: in a block run of the model bench with five samples a corner (`signoff sim ... model --samples 5`),
+  each sample simulated clkcore_skew and model_cal again instead of reading the nominal runs of its corner.
+- Cause: the digest that names a shared run covered the header that the sample wrote, and a sample's header
+  carries its own comment line ("* typical sample 2") and its own seed.
+- Fix: the nominal header drops comment lines and the seed (begtwin/model.py, nominal_text), with a test that
+  a sample's header and the nominal one give the same text. In the sign-off run of 1efb1ea the samples read
+  every nominal deck from the shared folder.
