@@ -38,11 +38,18 @@ module begtwin_ctrl (
   // PHA names the channel that tracks from this rising edge, and its code has been complete since its DONE.
   logic capture;
   logic [9:0] code;
-  logic signed [10:0] term;
 
   assign capture = PHA ? DONEA : DONEB;
   assign code = PHA ? DA : DB;
-  assign term = PHA ? $signed({1'b0, code}) : -$signed({1'b0, code});
+
+  // CALIBRATION OPERAND
+  // The engine's operand is held at zero once CALDONE is set, so that its sums and comparisons stop following
+  // the codes that the output path still takes on every capture.
+  logic [9:0] operand;
+  logic signed [10:0] term;
+
+  assign operand = CALDONE ? 10'd0 : code;
+  assign term = PHA ? $signed({1'b0, operand}) : -$signed({1'b0, operand});
 
   // ENGINE CLOCK GATE
   // The kit's latch-based gate is placed by hand so that the flow keeps it and the engine stays idle after
