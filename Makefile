@@ -3,6 +3,7 @@ SHELL := bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -188,7 +189,7 @@ engine-layout:
 DRC_DECKS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 ANTENNA_REPORT := build/engine_antenna/6_final_begtwin_ctrl_antenna.lyrdb
 engine-antenna:
-	@test -n "$(PYTHON_EXE)" || { echo "engine-antenna: PYTHON_EXE must name a python with the klayout module"; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "engine-antenna: no klayout module in $(PYTHON_EXE)"; exit 1; }
 	@rm -rf build/engine_antenna && mkdir -p build/engine_antenna
 	@$(PYTHON_EXE) $(DRC_DECKS)/run_drc.py --path=$(ENGINE_RESULTS)/6_final.gds \
 	  --topcell=begtwin_ctrl --antenna_only --mp=1 --run_dir=$(CURDIR)/build/engine_antenna >build/engine_antenna/run.log 2>&1 \
