@@ -27,7 +27,7 @@ build/cells/%.spice: cells/%.sch $$(wildcard cells/$$*.sym)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/clkcore.mag
 
-build/layout/clkcore.mag: layout/clkcore.tcl
+build/layout/clkcore.mag: layout/clkcore.tcl layout/geometry.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/clkcore.tcl >clkcore.log 2>&1
 	@test -s $@ || { cat build/layout/clkcore.log; exit 1; }

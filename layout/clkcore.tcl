@@ -1,5 +1,7 @@
 # Every leaf keeps Metal3 for its pins and Metal4 free, so the clock core routes over them.
 
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+
 # DELAY LINE
 
 # DCDL GEOMETRY
@@ -12,61 +14,32 @@ set dcdl_rail 3.45
 set dcdl_x0 7.3
 set dcdl_top 6.9
 
-proc dcdl_snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc dcdl_rect {layer x1 y1 x2 y2} {
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [dcdl_snap $x1]um [dcdl_snap $y1]um [dcdl_snap $x2]um [dcdl_snap $y2]um
-    paint $layer
-}
-
-# Via1 of 0.2 um. The Metal1 endcap runs along m1dir and the Metal2 endcap
+# Via1 on a track. The Metal1 endcap runs along m1dir and the Metal2 endcap
 # along m2dir (x or y), so that a via on a track never widens the track.
-proc dcdl_via1 {x y m1dir m2dir} {
-    set x1 [expr {$x - 0.1}]
-    set y1 [expr {$y - 0.1}]
-    set x2 [expr {$x + 0.1}]
-    set y2 [expr {$y + 0.1}]
-    dcdl_rect via1 $x1 $y1 $x2 $y2
-    if {$m1dir eq "x"} {
-        dcdl_rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.005}] [expr {$x2 + 0.05}] [expr {$y2 + 0.005}]
-    } else {
-        dcdl_rect m1 [expr {$x1 - 0.005}] [expr {$y1 - 0.05}] [expr {$x2 + 0.005}] [expr {$y2 + 0.05}]
-    }
-    if {$m2dir eq "x"} {
-        dcdl_rect m2 [expr {$x1 - 0.045}] $y1 [expr {$x2 + 0.045}] $y2
-    } else {
-        dcdl_rect m2 $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
-    }
-}
-
-proc dcdl_via2 {x y} {
-    dcdl_rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    dcdl_rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    dcdl_rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+proc dcdl_track_via {x y m1dir m2dir} {
+    if {$m1dir eq "x"} {set m1 {m1 0.05 0.005}} else {set m1 {m1 0.005 0.05}}
+    if {$m2dir eq "x"} {set m2 {m2 0.045 0}} else {set m2 {m2 0 0.045}}
+    geometry_via via1 $x $y $m1 $m2
 }
 
 # Metal2 landing from y_from, Via2 and the 0.6 um Metal3 pin on the edge
-proc dcdl_pin {name x edge y_from} {
+proc dcdl_edge_pin {name x edge y_from} {
     global dcdl_top
     if {$edge eq "top"} {
-        dcdl_rect m2 [expr {$x - 0.3}] $y_from [expr {$x + 0.3}] $dcdl_top
-        dcdl_via2 $x [expr {$dcdl_top - 0.3}]
+        geometry_rect m2 [expr {$x - 0.3}] $y_from [expr {$x + 0.3}] $dcdl_top
+        set y_via [expr {$dcdl_top - 0.3}]
         set y1 [expr {$dcdl_top - 0.6}]
     } else {
-        dcdl_rect m2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $y_from
-        dcdl_via2 $x 0.3
+        geometry_rect m2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $y_from
+        set y_via 0.3
         set y1 0
     }
-    dcdl_rect m3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y1 + 0.6}]
-    label $name c m3
-    port make
+    geometry_via via2 $x $y_via {m2 0 0.05} {m3 0.05 0}
+    geometry_pin $name [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y1 + 0.6}] c
 }
 
 proc dcdl_place {cell x y {flip 0}} {
-    box values [dcdl_snap $x]um [dcdl_snap $y]um [dcdl_snap $x]um [dcdl_snap $y]um
+    box values [geometry_snap $x]um [geometry_snap $y]um [geometry_snap $x]um [geometry_snap $y]um
     if {$flip} {
         getcell $cell child 0 0 v
     } else {
@@ -130,7 +103,7 @@ proc dcdl_y {row y} {
 }
 
 proc dcdl_urect {row layer x1 y1 x2 y2} {
-    dcdl_rect $layer $x1 [dcdl_y $row $y1] $x2 [dcdl_y $row $y2]
+    geometry_rect $layer $x1 [dcdl_y $row $y1] $x2 [dcdl_y $row $y2]
 }
 
 proc dcdl_unit {switch cap row kind next cx} {
@@ -149,7 +122,7 @@ proc dcdl_unit {switch cap row kind next cx} {
 
     # switch drain on MID
     dcdl_urect $row m1 [expr {$cx - 0.44}] 1.55 [expr {$cx - 0.14}] 1.87
-    dcdl_via1 [expr {$cx - 0.29}] [dcdl_y $row 1.765] x x
+    dcdl_track_via [expr {$cx - 0.29}] [dcdl_y $row 1.765] x x
 
     # SC node
     dcdl_urect $row m1 [expr {$cx - 0.13}] 1.09 [expr {$cx + 0.415}] 1.25
@@ -165,11 +138,11 @@ proc dcdl_unit {switch cap row kind next cx} {
 # Gate stub, Via1 and pin over one unit of the row
 proc dcdl_gate_pin {row name cx} {
     dcdl_urect $row m1 [expr {$cx - 0.15}] 2.055 [expr {$cx + 0.15}] 2.75
-    dcdl_via1 $cx [dcdl_y $row 2.6] x x
+    dcdl_track_via $cx [dcdl_y $row 2.6] x x
     if {$row == 0} {
-        dcdl_pin $name $cx bottom [dcdl_y $row 2.455]
+        dcdl_edge_pin $name $cx bottom [dcdl_y $row 2.455]
     } else {
-        dcdl_pin $name $cx top [dcdl_y $row 2.455]
+        dcdl_edge_pin $name $cx top [dcdl_y $row 2.455]
     }
 }
 
@@ -186,27 +159,27 @@ proc dcdl_inverter {nmos pmos nwidth pfinger cx} {
     dcdl_place $pmos $cx [expr {$pbottom + $pfinger / 2.0 - 0.095}]
 
     # sources to the rails
-    dcdl_rect m1 [expr {$cx + 0.125}] 0.15 [expr {$cx + 0.385}] [expr {$nbottom + 0.2}]
-    dcdl_rect m1 [expr {$cx - 0.13}] [expr {$ptop - 0.2}] [expr {$cx + 0.13}] 6.35
+    geometry_rect m1 [expr {$cx + 0.125}] 0.15 [expr {$cx + 0.385}] [expr {$nbottom + 0.2}]
+    geometry_rect m1 [expr {$cx - 0.13}] [expr {$ptop - 0.2}] [expr {$cx + 0.13}] 6.35
 
     # gates
-    dcdl_rect m1 [expr {$cx - 0.13}] [expr {$ntop + 0.14}] [expr {$cx + 0.13}] 3.76
-    dcdl_rect m1 [expr {$cx - 0.385}] 3.6 [expr {$cx + 0.385}] 3.76
+    geometry_rect m1 [expr {$cx - 0.13}] [expr {$ntop + 0.14}] [expr {$cx + 0.13}] 3.76
+    geometry_rect m1 [expr {$cx - 0.385}] 3.6 [expr {$cx + 0.385}] 3.76
 
     # drains
     for {set y [expr {$nbottom + 0.27}]} {$y < $ntop - 0.25} {set y [expr {$y + 0.5}]} {
-        dcdl_via1 [expr {$cx - 0.255}] $y y x
+        dcdl_track_via [expr {$cx - 0.255}] $y y x
     }
     foreach side {-1 1} {
         set x [expr {$cx + $side * 0.51}]
         for {set y [expr {$pbottom + 0.27}]} {$y < $ptop - 0.25} {set y [expr {$y + 0.5}]} {
-            dcdl_via1 $x $y y x
+            dcdl_track_via $x $y y x
         }
-        dcdl_rect m2 [expr {$x - 0.145}] [expr {$pbottom + 0.02}] [expr {$x + 0.145}] [expr {$ptop - 0.02}]
+        geometry_rect m2 [expr {$x - 0.145}] [expr {$pbottom + 0.02}] [expr {$x + 0.145}] [expr {$ptop - 0.02}]
     }
-    dcdl_rect m2 [expr {$cx - 0.4}] [expr {$nbottom + 0.12}] [expr {$cx - 0.11}] [expr {$pbottom + 0.3}]
-    dcdl_rect m2 [expr {$cx - 0.655}] [expr {$pbottom + 0.02}] [expr {$cx - 0.11}] [expr {$pbottom + 0.3}]
-    dcdl_rect m2 [expr {$cx - 0.655}] [expr {$pbottom + 0.6}] [expr {$cx + 0.655}] [expr {$pbottom + 0.9}]
+    geometry_rect m2 [expr {$cx - 0.4}] [expr {$nbottom + 0.12}] [expr {$cx - 0.11}] [expr {$pbottom + 0.3}]
+    geometry_rect m2 [expr {$cx - 0.655}] [expr {$pbottom + 0.02}] [expr {$cx - 0.11}] [expr {$pbottom + 0.3}]
+    geometry_rect m2 [expr {$cx - 0.655}] [expr {$pbottom + 0.6}] [expr {$cx + 0.655}] [expr {$pbottom + 0.9}]
 }
 
 # DRAWING
@@ -230,14 +203,14 @@ proc draw_dcdl {} {
     set x_spine 6.7
 
     # VSS rails and spine
-    dcdl_rect psd 0.03 0.03 [expr {$x_spine + 0.4}] 0.33
-    dcdl_rect psc 0.1 0.1 [expr {$x_spine + 0.33}] 0.26
-    dcdl_rect m1 0.03 0.05 [expr {$x_spine + 0.4}] 0.31
+    geometry_rect psd 0.03 0.03 [expr {$x_spine + 0.4}] 0.33
+    geometry_rect psc 0.1 0.1 [expr {$x_spine + 0.33}] 0.26
+    geometry_rect m1 0.03 0.05 [expr {$x_spine + 0.4}] 0.31
     set rail_end [expr {$x_end + 0.3}]
-    dcdl_rect psd $x_spine [expr {$dcdl_rail - 0.15}] [expr {$rail_end - 0.05}] [expr {$dcdl_rail + 0.15}]
-    dcdl_rect psc [expr {$x_spine + 0.07}] [expr {$dcdl_rail - 0.08}] [expr {$rail_end - 0.12}] [expr {$dcdl_rail + 0.08}]
-    dcdl_rect m1 $x_spine [expr {$dcdl_rail - 0.13}] $rail_end [expr {$dcdl_rail + 0.13}]
-    dcdl_rect m1 $x_spine 0 [expr {$x_spine + 0.4}] [dcdl_y 1 2.215]
+    geometry_rect psd $x_spine [expr {$dcdl_rail - 0.15}] [expr {$rail_end - 0.05}] [expr {$dcdl_rail + 0.15}]
+    geometry_rect psc [expr {$x_spine + 0.07}] [expr {$dcdl_rail - 0.08}] [expr {$rail_end - 0.12}] [expr {$dcdl_rail + 0.08}]
+    geometry_rect m1 $x_spine [expr {$dcdl_rail - 0.13}] $rail_end [expr {$dcdl_rail + 0.13}]
+    geometry_rect m1 $x_spine 0 [expr {$x_spine + 0.4}] [dcdl_y 1 2.215]
 
     # capacitor array
     array set kind [dcdl_assign]
@@ -251,9 +224,9 @@ proc draw_dcdl {} {
             set final($row,$this) $slot
         }
         set y [dcdl_y $row 1.765]
-        dcdl_rect m2 $x_mid [expr {$y - 0.1}] [expr {$x_end - 0.5 * $dcdl_pitch - 0.145}] [expr {$y + 0.1}]
+        geometry_rect m2 $x_mid [expr {$y - 0.1}] [expr {$x_end - 0.5 * $dcdl_pitch - 0.145}] [expr {$y + 0.1}]
     }
-    dcdl_rect m2 $x_mid [expr {[dcdl_y 0 1.765] - 0.1}] [expr {$x_mid + 0.4}] [expr {[dcdl_y 1 1.765] + 0.1}]
+    geometry_rect m2 $x_mid [expr {[dcdl_y 0 1.765] - 0.1}] [expr {$x_mid + 0.4}] [expr {[dcdl_y 1 1.765] + 0.1}]
 
     # code pins over the middle of each block
     foreach {row group} {0 C3 1 C2 1 C1 1 C0} {
@@ -276,33 +249,33 @@ proc draw_dcdl {} {
     dcdl_inverter $mn1 $mp1 1.5 1.65 $c1
 
     # well tie on VDD, 1 um wide for NBL.a
-    dcdl_rect nwell 0.1 3.59 [expr {$c1 + 0.97}] 6.21
-    dcdl_rect nsd 0.4 3.9 1.4 5.9
-    dcdl_rect nsc 0.47 3.97 1.33 5.83
-    dcdl_rect m1 0.4 3.9 1.4 6.35
-    dcdl_rect m1 0.4 6.05 [expr {$c1 + 0.13}] 6.35
-    dcdl_via1 0.7 5.6 y x
-    dcdl_pin VDD 0.7 top 5.5
+    geometry_rect nwell 0.1 3.59 [expr {$c1 + 0.97}] 6.21
+    geometry_rect nsd 0.4 3.9 1.4 5.9
+    geometry_rect nsc 0.47 3.97 1.33 5.83
+    geometry_rect m1 0.4 3.9 1.4 6.35
+    geometry_rect m1 0.4 6.05 [expr {$c1 + 0.13}] 6.35
+    dcdl_track_via 0.7 5.6 y x
+    dcdl_edge_pin VDD 0.7 top 5.5
 
     # IN to the first gate
-    dcdl_rect m1 [expr {$c1 - 0.13}] 3.145 [expr {$x_in + 0.15}] 3.355
-    dcdl_via1 $x_in 3.25 x y
-    dcdl_rect m2 [expr {$x_in - 0.15}] 1.0 [expr {$x_in + 0.15}] 3.395
-    dcdl_pin IN $x_in bottom 1.05
+    geometry_rect m1 [expr {$c1 - 0.13}] 3.145 [expr {$x_in + 0.15}] 3.355
+    dcdl_track_via $x_in 3.25 x y
+    geometry_rect m2 [expr {$x_in - 0.15}] 1.0 [expr {$x_in + 0.15}] 3.395
+    dcdl_edge_pin IN $x_in bottom 1.05
 
     # MID from the first drains to the array and to the second gate
-    dcdl_rect m2 [expr {$c1 + 0.365}] 4.5 [expr {$x_mid + 0.4}] 4.8
-    dcdl_rect m1 [expr {$c2 - 0.13}] 3.145 [expr {$c2 + 0.95}] 3.355
-    dcdl_via1 [expr {$c2 + 0.8}] 3.25 x x
-    dcdl_rect m2 [expr {$c2 + 0.655}] 3.15 [expr {$c1 - 0.11}] 3.35
+    geometry_rect m2 [expr {$c1 + 0.365}] 4.5 [expr {$x_mid + 0.4}] 4.8
+    geometry_rect m1 [expr {$c2 - 0.13}] 3.145 [expr {$c2 + 0.95}] 3.355
+    dcdl_track_via [expr {$c2 + 0.8}] 3.25 x x
+    geometry_rect m2 [expr {$c2 + 0.655}] 3.15 [expr {$c1 - 0.11}] 3.35
 
     # OUT from the second drains
-    dcdl_rect m2 [expr {$c2 - 0.655}] 3.92 [expr {$c2 - 0.365}] 5.9
-    dcdl_pin OUT [expr {$c2 - 0.51}] top 5.85
+    geometry_rect m2 [expr {$c2 - 0.655}] 3.92 [expr {$c2 - 0.365}] 5.9
+    dcdl_edge_pin OUT [expr {$c2 - 0.51}] top 5.85
 
     # VSS pin on the spine
-    dcdl_via1 [expr {$x_spine + 0.2}] 0.8 y x
-    dcdl_pin VSS [expr {$x_spine + 0.2}] bottom 1.05
+    dcdl_track_via [expr {$x_spine + 0.2}] 0.8 y x
+    dcdl_edge_pin VSS [expr {$x_spine + 0.2}] bottom 1.05
 
     select top cell
     save dcdl
@@ -311,22 +284,7 @@ proc draw_dcdl {} {
 
 # SAMPLER
 
-# GEOMETRY HELPERS
-
-proc bootsw_snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc bootsw_rect {layer x1 y1 x2 y2} {
-    box values [bootsw_snap $x1]um [bootsw_snap $y1]um [bootsw_snap $x2]um [bootsw_snap $y2]um
-    paint $layer
-}
-
-proc bootsw_via {via lower upper x y} {
-    bootsw_rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    bootsw_rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    bootsw_rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+# TRACKS
 
 # Via to a track
 proc bootsw_tap {channel net x} {
@@ -373,7 +331,7 @@ proc bootsw_device {name model w nf x y} {
         set bottom $y
         set contacts {topc 0 botc 1}
     }
-    box values [bootsw_snap $x]um [bootsw_snap $bottom]um [bootsw_snap $x]um [bootsw_snap $bottom]um
+    box values [geometry_snap $x]um [geometry_snap $bottom]um [geometry_snap $x]um [geometry_snap $bottom]um
     magic::gencell sg13g2::$model $name w $w l 0.13 nf $nf {*}$contacts conn_gates 1 \
         guard 0 viasrc 0 viadrn 0 viagate 0
     select cell $name
@@ -418,18 +376,18 @@ proc bootsw_tie {kind x y} {
         set diffusion psd
         set contact psc
     }
-    bootsw_rect $diffusion [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    bootsw_rect metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    bootsw_rect $contact [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    geometry_rect $diffusion [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    geometry_rect metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    geometry_rect $contact [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 # Terminal to track
 proc bootsw_drop {channel net x y_from} {
     set y_track [bootsw_track_centre $channel $net]
     if {$y_track < $y_from} {
-        bootsw_rect metal1 [expr {$x - 0.13}] [expr {$y_track - 0.15}] [expr {$x + 0.13}] $y_from
+        geometry_rect metal1 [expr {$x - 0.13}] [expr {$y_track - 0.15}] [expr {$x + 0.13}] $y_from
     } else {
-        bootsw_rect metal1 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] [expr {$y_track + 0.15}]
+        geometry_rect metal1 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] [expr {$y_track + 0.15}]
     }
     bootsw_tap $channel $net $x
 }
@@ -467,21 +425,19 @@ proc bootsw_link {net x channels {low ""}} {
         set low [expr {[tcl::mathfunc::min {*}$centres] - 0.15}]
     }
     set high [expr {[tcl::mathfunc::max {*}$centres] + 0.15}]
-    bootsw_rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    geometry_rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
 }
 
 # PINS
 
-# Label the Metal3 under the box as a port, numbered in the schematic's order
-proc bootsw_port {net} {
-    label $net c metal3
-    select area label
-    port make [expr {[lsearch {VIN VOUT PHI VDD VSS} $net] + 1}]
-    select clear
+# Ports are numbered in the schematic's order
+proc bootsw_port_index {net} {
+    return [expr {[lsearch {VIN VOUT PHI VDD VSS} $net] + 1}]
 }
 
-proc bootsw_pin {net x y_track edge} {
-    bootsw_via via2 metal2 metal3 $x $y_track
+# Via2 on a track and a Metal3 pin from it to the edge at y = edge
+proc bootsw_edge_pin {net x y_track edge} {
+    geometry_via via2 $x $y_track metal2 metal3
     if {$edge == 0} {
         set low 0
         set high [expr {$y_track + 0.15}]
@@ -489,8 +445,7 @@ proc bootsw_pin {net x y_track edge} {
         set low [expr {$y_track - 0.15}]
         set high $edge
     }
-    bootsw_rect metal3 [expr {$x - 0.4}] $low [expr {$x + 0.4}] $high
-    bootsw_port $net
+    geometry_pin $net [expr {$x - 0.4}] $low [expr {$x + 0.4}] $high c [bootsw_port_index $net]
 }
 
 # CELL
@@ -573,7 +528,7 @@ proc draw_bootsw {} {
             if {$well_right > $gate_link_x - 0.5} {
                 error "bootsw: CAPTOP well runs into the GATE crossing"
             }
-            bootsw_rect nwell $well_left $well_bottom $well_right $well_top
+            geometry_rect nwell $well_left $well_bottom $well_right $well_top
             set well_left [expr {max($well_right + 2.2, $gate_link_x + 0.6)}]
             set x [expr {$well_left + 0.35}]
             continue
@@ -586,7 +541,7 @@ proc draw_bootsw {} {
     }
     bootsw_tie ntap [expr {$x + 0.6}] $pmos_tie_y
     bootsw_drop C3 VDD [expr {$x + 0.6}] [expr {$pmos_tie_y + 0.3}]
-    bootsw_rect nwell $well_left $well_bottom [expr {$x + 1.2 + 0.35}] $well_top
+    geometry_rect nwell $well_left $well_bottom [expr {$x + 1.2 + 0.35}] $well_top
 
     # LINKS BETWEEN CHANNELS
     bootsw_link GATE $gate_link_x {C1 C2N C2P C3}
@@ -612,7 +567,7 @@ proc draw_bootsw {} {
     # BOOST CAPACITOR
     set cap_left [expr {$x + 2.2}]
     set cap_bottom 3.6
-    box values [bootsw_snap $cap_left]um [bootsw_snap $cap_bottom]um [bootsw_snap $cap_left]um [bootsw_snap $cap_bottom]um
+    box values [geometry_snap $cap_left]um [geometry_snap $cap_bottom]um [geometry_snap $cap_left]um [geometry_snap $cap_bottom]um
     magic::gencell sg13g2::cap_cmim XCB w 16 l 16
     set cap_right [expr {$cap_left + 17.2}]
     set cap_top [expr {$cap_bottom + 17.2}]
@@ -621,29 +576,29 @@ proc draw_bootsw {} {
     set y_bot [bootsw_track_centre C1 CAPBOT]
     set x_stack [expr {$cap_left - 1.6}]
     bootsw_reach C1 CAPBOT $x_stack
-    bootsw_via via2 metal2 metal3 $x_stack $y_bot
-    bootsw_rect metal3 [expr {$x_stack - 0.15}] [expr {$y_bot - 0.15}] [expr {$x_stack + 0.65}] [expr {$y_bot + 0.15}]
-    bootsw_via via3 metal3 metal4 [expr {$x_stack + 0.5}] $y_bot
-    bootsw_rect metal4 [expr {$x_stack + 0.35}] [expr {$y_bot - 0.15}] [expr {$x_stack + 1.15}] [expr {$y_bot + 0.15}]
-    bootsw_via via4 metal4 metal5 [expr {$x_stack + 1.0}] $y_bot
-    bootsw_rect metal5 [expr {$x_stack + 0.85}] [expr {$y_bot - 0.3}] [expr {$cap_left + 0.1}] [expr {$y_bot + 0.3}]
+    geometry_via via2 $x_stack $y_bot metal2 metal3
+    geometry_rect metal3 [expr {$x_stack - 0.15}] [expr {$y_bot - 0.15}] [expr {$x_stack + 0.65}] [expr {$y_bot + 0.15}]
+    geometry_via via3 [expr {$x_stack + 0.5}] $y_bot metal3 metal4
+    geometry_rect metal4 [expr {$x_stack + 0.35}] [expr {$y_bot - 0.15}] [expr {$x_stack + 1.15}] [expr {$y_bot + 0.15}]
+    geometry_via via4 [expr {$x_stack + 1.0}] $y_bot metal4 metal5
+    geometry_rect metal5 [expr {$x_stack + 0.85}] [expr {$y_bot - 0.3}] [expr {$cap_left + 0.1}] [expr {$y_bot + 0.3}]
 
     # Top plate to CAPTOP
     # The plates are on Metal5 and TopMetal1, so each needs a small Via2 to Via4 stack beside the capacitor.
     set y_top [bootsw_track_centre C3 CAPTOP]
     set y_island [expr {$cap_top + 1.0}]
     set x_island [expr {$cap_left + 1.62}]
-    bootsw_rect metal6 [expr {$cap_left + 0.8}] [expr {$cap_top - 1.2}] [expr {$cap_left + 2.44}] [expr {$y_island + 0.82}]
-    bootsw_rect metal5 [expr {$x_island - 0.41}] [expr {$y_island - 0.41}] [expr {$x_island + 0.41}] [expr {$y_island + 0.41}]
-    bootsw_rect via5 [expr {$x_island - 0.31}] [expr {$y_island - 0.31}] [expr {$x_island + 0.31}] [expr {$y_island + 0.31}]
+    geometry_rect metal6 [expr {$cap_left + 0.8}] [expr {$cap_top - 1.2}] [expr {$cap_left + 2.44}] [expr {$y_island + 0.82}]
+    geometry_rect metal5 [expr {$x_island - 0.41}] [expr {$y_island - 0.41}] [expr {$x_island + 0.41}] [expr {$y_island + 0.41}]
+    geometry_rect via5 [expr {$x_island - 0.31}] [expr {$y_island - 0.31}] [expr {$x_island + 0.31}] [expr {$y_island + 0.31}]
     set x_stack [expr {$cap_left - 0.6}]
-    bootsw_rect metal5 [expr {$x_stack + 0.85}] [expr {$y_island - 0.15}] $x_island [expr {$y_island + 0.15}]
-    bootsw_via via4 metal4 metal5 [expr {$x_stack + 1.0}] $y_island
-    bootsw_rect metal4 [expr {$x_stack + 0.35}] [expr {$y_island - 0.15}] [expr {$x_stack + 1.15}] [expr {$y_island + 0.15}]
-    bootsw_via via3 metal3 metal4 [expr {$x_stack + 0.5}] $y_island
-    bootsw_rect metal3 [expr {$x_stack - 0.15}] [expr {$y_island - 0.15}] [expr {$x_stack + 0.65}] [expr {$y_island + 0.15}]
-    bootsw_via via2 metal2 metal3 $x_stack $y_island
-    bootsw_rect metal2 [expr {$x_stack - 0.15}] [expr {$y_top - 0.15}] [expr {$x_stack + 0.15}] $y_island
+    geometry_rect metal5 [expr {$x_stack + 0.85}] [expr {$y_island - 0.15}] $x_island [expr {$y_island + 0.15}]
+    geometry_via via4 [expr {$x_stack + 1.0}] $y_island metal4 metal5
+    geometry_rect metal4 [expr {$x_stack + 0.35}] [expr {$y_island - 0.15}] [expr {$x_stack + 1.15}] [expr {$y_island + 0.15}]
+    geometry_via via3 [expr {$x_stack + 0.5}] $y_island metal3 metal4
+    geometry_rect metal3 [expr {$x_stack - 0.15}] [expr {$y_island - 0.15}] [expr {$x_stack + 0.65}] [expr {$y_island + 0.15}]
+    geometry_via via2 $x_stack $y_island metal2 metal3
+    geometry_rect metal2 [expr {$x_stack - 0.15}] [expr {$y_top - 0.15}] [expr {$x_stack + 0.15}] $y_island
     bootsw_reach C3 CAPTOP $x_stack
 
     # TRACKS
@@ -660,17 +615,17 @@ proc draw_bootsw {} {
             lappend xs {*}$bootsw_reaches($key)
         }
         set xs [lsort -real $xs]
-        bootsw_rect metal2 [expr {[lindex $xs 0] - 0.15}] $low [expr {[lindex $xs end] + 0.15}] $high
+        geometry_rect metal2 [expr {[lindex $xs 0] - 0.15}] $low [expr {[lindex $xs end] + 0.15}] $high
         set centre [expr {($low + $high) / 2.0}]
         if {![info exists bootsw_taps($key)]} {
             continue
         }
         foreach x $bootsw_taps($key) {
             if {$high - $low >= 1.0} {
-                bootsw_via via1 metal1 metal2 $x [expr {$centre - 0.25}]
-                bootsw_via via1 metal1 metal2 $x [expr {$centre + 0.25}]
+                geometry_via via1 $x [expr {$centre - 0.25}] metal1 metal2
+                geometry_via via1 $x [expr {$centre + 0.25}] metal1 metal2
             } else {
-                bootsw_via via1 metal1 metal2 $x $centre
+                geometry_via via1 $x $centre metal1 metal2
             }
         }
     }
@@ -679,25 +634,21 @@ proc draw_bootsw {} {
     lassign $bootsw_tracks(C1,VIN) vin_low vin_high
     lassign $bootsw_tracks(C1,VOUT) vout_low vout_high
     set cell_top [expr {max($cell_top, $cap_top + 2.4)}]
-    bootsw_rect metal2 0.4 $vout_low 1.6 $cell_top
-    bootsw_rect metal3 0.4 [expr {$cell_top - 1.0}] 1.6 $cell_top
-    bootsw_rect via2 0.5 [expr {$cell_top - 0.9}] 1.5 [expr {$cell_top - 0.5}]
-    box values 0.4um [bootsw_snap [expr {$cell_top - 1.0}]]um 1.6um [bootsw_snap $cell_top]um
-    bootsw_port VOUT
+    geometry_rect metal2 0.4 $vout_low 1.6 $cell_top
+    geometry_rect via2 0.5 [expr {$cell_top - 0.9}] 1.5 [expr {$cell_top - 0.5}]
+    geometry_pin VOUT 0.4 [expr {$cell_top - 1.0}] 1.6 $cell_top c [bootsw_port_index VOUT]
 
-    bootsw_rect metal2 0.4 0 1.6 $vin_high
-    bootsw_rect metal3 0.4 0 1.6 1.0
-    bootsw_rect via2 0.5 0.5 1.5 0.9
-    box values 0.4um 0um 1.6um 1.0um
-    bootsw_port VIN
-    bootsw_pin VSS $vss_pin_x [bootsw_track_centre C1 VSS] 0
-    bootsw_via via1 metal1 metal2 $phi_x 0.55
-    bootsw_rect metal2 [expr {$phi_x - 0.15}] 0.4 [expr {$phi_x + 0.75}] 0.7
-    bootsw_pin PHI [expr {$phi_x + 0.6}] 0.55 0
-    bootsw_pin VDD $vdd_pin_x [bootsw_track_centre C3 VDD] $cell_top
+    geometry_rect metal2 0.4 0 1.6 $vin_high
+    geometry_rect via2 0.5 0.5 1.5 0.9
+    geometry_pin VIN 0.4 0 1.6 1.0 c [bootsw_port_index VIN]
+    bootsw_edge_pin VSS $vss_pin_x [bootsw_track_centre C1 VSS] 0
+    geometry_via via1 $phi_x 0.55 metal1 metal2
+    geometry_rect metal2 [expr {$phi_x - 0.15}] 0.4 [expr {$phi_x + 0.75}] 0.7
+    bootsw_edge_pin PHI [expr {$phi_x + 0.6}] 0.55 0
+    bootsw_edge_pin VDD $vdd_pin_x [bootsw_track_centre C3 VDD] $cell_top
 
     # BOUNDARY
-    box values 0 0 [bootsw_snap $cap_right]um [bootsw_snap $cell_top]um
+    box values 0 0 [geometry_snap $cap_right]um [geometry_snap $cell_top]um
     units internal
     property FIXED_BBOX [box values]
     units microns
@@ -733,15 +684,7 @@ proc prsw_y {side d} {
 }
 
 proc prsw_paint {layer x1 d1 x2 d2 side} {
-    set y1 [prsw_y $side $d1]
-    set y2 [prsw_y $side $d2]
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc prsw_via1 {x d side} {
-    prsw_paint via1 [expr {$x - 0.1}] [expr {$d - 0.1}] [expr {$x + 0.1}] [expr {$d + 0.1}] $side
+    geometry_rect $layer $x1 [prsw_y $side $d1] $x2 [prsw_y $side $d2]
 }
 
 # Metal1 to Metal3 stack under a pin, cut arrays inset by 0.1 um
@@ -755,13 +698,7 @@ proc prsw_stack {x1 d1 x2 d2 side} {
 }
 
 proc prsw_pin {name x1 d1 x2 d2 side} {
-    prsw_paint m3 $x1 $d1 $x2 $d2 $side
-    set y1 [prsw_y $side $d1]
-    set y2 [prsw_y $side $d2]
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c m3
-    port make
+    geometry_pin $name $x1 [prsw_y $side $d1] $x2 [prsw_y $side $d2] c
 }
 
 # Via spots on the standard cell pins, in cell coordinates. The inv_8 output has two spots,
@@ -831,7 +768,7 @@ proc prsw_channel {side place nets} {
         if {$bus ne "-"} {
             set column [lindex $bus 0]
             set xb [lindex $::prsw_bus_x $column]
-            prsw_via1 $xb $d $side
+            geometry_via via1 $xb [prsw_y $side $d]
             lappend bus_vias $column [prsw_y $side $d]
             foreach reach $bus {
                 lappend xs [lindex $::prsw_bus_x $reach]
@@ -843,8 +780,8 @@ proc prsw_channel {side place nets} {
                 lassign $spot x dp
                 lappend xs $x
                 prsw_paint m2 [expr {$x - 0.1}] [expr {$d - 0.145}] [expr {$x + 0.1}] [expr {$dp + 0.145}] $side
-                prsw_via1 $x $dp $side
-                prsw_via1 $x $d $side
+                geometry_via via1 $x [prsw_y $side $dp]
+                geometry_via via1 $x [prsw_y $side $d]
             }
         }
         set xs [lsort -real $xs]
@@ -897,8 +834,8 @@ proc prsw_driver {side place pmos nmos pgate ngate line} {
             set dg [expr {$::prsw_mos_y + $gate_d}]
             prsw_paint m1 [expr {$x - 0.145}] [expr {$dg - 0.105}] [expr {$x + 0.145}] [expr {$dg + 0.105}] $side
             prsw_paint m2 [expr {$x - 0.1}] [expr {$dp - 0.145}] [expr {$x + 0.1}] [expr {$dg + 0.145}] $side
-            prsw_via1 $x $dp $side
-            prsw_via1 $x $dg $side
+            geometry_via via1 $x [prsw_y $side $dp]
+            geometry_via via1 $x [prsw_y $side $dg]
         }
     }
 
@@ -941,8 +878,7 @@ proc prsw_bus {vias ends} {
             }
         }
         set x [lindex $::prsw_bus_x $column]
-        box values [expr {$x - 0.1}]um [expr {$y1 - 0.145}]um [expr {$x + 0.1}]um [expr {$y2 + 0.145}]um
-        paint m2
+        geometry_rect m2 [expr {$x - 0.1}] [expr {$y1 - 0.145}] [expr {$x + 0.1}] [expr {$y2 + 0.145}]
 
         # pins of neighbouring columns lean apart to clear the Metal3 spacing
         if {$edge ne "-"} {
@@ -966,15 +902,11 @@ proc prsw_power {} {
     set vdd_d [expr {$::prsw_row_y + 3.78}]
 
     foreach layer {m1 m2} {
-        box values 0 0 0.85um ${h}um
-        paint $layer
-        box values [expr {$w - 0.85}]um 0 ${w}um ${h}um
-        paint $layer
+        geometry_rect $layer 0 0 0.85 $h
+        geometry_rect $layer [expr {$w - 0.85}] 0 $w $h
     }
-    box values [expr {$w - 0.55}]um 0.05um [expr {$w - 0.05}]um [expr {$h - 0.05}]um
-    paint psd
-    box values [expr {$w - 0.48}]um 0.12um [expr {$w - 0.12}]um [expr {$h - 0.12}]um
-    paint psc
+    geometry_rect psd [expr {$w - 0.55}] 0.05 [expr {$w - 0.05}] [expr {$h - 0.05}]
+    geometry_rect psc [expr {$w - 0.48}] 0.12 [expr {$w - 0.12}] [expr {$h - 0.12}]
 
     foreach side {1 -1} {
         prsw_paint m1 0 [expr {$vdd_d - 0.22}] $::prsw_row_x [expr {$vdd_d + 0.22}] $side
@@ -1067,11 +999,6 @@ proc draw_prsw {} {
 
 # CLOCK CORE
 
-proc clkcore_rect {layer x0 y0 x1 y1} {
-  box values ${x0}um ${y0}um ${x1}um ${y1}um
-  paint $layer
-}
-
 # Port rectangles of a drawn leaf, read from its .mag file, in um
 proc clkcore_pins {cell} {
   set scale 0.01
@@ -1137,17 +1064,10 @@ proc clkcore_centre {rect} {
 proc clkcore_drop {rect y {width 0.6}} {
   lassign [clkcore_centre $rect] x py
   set half [expr {$width / 2.0}]
-  clkcore_rect metal4 [expr {$x - $half}] [expr {min($py, $y) - $half}] [expr {$x + $half}] [expr {max($py, $y) + $half}]
-  clkcore_rect via3 [expr {$x - 0.3}] [expr {$py - 0.3}] [expr {$x + 0.3}] [expr {$py + 0.3}]
-  clkcore_rect via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+  geometry_rect metal4 [expr {$x - $half}] [expr {min($py, $y) - $half}] [expr {$x + $half}] [expr {max($py, $y) + $half}]
+  geometry_rect via3 [expr {$x - 0.3}] [expr {$py - 0.3}] [expr {$x + 0.3}] [expr {$py + 0.3}]
+  geometry_rect via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
   return $x
-}
-
-proc clkcore_label {name rect} {
-  lassign $rect x0 y0 x1 y1
-  clkcore_rect metal3 $x0 $y0 $x1 $y1
-  label $name
-  port make
 }
 
 proc clkcore_pin {pins name} {
@@ -1184,8 +1104,8 @@ proc draw_clkcore {} {
   # SUPPLY RAILS
   # VDD inside, VSS outside, at the top and at the bottom, joined at both ends
   foreach side {1 -1} {
-    clkcore_rect metal3 [expr {-$xedge}] [expr {$side * $yvdd - 1.0}] $xedge [expr {$side * $yvdd + 1.0}]
-    clkcore_rect metal3 [expr {-$xedge}] [expr {$side * $yvss - 1.0}] $xedge [expr {$side * $yvss + 1.0}]
+    geometry_rect metal3 [expr {-$xedge}] [expr {$side * $yvdd - 1.0}] $xedge [expr {$side * $yvdd + 1.0}]
+    geometry_rect metal3 [expr {-$xedge}] [expr {$side * $yvss - 1.0}] $xedge [expr {$side * $yvss + 1.0}]
   }
   foreach side {1 -1} {
     set x [expr {$side * ($xedge - 1.0)}]
@@ -1203,8 +1123,8 @@ proc draw_clkcore {} {
       }
     }
   }
-  clkcore_label VDD [list [expr {-$xedge}] [expr {$yvdd - 1.0}] [expr {-$xedge + 1.0}] [expr {$yvdd + 1.0}]]
-  clkcore_label VSS [list [expr {-$xedge}] [expr {$yvss - 1.0}] [expr {-$xedge + 1.0}] [expr {$yvss + 1.0}]]
+  geometry_pin VDD [expr {-$xedge}] [expr {$yvdd - 1.0}] [expr {-$xedge + 1.0}] [expr {$yvdd + 1.0}]
+  geometry_pin VSS [expr {-$xedge}] [expr {$yvss - 1.0}] [expr {-$xedge + 1.0}] [expr {$yvss + 1.0}]
 
   # VIP AND VIN
   # One Metal3 line each from the axis to the two samplers of its side, so all four see the same length
@@ -1212,11 +1132,11 @@ proc draw_clkcore {} {
     set y [expr {$side * $yvip}]
     set xa [lindex [clkcore_centre [clkcore_pin [set $p] VIN]] 0]
     set xb [lindex [clkcore_centre [clkcore_pin [set $b] VIN]] 0]
-    clkcore_rect metal3 [expr {$xa - 0.5}] [expr {$y - 0.5}] [expr {$xb + 0.5}] [expr {$y + 0.5}]
+    geometry_rect metal3 [expr {$xa - 0.5}] [expr {$y - 0.5}] [expr {$xb + 0.5}] [expr {$y + 0.5}]
     clkcore_drop [clkcore_pin $prsw $prswpin] $y 1.0
     clkcore_drop [clkcore_pin [set $p] VIN] $y
     clkcore_drop [clkcore_pin [set $b] VIN] $y
-    clkcore_label $net [list -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}]]
+    geometry_pin $net -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}]
   }
 
   # DELAYED CLOCKS
@@ -1224,21 +1144,21 @@ proc draw_clkcore {} {
   foreach net {PHIDA PHIDB} delay {dcdla dcdlb} p {sap sbp} n {san sbn} {
     set xo [lindex [clkcore_centre [clkcore_pin [set $delay] OUT]] 0]
     set xs [lindex [clkcore_centre [clkcore_pin [set $p] PHI]] 0]
-    clkcore_rect metal3 [expr {min($xo, $xs) - 0.3}] -0.3 [expr {max($xo, $xs) + 0.3}] 0.3
+    geometry_rect metal3 [expr {min($xo, $xs) - 0.3}] -0.3 [expr {max($xo, $xs) + 0.3}] 0.3
     clkcore_drop [clkcore_pin [set $delay] OUT] 0
     clkcore_drop [clkcore_pin [set $p] PHI] 0
     clkcore_drop [clkcore_pin [set $n] PHI] 0
-    clkcore_label $net [list [expr {($xo + $xs) / 2.0 - 0.3}] -0.3 [expr {($xo + $xs) / 2.0 + 0.3}] 0.3]
+    geometry_pin $net [expr {($xo + $xs) / 2.0 - 0.3}] -0.3 [expr {($xo + $xs) / 2.0 + 0.3}] 0.3
   }
 
   # PORTS ON THE LEAVES
   foreach {pins pin net} [list $sap VOUT TOPAP $san VOUT TOPAN $sbp VOUT TOPBP $sbn VOUT TOPBN \
       $dcdla IN PHIA $dcdlb IN PHIB $prsw EDGEP EDGEP $prsw EDGEN EDGEN $prsw POL POL $prsw CAL CAL] {
-    clkcore_label $net [clkcore_pin $pins $pin]
+    geometry_pin $net {*}[clkcore_pin $pins $pin]
   }
   foreach {pins channel} [list $dcdla A $dcdlb B] {
-    foreach bit {3 2 1 0} { clkcore_label C${channel}$bit [clkcore_pin $pins C$bit] }
-    foreach bit {7 6 5 4 3 2 1 0} { clkcore_label F${channel}$bit [clkcore_pin $pins F$bit] }
+    foreach bit {3 2 1 0} { geometry_pin C${channel}$bit {*}[clkcore_pin $pins C$bit] }
+    foreach bit {7 6 5 4 3 2 1 0} { geometry_pin F${channel}$bit {*}[clkcore_pin $pins F$bit] }
   }
   save clkcore
 }
