@@ -26,7 +26,7 @@ from block simulations. The engine is hardened on sg13g2_stdcell by the stock Op
 |---|---|---|
 | bootsw, cdac, cdacdrv, comparator, sarlogic, dcdl, clkgen, caldrv, prsw | xschem leaf | cells/NAME.sch, cells/NAME.sym |
 | channel, clkcore, begtwin_core | SPICE | spice/NAME.spice |
-| clock core layout (dcdl, bootsw, prsw and their placement) | Magic script | layout/clkcore.tcl |
+| clock core layout (dcdl, bootsw, prsw and their placement) | Magic script | layout/clkcore.tcl, with the geometry helpers of layout/geometry.tcl |
 | benches | ngspice decks | benches/NAME.sp |
 | measurement code, netlist merge | numpy, Python | begtwin/ |
 | begtwin_ctrl | SystemVerilog | rtl/begtwin_ctrl.sv |
