@@ -2,12 +2,12 @@
 
 The clock core is drawn by layout/clkcore.tcl, one Magic script that draws the three leaves (draw_dcdl,
 draw_bootsw, draw_prsw) and then places and routes them (draw_clkcore). Every leaf and the top draw their
-rectangles, vias and pins with the one set of helpers in layout/geometry.tcl, which snaps each corner to the
-5 nm grid. They replaced a set of their own in each leaf, and the layout built before and after that change
-gave the same GDS (strmcmp and strmxor found no difference) and the same build/extracted/clkcore_merged.spice,
-byte for byte. `make layout` runs it into build/layout, and doc/clkcore_layout.png is drawn from the GDS of `signoff extract` by layout/plot.py
-(`$PYTHON_EXE layout/plot.py build/extracted/clkcore.gds doc/clkcore_layout.png`). The core is about 300 um by
-91 um (27357 um2).
+rectangles, vias and pins with the one set of helpers in layout/geometry.tcl, which snaps each corner to the 5
+nm grid. They replaced a set of their own in each leaf, and the layout built before and after that change gave
+the same GDS (strmcmp and strmxor found no difference) and the same build/extracted/clkcore_merged.spice, byte
+for byte. `make layout` runs it into build/layout, and doc/clkcore_layout.png is drawn from the GDS of
+`signoff extract` by layout/plot.py (`$PYTHON_EXE layout/plot.py build/extracted/clkcore.gds
+doc/clkcore_layout.png`). The core is about 300 um by 91 um (27357 um2).
 
 ## Floorplan
 
