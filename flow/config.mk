@@ -28,3 +28,7 @@ export CTS_BUF_DISTANCE = 100
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export MAKE_TRACKS = $(ENGINE_FLOW)make_tracks.tcl
 export FASTROUTE_TCL = $(ENGINE_FLOW)fastroute.tcl
+
+# METAL FILL
+# The platform's fill rules (fill.json), so that the kit's density rules can run on the GDS
+export USE_FILL = 1
