@@ -112,13 +112,13 @@ and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
 | phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.85 | 1.10 | 0.74 | clkgen |
 | engine_bench_failures, RTL and model | 0 | 0 | | | engine_bench |
 | engine_reset_unknowns, RTL | 0 | 0 | | | engine_reset |
-| engine_setup_slack (ns), routed engine, 5 % derate | 0 or more | | 8.070 | 12.113 | engine_flow |
-| engine_hold_slack (ns), routed engine, 5 % derate | 0 or more | | 0.296 | 0.125 | engine_flow |
-| engine_route_violations, routed engine | 0 | 0 | | | engine_flow |
-| engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist | stretch, in the goal below | 0.271 | | | engine_flow |
-| power_with_engine_mw, goal: power plus engine_idle_power | 2.0 or less | 0.59 | | | adc_sine, engine_flow |
-| DRC and LVS of the routed engine (signoff/clkcore.toml) | no error | no error | | | |
-| antenna markers on the routed engine's GDS (make engine-antenna) | 0 | 0 | | | |
+| engine_setup_slack (ns), routed engine, 5 % derate (make engine-layout on commit dfe1b66) | 0 or more | | 8.474 | 12.316 | engine_flow |
+| engine_hold_slack (ns), routed engine, 5 % derate (same run) | 0 or more | | 0.275 | 0.117 | engine_flow |
+| engine_route_violations, routed engine (same run) | 0 | 0 | | | engine_flow |
+| engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist (same run) | stretch, in the goal below | 0.163 | | | engine_flow |
+| power_with_engine_mw, goal: power plus engine_idle_power | 2.0 or less | 0.48 | | | adc_sine, engine_flow |
+| DRC and LVS of the routed engine with its metal fill (signoff/clkcore.toml, --only drc,lvs on commit dfe1b66) | no error | main rules and LVS clean, 7 density rules missed | | | |
+| antenna markers on the routed engine's GDS (make engine-antenna, same layout) | 0 | 0 | | | |
 | model_cal_conversions, model on block parameters | 384 or less | 216 | 216 | 216 | model |
 | model_residual_skew (ps), worst over the sweep | 2 or less | 0.92 | 1.15 | 0.70 | model |
 | model_offset_residual (LSB), worst over the sweep | 0.5 or less | 0.31 | 0.42 | 0.29 | model |
@@ -128,7 +128,7 @@ and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
 | the 64-sample record with bin 13 and bin 23 at typical, with the 1 nH line (outside the sign-off, block runs) | | 54.9, 55.5 dB | | | adc_sine |
 
 Channel B's comparator offset at 0.5 V, the slope of the calibration edge at slow, the sampler's device
-voltage and the agreement of the model with the transistors miss and stand in signoff/pending. doc/spectrum_typical.png is drawn by
+voltage, the agreement of the model with the transistors and the density of the engine's layout miss and stand in signoff/pending. doc/spectrum_typical.png is drawn by
 begtwin/plot.py from the codes of the typical adc_sine block run with the extracted clock core. The runs of the other tones
 are in doc/notes/integration.md, and engine_bench's skew sweep in doc/notes/engine.md.
 
@@ -197,7 +197,7 @@ sharing the 8 cores, so they include the slowdown of a loaded machine.
 | begtwin.modelrun (Icarus, model and engine) | nominal, or --sample for one mismatch sample | 57 to 67 s, 2 s |
 | model bench: comparator_offset and model_cdac | each run, 3 nominal and 15 samples | 75 to 115 s together |
 | model bench: clkcore_dcdl, clkcore_skew, model_cal and comparator on nominal devices | once a corner | 8.5 to 10 min together |
-| engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min idle; over 25 min in the sign-off run |
+| engine_flow (OpenROAD flow on two threads, wall time) | once, slow and fast inside | 7 to 8 min idle; 13 to 15 min at a load average of 15 to 19; over 25 min in the sign-off run |
 | make engine-layout, before signoff/clkcore.toml (two threads, half-loaded machine) | once | 8 min 50 s of wall, 12.5 min of CPU |
 | drc, lvs and pex of the engine in signoff/clkcore.toml (-j 2, half-loaded machine) | once | 2.5 min of wall, 4.7 min of CPU |
 | make engine-antenna (one thread) | once | 39 s |

@@ -1,7 +1,7 @@
 # Engine and model failures
 
-Each entry gives the case, its cause, the fix and the run that shows it. All runs are Icarus runs of the RTL
-with the real-number model.
+Each entry gives the case, its cause, the fix and the run that shows it. Unless an entry names another run,
+the runs are Icarus runs of the RTL with the real-number model.
 
 ## Saturation words judged against the next correction
 - Case: the first engine_bench run printed `failures = 2`, with DOUT 23 for A at code 0 and correction -23
@@ -57,3 +57,20 @@ with the real-number model.
 - Fix: the nominal header drops comment lines and the seed (begtwin/model.py, nominal_text), with a test that
   a sample's header and the nominal one give the same text. In the sign-off run of 1efb1ea the samples read
   every nominal deck from the shared folder.
+
+## Engine logic following the codes after calibration
+- Case: engine_idle_power read 0.271 mW (engine_flow on commit 4cbe10f, VCD of the routed netlist after
+  CALDONE), 0.174 mW of it in combinational cells, nearly as much as the converter's 0.32 mW.
+- Cause: the engine's sums took the captured code itself, so their adders and the comparison of S+ and S-
+  followed DA and DB on every capture although the gated registers held.
+- Fix: the operand of the sums is held at zero while CALDONE is high. `make engine-flow` on commit 885cd33 read
+  0.163 mW, 0.066 mW of it combinational, and `make engine` still gave no failure and no unknown output.
+
+## Density of the routed engine
+- Case: with density = true on begtwin_ctrl, the drc of `signoff run --only drc,lvs signoff/clkcore.toml`
+  (layout of commit dfe1b66, with the flow's metal fill) missed seven global density rules: Activ 22.7 % and
+  GatPoly 13.8 % against 35 % and 15 %, and Metal1 to Metal5 between 14.1 and 32.1 % against 35 %.
+- Cause: the flow's density_fill draws metal only, and its shapes (2 um by 5 um, 1 um from other metal) found
+  no room in Metal1 and little in Metal2 and Metal3 among the cells and the routing.
+- Fix: not made yet. The layout needs Activ and GatPoly fill and a finer fill of the lower metals, and the
+  item stays in signoff/pending until then.
