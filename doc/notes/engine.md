@@ -24,7 +24,9 @@ note comes from the model, none from the schematic or a layout.
 - S+ plus S- of iterations 9 to 12 is added up, and that sum divided by 16 and rounded is the offset
   correction in quarter LSB. It is added to B's codes.
 - After iteration 12 CAL falls and CALDONE rises on the same edge. The engine's clock stops from the next
-  edge, and CB, FB and the correction hold.
+  edge, and CB, FB and the correction hold. The operand of the engine's sums is held at zero from then on,
+  so its adders and comparisons no longer follow DA and DB, which the output path still takes on every
+  capture.
 - DVALID rises with the second capture after CAL fell, which is the first code sampled with CAL low. From then
   on every capture gives a word with DVALID high.
 
@@ -69,7 +71,7 @@ synchroniser and the output path run on CK itself.
 | CAL, POL, CB, FB, CALDONE | 15 | gated | outputs |
 | DOUT, DVALID, flushed | 14 | CK | output path, flushed marks that the last calibration sample has gone |
 
-`make engine-synth` reads the RTL with read_slang in yosys and runs `synth -top begtwin_ctrl`. It gave 958
+`make engine-synth` reads the RTL with read_slang in yosys and runs `synth -top begtwin_ctrl`. It gave 939
 generic cells, 100 flip-flops and the clock gate, with no latch (the target fails on any latch cell). The
 target then runs engine_bench on the synthesised netlist, which gave the same figures as the RTL and no
 failure. That netlist is not mapped to the kit's cells. The mapped and routed engine is described under
@@ -340,25 +342,32 @@ detailed routing.
 
 | Item | Value |
 |---|---|
-| die | 231.7 um by 231.7 um, core utilisation 45 % requested, 48.8 % after repair |
-| cells, without fill | 1442, of which 100 flip-flops, the clock gate, 38 clock buffers and 126 repair buffers |
+| die | 235.0 um by 235.0 um, core utilisation 45 % requested, 48 % after repair |
+| cells, without fill | 1494, of which 100 flip-flops, the clock gate, 38 clock buffers, 4 clock inverters and 133 repair buffers |
 | clock tree | 16 sinks on CK, 84 behind the clock gate |
+| metal fill | 4314 shapes (Metal2 362, Metal3 431, Metal4 1317, Metal5 1724, TopMetal1 and TopMetal2 240 each), none in Metal1 |
 
-The figures below are from `signoff sim signoff/begtwin.toml engine_flow` on commit fc71ec3, and an earlier
-run of `make engine-flow` on the same flow files gave the same figures, as did a run on commit ca535e9 with
-FLOW_HOME unset and an empty HOME. No slew, capacitance or fanout limit was broken at either corner. They are from the routed layout with
-the flow's own RC extraction (one SPEF for both corners), so the corners differ only in their cells. The flow
-took 7 and 8 minutes on two threads of the loaded machine, and the bench allows 25.
+The flow draws metal fill (USE_FILL in flow/config.mk) with the platform's rules in fill.json, so that the
+sign-off can run the kit's density rules on the GDS (DRC and LVS below).
+
+The figures below are from `make engine-layout` on commit dfe1b66, with the fill. `make engine-flow` on commit
+885cd33, the same RTL without the fill, printed the same slack, violations and power to the last digit, so the
+fill moved none of them. No slew, capacitance or fanout limit was broken at either corner. They are from the
+routed layout with the flow's own RC extraction (one SPEF for both corners), so the corners differ only in
+their cells. The two flow runs took 13 and 15 minutes of wall time on two threads, with a load average of 15
+to 19 on the machine, and the bench allows 90.
 
 | Figure | slow | fast |
 |---|---|---|
-| setup slack (ns) | 8.070 | 12.113 |
-| hold slack (ns) | 0.296 | 0.125 |
+| setup slack (ns) | 8.474 | 12.316 |
+| hold slack (ns) | 0.275 | 0.117 |
 | route violations | 0 | |
 
-The worst setup path runs from the input DB[2] to the correction register. The worst hold path is
+The worst setup path runs from the input PHA to the correction register. The worst hold path is
 the second flop of the reset synchroniser. With the engine clock running, as during calibration, and the data
-inputs toggling on one CK edge in ten, the routed engine draws 0.149 mW from the typical Liberty (power_mw).
+inputs toggling on one CK edge in ten, the routed engine draws 0.962 mW from the typical Liberty (power_mw) in
+the runs above, of which 0.192 mW is the clock tree. The run of commit fc71ec3 printed 0.149 mW, and the cause
+of the difference has not been traced.
 
 ### Power after calibration
 
@@ -374,30 +383,33 @@ it to the core's power row and holds the sum to the specification's 2.0 mW.
 - The testbench counts the gated clock's edges, the invalid words and the words that changed in that window.
   run.sh fails unless the first two are zero and some word changed.
 - OpenROAD reads 6_final.odb, the typical Liberty (sg13g2_stdcell_typ_1p20V_25C, 1.2 V, 25 C), the SDC and the
-  flow's SPEF, and takes every pin's activity from the VCD with read_vcd (flow/idle_power.tcl). All 4944 pins
+  flow's SPEF, and takes every pin's activity from the VCD with read_vcd (flow/idle_power.tcl). All 5181 pins
   were annotated, and run.sh fails if any is not.
 
 Icarus ignores the cells' specify blocks, so the simulation has zero delay. Glitches, and their power, are
 not in the figure.
 
-| Figure | Value |
-|---|---|
-| idle_power_mw | 0.2711 mW |
-| sequential, combinational, clock | 0.047, 0.174, 0.049 mW |
-| internal, switching, leakage | 0.151, 0.120, 0.0002 mW |
-| words in the window, changed | 400, 399 |
+Every code of the sine changes about half of its bits on each capture (1960 bit changes on DA and 2044 on DB
+in the 400 periods, an activity of 0.49), and DONEA, DONEB and PHA toggle every period. At first the engine's
+sums took the captured code directly, so their adders and the comparison of S+ and S- followed every capture
+although the gated registers held, and combinational cells took 0.174 of the 0.271 mW. The operand of the sums
+is now held at zero while CALDONE is high (CALIBRATION OPERAND in rtl/begtwin_ctrl.sv), and only the output
+path (the code multiplexer, the correction adder and the clip) still follows the codes.
 
-The figures are from `signoff sim signoff/begtwin.toml engine_flow --corner typical --out work/flow_idle` on
-commit 4cbe10f (routed layout, the flow's own extraction, typical Liberty). `make engine-layout` on the same
-commit, and the same bench again on commit 0533395 (out work/flow_idle2), printed the same slack, violations
-and power.
+| Figure | operand following the codes | operand held after CALDONE |
+|---|---|---|
+| idle_power_mw | 0.2711 mW | 0.1626 mW |
+| sequential, combinational, clock | 0.047, 0.174, 0.049 mW | 0.048, 0.066, 0.049 mW |
+| internal, switching, leakage | 0.151, 0.120, 0.0002 mW | 0.109, 0.053, 0.0002 mW |
+| words in the window, changed | 400, 399 | 400, 399 |
+| CALDONE | 10.96 us | 10.96 us |
 
-The engine draws more after calibration than the 0.149 mW above. Every code of the sine changes about half of
-its bits on each capture (1960 bit changes on DA and 2044 on DB in the 400 periods, an activity of 0.49 against
-0.1), and DONEA, DONEB and PHA toggle every period. Combinational cells take 64 % of the figure. We take most
-of that to be the logic behind DA and DB, which follows the codes although the gated registers hold, but the
-figure was not split by cone. Holding the calibration datapath's operands after CALDONE would save part of it. This was not tried, because the sum with the core's 0.32 mW at typical
-(adc_sine block run, README) is 0.59 mW against 2.0 mW.
+The first column is from `signoff sim signoff/begtwin.toml engine_flow --corner typical --out work/flow_idle` on
+commit 4cbe10f, and `make engine-layout` on that commit and the same bench on commit 0533395 printed the same.
+The second is from `make engine-flow` on commit 885cd33 and `make engine-layout` on commit dfe1b66 (with the
+fill), which printed the same figures. All are from the routed layout, the flow's own extraction and the
+typical Liberty. With the core's 0.32 mW at typical (adc_sine block run, README) the goal power_with_engine_mw
+comes to 0.48 mW against 2.0 mW.
 
 ### DRC and LVS
 
@@ -406,33 +418,62 @@ sign-off command offers for it. Its layout is the flow's 6_final.gds from `make 
 routed engine and writes the netlist of its routed database as CDL (flow/cdl.tcl, OpenROAD's write_cdl with the
 platform's cell CDL). engine-layout and engine-flow share build/engine_layout under a lock (flock), and the
 second to come keeps the routed engine while no file of rtl/ or flow/ is newer than it, so CI runs the flow
-once. The sign-off's drc runs the kit's KLayout decks, the main and the
-maximal rules, on the GDS. Its lvs extracts the flattened GDS with Magic and matches it against the CDL at
-transistor level with netgen, and its pex extracts the wiring capacitance. A configuration of kind block was
-not tried.
+once. The sign-off's drc runs the kit's KLayout decks, the main and the maximal rules, on the GDS, and the
+density rules as well, because the cell has density = true. Its lvs extracts the flattened GDS with Magic and
+matches it against the CDL at transistor level with netgen, and its pex extracts the wiring capacitance.
 
-| Check | Result |
-|---|---|
-| drc | no violation |
-| lvs | 11176 devices and 55 ports match |
-| pex | 10331 fF of wiring, capacitance only |
-| area, bounding box | 53694 um2 |
+| Check | Without fill (commit 4cbe10f) | With fill (commit dfe1b66) |
+|---|---|---|
+| drc, main and maximal rules | no violation | no violation |
+| drc, density rules | not run | 7 of the global rules missed (table below) |
+| lvs | 11176 devices and 55 ports match | 11520 devices and 55 ports match |
+| pex | 10331 fF of wiring, capacitance only | not run |
+| area, bounding box | 53694 um2 | 55223 um2 |
 
-These are from `signoff run -j 2` of a private configuration with the engine alone (the corners of
+The first column is from `signoff run -j 2` of a private configuration with the engine alone (the corners of
 signoff/clkcore.toml and this cell, kept out of git) on the layout of `make engine-layout` at commit 4cbe10f,
 and from `signoff run -j 2 --only drc,lvs,pex signoff/clkcore.toml --out work/clk_decks` on commit 2af0c05,
-which also passed the four cells of the clock core.
+which also passed the four cells of the clock core. The second is from `signoff run -j 2 --only drc,lvs
+signoff/clkcore.toml` on the layout of `make engine-layout` at commit dfe1b66, which passed the four cells of
+the clock core too. Magic reads the fill as its own fill layers, which it does not connect, so the fill
+leaves LVS as it was.
+
+The density rules are global here, since the die is smaller than their 800 um window. The kit's density deck
+reported:
+
+| Layer | Density | Limits |
+|---|---|---|
+| Activ | 22.7 % | 35 to 55 % |
+| GatPoly | 13.8 % | 15 % or more |
+| Metal1 | 19.5 % | 35 to 60 % |
+| Metal2 | 14.1 % | 35 to 60 % |
+| Metal3 | 14.5 % | 35 to 60 % |
+| Metal4 | 25.0 % | 35 to 60 % |
+| Metal5 | 32.1 % | 35 to 60 % |
+| TopMetal1 | 34.4 % | 25 to 70 % |
+| TopMetal2 | 34.5 % | 25 to 70 % |
+
+The flow's density_fill draws metal only. Its shapes are 2 um by 5 um (10 um by 5 um on the top metals) and
+keep 1 um from other metal, so they found no place in Metal1 and few in Metal2 and Metal3, where the cells
+and the routing lie closest. Activ and GatPoly take no fill from the flow at all. The kit has KLayout fillers
+for Activ and GatPoly and for the metals (libs.tech/klayout/tech/scripts/filler.py and its macros), which
+have not been tried on the engine, so the density item stays in signoff/pending with the figures above.
 
 The sign-off's drc leaves the antenna rules out, so `make engine-antenna` runs the kit's antenna deck
 (run_drc.py --antenna_only, one thread) on the same GDS and fails on any marker or on a report that is cut
 short. It found 0 markers on the layout of commit 4cbe10f, as did OpenROAD's check_antennas after detailed
 routing (5_2_route.json). The target was also seen to fail on a copy of the report with one marker added and
-on one cut short. The density rules were not run, because the sign-off's drc runs them only on a finished
-tile and the engine has no metal fill.
+on one cut short. On the filled layout of commit dfe1b66 the target, run as `env -i PATH=$PATH HOME=$(mktemp -d)
+PDK_ROOT=/opt/pdk make -s engine-antenna` with no PYTHON_EXE in the environment, found 0 markers too.
 
 The CDL and the GDS come from the same database, so LVS shows that the GDS holds the database's cells and
 wiring, not that the database does what the RTL does. The simulation of the routed netlist above calibrates
 and reaches CALDONE at the same instant as the RTL, which is one run and no proof of equivalence.
+
+The sign-off's own simulation of the routed netlist, with its proof that the routed netlist equals the RTL and
+its own timing, is not run. Those checks belong to a configuration of kind block, and the logic of begtwin
+gets none: its bench and its flow are command benches of signoff/begtwin.toml, and its layout is a cell of
+signoff/clkcore.toml. The gate-level bench runs engine_bench on yosys's netlist instead (`make engine-synth`).
 
 ### Run time
 
@@ -458,4 +499,5 @@ because its benches run ngspice.
 
 ## Not built yet
 
-- The density rules on the engine's GDS, and a sign-off of kind block for it.
+- Fill of Activ and GatPoly, and a denser metal fill, so that the engine's GDS meets the kit's density rules
+  (signoff/pending).
