@@ -366,8 +366,12 @@ to 19 on the machine, and the bench allows 90.
 The worst setup path runs from the input PHA to the correction register. The worst hold path is
 the second flop of the reset synchroniser. With the engine clock running, as during calibration, and the data
 inputs toggling on one CK edge in ten, the routed engine draws 0.962 mW from the typical Liberty (power_mw) in
-the runs above, of which 0.192 mW is the clock tree. The run of commit fc71ec3 printed 0.149 mW, and the cause
-of the difference has not been traced.
+the runs above, of which 0.192 mW is the clock tree. The runs before the operand was held printed 0.149 mW,
+and flow/run.sh on commit fc9ef14 (out of tree, in /tmp) printed 0.1488 mW again. That figure did not have the
+engine clock running. OpenSTA derives CALDONE's probability from its own register, and an OpenROAD session on
+each routed database found it at a duty of 1 with no activity in the old netlist, so the clock gate's GCLK
+carried none, and at a duty of 0 in the new one, where GCLK switches 8e7 times a second. The 0.962 mW is
+therefore the first figure of the engine as it calibrates. It is no row and gates nothing.
 
 ### Power after calibration
 
