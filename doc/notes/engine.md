@@ -368,9 +368,9 @@ the second flop of the reset synchroniser. With the engine clock running, as dur
 inputs toggling on one CK edge in ten, the routed engine draws 0.962 mW from the typical Liberty (power_mw) in
 the runs above, of which 0.192 mW is the clock tree. The runs before the operand was held printed 0.149 mW,
 and flow/run.sh on commit fc9ef14 (out of tree, in /tmp) printed 0.1488 mW again. That figure did not have the
-engine clock running. OpenSTA derives CALDONE's probability from its own register, and an OpenROAD session on
-each routed database found it at a duty of 1 with no activity in the old netlist, so the clock gate's GCLK
-carried none, and at a duty of 0 in the new one, where GCLK switches 8e7 times a second. The 0.962 mW is
+engine clock running. OpenSTA propagates the input activity through the registers, and an OpenROAD session
+on each routed database found CALDONE at a duty of 1 with no activity in the old netlist, so the clock gate's
+GCLK carried none, and at a duty of 0 in the new one, where GCLK switches 8e7 times a second. The 0.962 mW is
 therefore the first figure of the engine as it calibrates. It is no row and gates nothing.
 
 ### Power after calibration
