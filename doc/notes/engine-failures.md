@@ -72,5 +72,6 @@ the runs are Icarus runs of the RTL with the real-number model.
   GatPoly 13.8 % against 35 % and 15 %, and Metal1 to Metal5 between 14.1 and 32.1 % against 35 %.
 - Cause: the flow's density_fill draws metal only, and its shapes (2 um by 5 um, 1 um from other metal) found
   no room in Metal1 and little in Metal2 and Metal3 among the cells and the routing.
-- Fix: not made yet. The layout needs Activ and GatPoly fill and a finer fill of the lower metals, and the
-  item stays in signoff/pending until then.
+- Fix: not made yet. The kit's filler, tried once out of tree after the flow's fill, brought GatPoly and Metal5
+  over their limits and left Activ at 32.8 % and Metal1 to Metal4 between 21.6 and 32.7 % (doc/notes/engine.md),
+  so the item stays in signoff/pending.

@@ -459,9 +459,28 @@ reported:
 
 The flow's density_fill draws metal only. Its shapes are 2 um by 5 um (10 um by 5 um on the top metals) and
 keep 1 um from other metal, so they found no place in Metal1 and few in Metal2 and Metal3, where the cells
-and the routing lie closest. Activ and GatPoly take no fill from the flow at all. The kit has KLayout fillers
-for Activ and GatPoly and for the metals (libs.tech/klayout/tech/scripts/filler.py and its macros), which
-have not been tried on the engine, so the density item stays in signoff/pending with the figures above.
+and the routing lie closest. Activ and GatPoly take no fill from the flow at all.
+
+The kit's own fillers were tried once, out of tree, on a copy of that GDS: libs.tech/klayout/tech/scripts/filler.py
+with its Activ and GatPoly, metal and top metal macros, run in KLayout after the flow's fill. The macros fill
+only inside the holes of EdgeSeal (39/0), so a frame of EdgeSeal was drawn around the die for the run and
+removed afterwards. The kit's density deck, run by hand on the result, read:
+
+| Layer | Flow's fill | Flow's fill and the kit's filler |
+|---|---|---|
+| Activ | 22.7 % | 32.8 % |
+| GatPoly | 13.8 % | 19.9 % |
+| Metal1 | 19.5 % | 25.7 % |
+| Metal2 | 14.1 % | 21.6 % |
+| Metal3 | 14.5 % | 21.9 % |
+| Metal4 | 25.0 % | 32.7 % |
+| Metal5 | 32.1 % | 39.3 % |
+
+GatPoly and Metal5 then pass, and Activ and Metal1 to Metal4 still miss 35 %. The kit's filler alone, without
+the flow's fill, gave less metal (Metal3 12.0 % of fill against 15.1 %). The main rules and LVS were not run on
+that copy, and the filler is not part of the flow. At 48 % utilisation the cells and the routing leave too
+little room between them for either fill, so the density item stays in signoff/pending with the sign-off's
+figures above.
 
 The sign-off's drc leaves the antenna rules out, so `make engine-antenna` runs the kit's antenna deck
 (run_drc.py --antenna_only, one thread) on the same GDS and fails on any marker or on a report that is cut
