@@ -477,7 +477,8 @@ removed afterwards. The kit's density deck, run by hand on the result, read:
 | Metal5 | 32.1 % | 39.3 % |
 
 GatPoly and Metal5 then pass, and Activ and Metal1 to Metal4 still miss 35 %. The kit's filler alone, without
-the flow's fill, gave less metal (Metal3 12.0 % of fill against 15.1 %). The main rules and LVS were not run on
+the flow's fill, drew less metal fill (in Metal3, 12.0 % of the die against 15.1 % with both, summed with
+KLayout's Python module). The main rules and LVS were not run on
 that copy, and the filler is not part of the flow. At 48 % utilisation the cells and the routing leave too
 little room between them for either fill, so the density item stays in signoff/pending with the sign-off's
 figures above.
