@@ -439,8 +439,8 @@ signoff/clkcore.toml and this cell, kept out of git) on the layout of `make engi
 and from `signoff run -j 2 --only drc,lvs,pex signoff/clkcore.toml --out work/clk_decks` on commit 2af0c05,
 which also passed the four cells of the clock core. The second is from `signoff run -j 2 --only drc,lvs
 signoff/clkcore.toml` on the layout of `make engine-layout` at commit dfe1b66, which passed the four cells of
-the clock core too. Magic reads the fill as its own fill layers, which it does not connect, so the fill
-leaves LVS as it was.
+the clock core too. Magic's technology file reads the fill (datatype 22) as fill types of its own (m1fill and
+the like), and LVS matched with it.
 
 The density rules are global here, since the die is smaller than their 800 um window. The kit's density deck
 reported:
@@ -461,10 +461,11 @@ The flow's density_fill draws metal only. Its shapes are 2 um by 5 um (10 um by 
 keep 1 um from other metal, so they found no place in Metal1 and few in Metal2 and Metal3, where the cells
 and the routing lie closest. Activ and GatPoly take no fill from the flow at all.
 
-The kit's own fillers were tried once, out of tree, on a copy of that GDS: libs.tech/klayout/tech/scripts/filler.py
-with its Activ and GatPoly, metal and top metal macros, run in KLayout after the flow's fill. The macros fill
-only inside the holes of EdgeSeal (39/0), so a frame of EdgeSeal was drawn around the die for the run and
-removed afterwards. The kit's density deck, run by hand on the result, read:
+The kit's own fillers were tried once, out of tree, on a copy of that GDS:
+libs.tech/klayout/tech/scripts/filler.py with its Activ and GatPoly, metal and top metal macros, run in
+KLayout after the flow's fill. The macros fill only inside the holes of EdgeSeal (39/0), so a frame of
+EdgeSeal was drawn around the die for the run and removed afterwards. The kit's density deck, run by hand on
+the result, read:
 
 | Layer | Flow's fill | Flow's fill and the kit's filler |
 |---|---|---|
@@ -478,10 +479,9 @@ removed afterwards. The kit's density deck, run by hand on the result, read:
 
 GatPoly and Metal5 then pass, and Activ and Metal1 to Metal4 still miss 35 %. The kit's filler alone, without
 the flow's fill, drew less metal fill (in Metal3, 12.0 % of the die against 15.1 % with both, summed with
-KLayout's Python module). The main rules and LVS were not run on
-that copy, and the filler is not part of the flow. At 48 % utilisation the cells and the routing leave too
-little room between them for either fill, so the density item stays in signoff/pending with the sign-off's
-figures above.
+KLayout's Python module). The main rules and LVS were not run on that copy, and the filler is not part of the
+flow. We take it that at 48 % utilisation the cells and the routing leave too little room for either fill, so
+the density item stays in signoff/pending with the sign-off's figures above.
 
 The sign-off's drc leaves the antenna rules out, so `make engine-antenna` runs the kit's antenna deck
 (run_drc.py --antenna_only, one thread) on the same GDS and fails on any marker or on a report that is cut
