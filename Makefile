@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists symbols layout extracted test sine wakeup-phases cal-codes other-tones crossed engine engine-bench \
+.PHONY: all setup netlists symbols layout extracted test sine wakeup-phases cal-codes other-tones integration crossed engine engine-bench \
   engine-reset model-parameters model-curves engine-synth engine-flow engine-layout engine-antenna signoff clean
 all: netlists layout extracted
 
@@ -86,6 +86,15 @@ other-tones: setup netlists extracted
 	  signoff sim benches/tones.toml adc_sine_bin$$bin --corner typical --out build/tones-$$bin -j 1 \
 	    >build/tones-$$bin.log 2>&1 & \
 	done; wait; grep -h 'sndr_db\|conversion_margin\|failed\|error' build/tones-*.log
+
+# Integration settings against the tight reference on one channel at every corner, the corners side by side,
+# outside the sign-off; about an hour of wall time and five hours of one core
+integration: setup netlists extracted
+	for corner in typical slow fast; do \
+	  signoff sim benches/integration.toml integration --corner $$corner --out build/integration-$$corner -j 1 \
+	    >build/integration-$$corner.log 2>&1 & \
+	done; wait; grep -h '^integration\|_code_mismatches\|_residue_error_mv\|_cpu_s\|_timepoints\|failed\|error' \
+	  build/integration-*.log
 
 # Each block's shortest bench at the crossings of the supply, temperature and passives ranges, outside
 # the sign-off; about three hours of one core, four runs at once

@@ -57,8 +57,9 @@ def from_table(table, name, threshold, after=0.0):
 
 
 def interleave(*channels):
-    """Codes of all channels in the order of their sampling instants, with those instants."""
+    """Codes of all channels in the order of their sampling instants, with those instants and the channels."""
     times = np.concatenate([one.sample_times for one in channels])
     codes = np.concatenate([one.codes for one in channels])
+    names = np.concatenate([np.full(len(one.codes), one.name) for one in channels])
     order = np.argsort(times, kind="stable")
-    return codes[order], times[order]
+    return codes[order], times[order], names[order]

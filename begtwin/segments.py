@@ -19,6 +19,11 @@ from . import conversion, spectrum, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = re.compile(r"(?m)^(power_mw|vrefp_droop_mv)\s*=\s*(\S+)")
+PERIOD = 25e-9                  # one sample of the interleaved record at 40 MS/s
+LSB_TOP = 1.65e-3               # one code at the top plates, differential
+C_TOP = 1.9e-12                 # sampled capacitance of one top plate
+BOLTZMANN = 1.380649e-23
+NOISE = re.compile(r"(?m)^(noise(?:_last)?_uv_estimate)\s*=\s*(\S+)")   # conversion, not calibration
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed")
 
 
@@ -88,18 +93,47 @@ def run_segments(template, header, netlist, folder, count, signal_bin=None):
     return [folder / f"segment{segment}" for segment in range(count)]
 
 
+def start_noise(deck, header, netlist, folder):
+    """The comparator's .noise estimate at the corner, a run beside the segments."""
+    place = folder / "noise"
+    place.mkdir(parents=True, exist_ok=True)
+    text = Path(deck).read_text().split("\n")
+    body = deck_body("\n".join(text[1:]), subcircuits(netlist))
+    (place / "run.sp").write_text(f"{text[0]}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    log = open(place / "run.log", "w")
+    return place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def noise_volts(text, temperature):
+    """Comparator noise (the larger of the estimates at the first and the last decisions' common modes of a
+    conversion) and kT/C of both plates, in V rms."""
+    estimates = [float(value) for _, value in NOISE.findall(text)]
+    if not estimates:
+        raise ValueError("the comparator noise run printed no estimate")
+    return max(estimates) * 1e-6, float(np.sqrt(2 * BOLTZMANN * (temperature + 273.15) / C_TOP))
+
+
+def finish_noise(place, process, log):
+    process.wait()
+    log.close()
+    if process.returncode:
+        raise RuntimeError(f"the comparator noise run exited with {process.returncode}")
+    return (place / "run.log").read_text(errors="replace")
+
+
 def progress(message):
     # on stderr, because every "name = number" line on stdout is a figure
     print(f"adc_sine: {message}", file=sys.stderr, flush=True)
 
 
 def segment_codes(table, threshold, length, preroll, after=0.0):
-    """Both channels of one segment, and its interleaved codes after the pre-roll."""
+    """Both channels of one segment, and its interleaved codes after the pre-roll with their channels."""
     channels = [conversion.from_table(table, name, threshold, after) for name in ("a", "b")]
-    codes, _ = conversion.interleave(*channels)
+    codes, _, names = conversion.interleave(*channels)
     if len(codes) < preroll + length:
         raise ValueError(f"{len(codes)} conversions, fewer than {preroll} of pre-roll and {length} to keep")
-    return channels, codes[preroll:preroll + length]
+    keep = slice(preroll, preroll + length)
+    return channels, codes[keep], names[keep]
 
 
 def measure(tables, threshold, length, preroll, signal_bin, after=0.0):
@@ -108,10 +142,11 @@ def measure(tables, threshold, length, preroll, signal_bin, after=0.0):
     Phase edges before `after` (EN) are left out: while the supplies ramp, the phase buffers can pulse
     through the threshold before clkgen holds them low.
     """
-    record, every = [], {"A": [], "B": []}
+    record, names, every = [], [], {"A": [], "B": []}
     for table in tables:
-        channels, codes = segment_codes(table, threshold, length, preroll, after)
+        channels, codes, channel_names = segment_codes(table, threshold, length, preroll, after)
         record.append(codes)
+        names.append(channel_names)
         for one in channels:
             every[one.name].append(one.margins)
     for name, margins in every.items():
@@ -119,8 +154,10 @@ def measure(tables, threshold, length, preroll, signal_bin, after=0.0):
             raise ValueError(f"channel {name} has {sum(map(len, margins))} conversions, fewer than {conversion.LEAST_CONVERSIONS}")
     record = np.concatenate(record)
     margin = min(np.concatenate(margins).min() for margins in every.values())
-    return {"sndr_db": spectrum.sndr_db(record, signal_bin), "signal_dbfs": spectrum.signal_dbfs(record, signal_bin),
-            "conversion_margin_ns": margin * 1e9}, record
+    figures = {"sndr_db": spectrum.sndr_db(record, signal_bin), "signal_dbfs": spectrum.signal_dbfs(record, signal_bin),
+               "conversion_margin_ns": margin * 1e9}
+    figures.update(spectrum.channel_fits(record, np.concatenate(names), signal_bin, PERIOD))
+    return figures, record
 
 
 def main(argv=None):
@@ -130,8 +167,10 @@ def main(argv=None):
     parser.add_argument("--length", type=int, default=16)
     parser.add_argument("--preroll", type=int, default=2)
     parser.add_argument("--bin", type=int, default=15)
+    parser.add_argument("--noise-deck", default=str(ROOT / "benches/comparator.sp"))
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
+    noise = start_noise(args.noise_deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
     places = run_segments(Path(args.deck), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, args.segments,
                           args.bin)
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
@@ -148,6 +187,11 @@ def main(argv=None):
             raise ValueError(f"{name} is missing from a segment's log")
     figures["power_mw"] = float(np.mean(extra["power_mw"]))
     figures["vrefp_droop_mv"] = float(np.max(extra["vrefp_droop_mv"]))
+    comparator, sampled = noise_volts(finish_noise(*noise), float(os.environ["SIGNOFF_TEMP"]))
+    figures["comparator_noise_uv_estimate"] = comparator * 1e6
+    figures["ktc_noise_uv"] = sampled * 1e6
+    figures["sndr_with_noise_db_estimate"] = spectrum.sndr_with_noise_db(record, args.bin,
+                                                                         np.hypot(comparator, sampled) / LSB_TOP)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -1,8 +1,10 @@
 begtwin coherent sine at -1 dBFS, one segment of the 64-sample record
 
 * OPTIONS
-* trtol=20 takes a quarter off the run time; DONE moved by under 0.1 ns and no code changed against
-* the default in a 110 ns cut of the whole converter at typical.
+* trtol=20 can integrate the comparator's regeneration from a residue under one LSB wrongly at fast
+* (doc/notes/integration-settings.md). gear with trtol=10 matched a 5 ps reference at every corner on one
+* channel, but a whole sign-off with it took longer than CI allows, so this deck keeps trtol=20 for now
+* (signoff/pending, integration_setting).
 .option method=gear trtol=20
 
 * PARAMETERS
@@ -65,6 +67,7 @@ xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
 
 .control
 run
+rusage traniter tranpoints accept rejected trantime tranloadtime
 let phida = v(xdut.phida)
 let phidb = v(xdut.phidb)
 let donea = v(donea)

@@ -1,8 +1,10 @@
 begtwin wake-up from EN to the first good code, DC input
 
 * OPTIONS
-* trtol=20 takes a quarter off the run time; DONE moved by under 0.1 ns and no code changed against
-* the default in a 110 ns cut of the whole converter at typical.
+* trtol=20 can integrate the comparator's regeneration from a residue under one LSB wrongly at fast
+* (doc/notes/integration-settings.md). gear with trtol=10 matched a 5 ps reference at every corner on one
+* channel, but a whole sign-off with it took longer than CI allows, so this deck keeps trtol=20 for now
+* (signoff/pending, integration_setting).
 .option method=gear trtol=20
 
 * PARAMETERS
@@ -66,6 +68,7 @@ reset
 * 250 ns holds three conversions of each channel with their next track start (A's third at 239 ns at
 * slow), which is what the reader needs; the sign-off run's waveforms cut at 250 ns read the same figures.
 tran 50p 250n 0 200p uic
+rusage traniter tranpoints accept rejected trantime tranloadtime
 let en = v(en)
 let ens = v(xdut.xclkgen.ens)
 let phida = v(xdut.phida)

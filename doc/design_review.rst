@@ -231,3 +231,126 @@ built as planned.
      - A channel run at fast with the arm gates saved. DP or DN rises up to 39 ps before RDYN falls on bits 6
        to 1, but the arm gate's output dips no lower than 1.03 V, so no arm latch is set early, and every
        stage is armed at least 142 ps after RDYN rises again.
+
+Review of the landed design
+---------------------------
+
+The landed design (clock core drawn and extracted, the other blocks schematic) was read from a clean-clone
+sign-off run, a split of the 64-sample record by channel, a run of the front end with no conversion, cuts of
+the whole converter at fast with channel A's comparator, plates and sequencer saved, the comparator alone on
+floating top plates, and the record run again at typical and fast with the default trtol. One more reviewer
+read the changed plan with the specification, and R30 was checked with a numpy SAR model over 20 phases of
+the 64-sample record. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, state
+   * - R22
+     - serious
+     - adc_sine, adc_wakeup and cal_codes ran with gear and trtol=20, checked on four conversions at typical.
+       In a cut of adc_sine at fast the comparator decided against residues of -2.28 and -3.05 mV, which the
+       default trtol decided correctly. The record read 56.7 / 59.9 / 50.3 dB (typical / slow / fast) with
+       trtol=20 and 60.4 / 57.96 / 60.05 dB with the default.
+     - A converter bench takes an integration setting only once it converts inputs next to code
+       transitions to the codes of a tight reference run (default trtol, 5 ps largest step) at every
+       corner.
+     - benches/integration.sp, make integration, at every corner (doc/notes/integration-settings.md).
+       Built. gear with trtol=10 matched every code of the reference, trtol=20 and trapezoidal
+       integration did not. A whole run with trtol=10 did not fit CI, so adc_sine, adc_wakeup and
+       cal_codes still run trtol=20 (pending).
+   * - R23
+     - minor
+     - Over a reset late in a conversion at fast the top-plate difference drifts by about 0.6 mV in 0.45 ns
+       while the comparator's tail node discharges through the input pair.
+     - The drift is measured on the CDAC load at the late decisions' common mode and counted in the
+       threshold budget.
+     - A comparator_threshold bench was built and run in block runs, where the plates drift 1 to 3 uV over
+       the shortest reset. It is not in this design (pending, settling_threshold_repairs).
+   * - R24
+     - serious
+     - dac_settling was judged only at the inputs that channel_carry visits. After a slow first decision the
+       top plates sit up to 6 LSB (typical) and 2 LSB (slow) from settled at an evaluation, and the slow
+       record shows a gap at the mid-scale carry.
+     - The settling row is judged over inputs that include the mid-scale carry and the slowest first
+       decision, at 0.15 LSB, and the loop waits for the DAC where it must.
+     - Not in this design (pending, settling_threshold_repairs). Block runs with a second reset delay
+       in sarlogic met 0.15 LSB at every corner (0.086 / 0.066 / 0.096), with the row read from the bottom
+       plates' distance to their targets, but the whole run with it failed.
+   * - R25
+     - minor
+     - The record's SNDR comes from a transient without noise. With the comparator's .noise estimate at fast
+       folded in, 60.05 dB becomes about 58 dB.
+     - adc_sine prints the record's SNDR with the comparator's .noise estimate and kT/C folded in, stated as
+       an estimate, and each channel's gain, offset, skew and residual from its own sine fit.
+     - adc_sine figures sndr_with_noise_db_estimate, comparator_noise_uv_estimate, ktc_noise_uv and each
+       channel's fit (tests in tests/test_measure.py). Built; the record itself still runs trtol=20.
+   * - R26
+     - serious
+     - The model read 62.5 dB against 56.7 dB from the transistors, almost all of it from R22.
+     - R22 first, then both sides judged on the same quantity, and a mechanism that remains and costs more
+       than 0.5 dB goes into the model with its parameter from a block run at the corner.
+     - goal model_agreement_db. Both sides are judged on raw channel codes (doc/model.md). The
+       mechanism that remains is not in the model (pending).
+   * - R27
+     - serious
+     - The last landing's CI took 110 of its 120 minutes, nearly all in the twelve adc_sine segments, and the
+       default trtol takes about 1.5 times the time points.
+     - Where the CPU goes is measured, settings cheaper than the reference are proven as R22 asks, and the
+       whole run fits CI with a third to spare.
+     - ngspice's statistics of one segment from its log, and a cut of adc_sine at fast run side by side
+       with trtol=20 and the default trtol (doc/notes/integration-settings.md). A side-by-side run of two
+       whole .ci/run was not made, and the whole run with the accurate setting did not fit (pending).
+   * - R28
+     - minor
+     - After CALDONE the engine's combinational logic follows DA and DB on every capture, 0.174 of its
+       0.271 mW.
+     - The calibration datapath's operands are held after CALDONE.
+     - engine_idle_power. Built: the operand is held at zero while CALDONE is high, 0.163 mW against
+       0.271 mW (make engine-layout).
+   * - R29
+     - minor
+     - The begtwin_ctrl row of the pending list waited for a sign-off of kind block, and .ci/run took
+       PYTHON_EXE from the environment, so engine-antenna failed without it.
+     - See R33 for the engine. .ci/run gives PYTHON_EXE a default.
+     - .ci/run and the Makefile default PYTHON_EXE to /opt/eda/bin/python3 and stop when it has no
+       klayout module. make engine-antenna ran with a bare environment.
+   * - R30
+     - serious
+     - Comparator memory, drift over a reset and DAC settling all move a decision toward the previous one, so
+       they add. With 0.25 LSB to each of memory and drift the record reads 55.1 dB in a numpy SAR model.
+     - One budget of 0.25 LSB at the top plate for the whole shift: memory and drift 0.1 LSB (0.17 mV)
+       together, settling 0.15 LSB.
+     - Not in this design (pending). Block runs with a resized comparator (tail 2 um, pair 32/0.2 um,
+       latch PMOS 4 um) read a worst shift of 0.078 / 0.078 / 0.048 mV, away from the previous decision.
+   * - R31
+     - serious
+     - Decisions 7 to 10 are taken at a top-plate common mode of 65 to 100 mV, while noise and offset were
+       taken at 0.5 V and VDD/2.
+     - The .noise estimate and the fixed-seed offsets are taken at the last decisions' common mode too, and
+       the model applies them decision by decision where they differ by more than 0.1 LSB.
+     - Not in this design (pending). Block runs of the resized comparator put noise within 0.02 LSB
+       between the common modes, but the offsets at the last decisions' common modes at 5.8 and 4.8 mV sigma
+       or more, moving by 2.3 to 2.8 LSB from 0.5 V, so the model has to apply them decision by decision.
+   * - R32
+     - serious
+     - A drawn unit carries about 0.3 fF of TopMetal1 over its own Metal5 bottom plate and of its weight's
+       tree, so settling and the calibration edge move on the drawn arrays.
+     - cdac carries that estimate now, and the holders and the chain are checked on it.
+     - Not in this design (pending). Block runs with 0.15 fF a unit top plate to bottom plate and 0.2 fF
+       bottom plate to VSS moved the calibration crossing 9 to 16 ps later, inside its window, with the
+       slope at slow at 1.98 and 2.00 V/ns.
+   * - R33
+     - minor
+     - The fix of R29 would have the project run density rules and a routed-netlist simulation through its
+       own scripts.
+     - density = true on begtwin_ctrl's filled GDS in signoff/clkcore.toml; the routed-netlist simulation is
+       written down as not run, and the gate-level bench on yosys's netlist stays a make target.
+     - signoff/clkcore.toml drc with density = true on the engine's filled GDS. Built, and missed: the
+       flow's fill leaves Activ, GatPoly and Metal1 to Metal5 under their minimum (pending). The routed-netlist
+       simulation is written down as not run in doc/notes/engine.md.

@@ -135,8 +135,8 @@ def test_channel_order_follows_sampling_instants():
     reader = {name: (lambda when, n=name: waves.code_at(table, f"d{n}", when, VDD / 2)) for name in "ab"}
     a = conversion.channel("A", time, table["phida"], table["donea"], reader["a"], VDD / 2)
     b = conversion.channel("B", time, table["phidb"], table["doneb"], reader["b"], VDD / 2)
-    forward, _ = conversion.interleave(a, b)
-    backward, _ = conversion.interleave(b, a)
+    forward, _, _ = conversion.interleave(a, b)
+    backward, _, _ = conversion.interleave(b, a)
     assert list(forward) == list(backward) == list(codes)
 
 
@@ -318,3 +318,64 @@ def test_enable_time_from_the_deck(tmp_path):
     with pytest.raises(ValueError):
         segments.enable_time(deck)
     assert segments.enable_time(Path(__file__).parent.parent / "benches/adc_sine.sp") == pytest.approx(5e-9)
+
+
+# CHANNEL FITS AND NOISE
+
+def interleaved_tone(a_first=True, gain=1.002, offsets=(0.3, -0.4), skew=5e-12, spur_on_a=0.0):
+    """64 samples at 40 MS/s of bin 15, channel A on even indices (or odd), B with its own gain, offset and skew."""
+    index = np.arange(64)
+    on_a = index % 2 == (0 if a_first else 1)
+    moved = index + np.where(on_a, 0.0, skew / 25e-9)
+    amplitude = np.where(on_a, 450.0, 450.0 * gain)
+    dc = 511.5 + np.where(on_a, offsets[0], offsets[1])
+    record = dc + amplitude * np.sin(2 * np.pi * 15 * moved / 64 + 0.7)
+    record += np.where(on_a, spur_on_a * np.sin(2 * np.pi * 5 * index / 64), 0.0)
+    return record, np.where(on_a, "A", "B")
+
+
+@pytest.mark.parametrize("a_first", [True, False])
+def test_channel_fits_find_gain_offset_and_skew_in_both_orders(a_first):
+    fits = spectrum.channel_fits(*interleaved_tone(a_first), 15, 25e-9)
+    assert fits["gain_error_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert fits["offset_a_lsb"] == pytest.approx(0.3, abs=1e-6)
+    assert fits["offset_b_lsb"] == pytest.approx(-0.4, abs=1e-6)
+    assert fits["skew_ps"] == pytest.approx(5.0, abs=1e-3)
+    assert fits["residual_a_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_channel_fits_sign_of_skew_and_residual_of_one_channel():
+    early = spectrum.channel_fits(*interleaved_tone(skew=-8e-12), 15, 25e-9)
+    assert early["skew_ps"] == pytest.approx(-8.0, abs=1e-3)
+    spurred = spectrum.channel_fits(*interleaved_tone(spur_on_a=2.0), 15, 25e-9)
+    assert spurred["residual_a_lsb"] == pytest.approx(np.sqrt(2), abs=1e-6)
+    assert spurred["residual_b_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_channel_fits_reject_a_garbled_record():
+    record, names = interleaved_tone()
+    with pytest.raises(ValueError):
+        spectrum.channel_fits(record, np.full(64, "A"), 15, 25e-9)
+    with pytest.raises(ValueError):
+        spectrum.channel_fits(record[:-1], names, 15, 25e-9)
+    record[3] = np.nan
+    with pytest.raises(ValueError):
+        spectrum.channel_fits(record, names, 15, 25e-9)
+
+
+def test_noise_folded_in_takes_three_db_when_it_equals_the_rest():
+    record = 511.5 + tone(64, 15, 450) + tone(64, 7, 2)
+    plain = spectrum.sndr_db(record, 15)
+    assert spectrum.sndr_with_noise_db(record, 15, 0.0) == pytest.approx(plain, abs=1e-9)
+    assert plain - spectrum.sndr_with_noise_db(record, 15, np.sqrt(2)) == pytest.approx(3.01, abs=0.01)
+
+
+def test_noise_estimate_takes_the_larger_in_conversion_and_ktc_of_both_plates():
+    log = "noise_uv_estimate = 4.0e+02\nnoise_last_uv_estimate = 4.3e+02\nnoise_cal_last_uv_estimate = 4.6e+02\n"
+    comparator, sampled = segments.noise_volts(log, 27)
+    assert comparator == pytest.approx(430e-6)
+    comparator, _ = segments.noise_volts("noise_last_uv_estimate = 3.0e+02\nnoise_uv_estimate = 3.5e+02\n", 27)
+    assert comparator == pytest.approx(350e-6)
+    assert sampled == pytest.approx(66.0e-6, abs=0.1e-6)
+    with pytest.raises(ValueError):
+        segments.noise_volts("density_nv = 5.3\n", 27)

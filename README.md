@@ -19,8 +19,8 @@ digitally controlled delay line (DCDL) trims the skew.
 
 The clock core is both DCDLs, the four channel samplers and prsw. It is the one drawn block, and every bench
 simulates it from its extracted layout. The calibration engine and output path (begtwin_ctrl) runs in Icarus
-with a real-number model of the core. The model still takes its parameters from the figures below rather than
-from block simulations. The engine is hardened on sg13g2_stdcell by the stock OpenROAD flow (doc/notes/engine.md).
+with a real-number model of the core, which takes its parameters from block simulations at the same corner
+(doc/model.md). The engine is hardened on sg13g2_stdcell by the stock OpenROAD flow (doc/notes/engine.md).
 
 | Block | Kind | File |
 |---|---|---|
@@ -170,6 +170,7 @@ make layout  # the clock core drawn by Magic into build/layout
 make extracted  # its extraction, with parallel fingers merged, as the benches take it
 make crossed  # each block's shortest bench at five crossed corners, outside the sign-off
 make other-tones  # the 64-sample record with two other tones at typical, outside the sign-off
+make integration  # integration settings against a 5 ps reference on one channel at every corner
 ```
 
 `make sine` runs the four segments side by side (about 35 minutes on an idle machine), says every two minutes

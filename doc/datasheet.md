@@ -68,7 +68,7 @@ switched wiring.
 ![DCDL delay against code](dcdl_delay.png)
 
 The curves are channel B's delay from the falling clock to its sampler's gate, from the model bench's
-benches/model_dcdl.sp (the deck that benches/clkcore_dcdl.sp now is, with its table printed) at each corner on the extracted clock core (block run, the same figures as the sign-off's
+benches/clkcore_dcdl.sp, which prints the table, at each corner on the extracted clock core (block run, the same figures as the sign-off's
 clkcore_dcdl to 0.01 ps at typical).
 
 The mismatch skew between the channels at equal codes is 6.20 ps sigma over 30 fixed-seed samples at

@@ -51,3 +51,14 @@ rows keep it. A mismatch sample runs only the 4096-point records.
 | sndr_db, image_spur_dbc | 4096 points at 9.404 MHz after one calibration at the file's own skew and offsets |
 | image_spur_uncal_dbc | the same record with no calibration |
 | sndr64_db | the 64-sample record of adc_sine, no calibration, no noise |
+
+Both sides of model_agreement_db are judged on the raw channel codes. adc_sine reads DA and DB from the
+transistors and interleaves them in the order of their sampling instants. The model bench holds the engine
+off, so the output path applies no correction (c = 0) and saturates nothing inside the code range, and its
+quarter-LSB words divided by four are the same channel codes. The input is the same sine at the same phase
+from EN at 5 ns, and the model skips the same pre-roll. The transistor record is joined from four segments
+that each start from power-up, which the model's one run does not, but each segment's pre-roll covers the
+start. A quarter of an LSB of offset or 2 % of gain moves this 64-sample record by up to 3 dB even for an
+ideal quantiser (59.3 to 62.9 dB over offsets of 0 to 0.5 LSB and gains of 1.0 and 1.018 codes per LSB), so
+the two sides agree only where the model has the channels' own offset and gain, and adc_sine prints both
+from each channel's own sine fit.
