@@ -132,6 +132,17 @@ voltage, the agreement of the model with the transistors and the density of the 
 begtwin/plot.py from the codes of the typical adc_sine block run with the extracted clock core. The runs of the other tones
 are in doc/notes/integration.md, and engine_bench's skew sweep in doc/notes/engine.md.
 
+## Integration setting
+
+adc_sine, adc_wakeup and cal_codes run gear with trtol=20, and the record's figures above come from that
+setting. A comparison on one channel against a 5 ps reference (make integration,
+doc/notes/integration-settings.md) showed that trtol=20 is not safe at fast, and that gear with trtol=10
+converts every input next to a code transition to the reference's codes at every corner. A clean-clone
+.ci/run with trtol=10 did not fit CI's 120 minutes, so the decks keep trtol=20 until the sign-off is made
+cheaper, and the record's figures are not yet true figures of the circuit (signoff/pending). adc_sine now
+also prints each channel's own sine fit (amplitude, offset, skew against A, rms residual) and the record's
+SNDR with the comparator's .noise estimate and kT/C folded in, stated as an estimate.
+
 ## Crossed corners
 
 Beyond the three locked corners, each block's shortest bench ran once at five crossings of the supply,
@@ -222,6 +233,12 @@ following were made cheaper, each checked in a block run and none in a whole run
 | the model bench runs its block decks side by side | one nominal run and two samples at typical | about 3 min of the faults' wall time |
 
 The estimate for the next whole run is about 115 minutes, which leaves little margin under CI's 120.
+
+One adc_sine segment with trtol=10 at fast, in the clean-clone run with trtol=10 and the settling and
+comparator repairs, took 33918 time points (31 % of them rejected) and 135732 Newton iterations, with 84 %
+of the analysis in device load, and 2850 to 3050 s of CPU on the loaded machine. Its spec check took 7389 s.
+A 150 ns cut of the same deck at fast took 722 s of ngspice CPU with the default trtol and 525 s with
+trtol=20, run side by side.
 
 ## References
 
