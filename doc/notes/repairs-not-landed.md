@@ -36,7 +36,8 @@ adc_wakeup at slow found no DONE after the sampling edge at 101 ns, model_cdac s
 small' on a source branch, and one comparator_offset sample stopped the same way. None of these has been
 traced to its cause yet, but the waveforms that the wake-up run left show where the slow case goes wrong.
 There channel A's first conversion after wake (sampling edge at 101.2 ns) set DA8 at 108.0 ns, DA6 at
-116.1 ns and DA2 at 132.0 ns, decisions about 8 ns apart against the 3 ns budget, so no DONE came before
+116.1 ns and DA2 at 132.0 ns, so its decisions came about 4 ns apart (two between the first two edges,
+four between the last two) against the 3 ns budget, and no DONE came before
 the next sampling edge, and DA9 never rose although the converter settles to code 699 and 700 at typical
 and fast. The halved comparator tail (2 um) at 1.08 V and -20 C, where the PMOS pair sits near threshold
 at the 0.5 V common mode, is the first suspect. The new plate capacitors are the first suspect for
