@@ -31,7 +31,9 @@ block runs (schematic, one bench at one corner through `signoff sim`) unless a l
 
 The clean-clone run with all of them and trtol=10 spent 7389 s in the spec check. sndr_typical read
 49.7 dB, with each channel's residual at 1.13 and 1.05 LSB rms against its own sine fit while their gains
-and offsets agreed (0.02 % and 0.2 LSB). One fast segment stopped with 'timestep too small' at vrefp,
+and offsets agreed (0.02 % and 0.2 LSB). The largest errors against one sine fit of the whole record sit at
+the major carries and are odd about them, 525 at +1.96 LSB and 498 at -1.80, 788 at +1.94 and 235 at
+-1.79, a gap of about two LSB at mid-scale and at the 256 and 768 carries. One fast segment stopped with 'timestep too small' at vrefp,
 adc_wakeup at slow found no DONE after the sampling edge at 101 ns, model_cdac stopped with 'timestep too
 small' on a source branch, and one comparator_offset sample stopped the same way. None of these has been
 traced to its cause yet, but the waveforms that the wake-up run left show where the slow case goes wrong.
