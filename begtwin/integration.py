@@ -34,6 +34,7 @@ SETTINGS = {
     "gear_trtol10": ("method=gear trtol=10", "200p"),
     "gear_order3": ("method=gear maxord=3 trtol=7", "200p"),
 }
+DEFAULT = [REFERENCE, "gear", "gear_trtol10", "trap", "gear_trtol20"]
 CONVERSIONS = 13
 EVALUATIONS = 10
 LSB_MV = 1.65
@@ -155,8 +156,8 @@ def run(template, header, netlist, folder, names, jobs, stop=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--deck", default=str(ROOT / "benches/integration.sp"))
-    parser.add_argument("--settings", default=",".join(SETTINGS))
-    parser.add_argument("--jobs", type=int, default=len(SETTINGS))
+    parser.add_argument("--settings", default=",".join(DEFAULT))
+    parser.add_argument("--jobs", type=int, default=len(DEFAULT))
     parser.add_argument("--stop", help="a shorter stop time, for a quick look at the deck")
     parser.add_argument("--compare", metavar="FOLDER", help="compare the logs of an earlier run in FOLDER, run nothing")
     args = parser.parse_args(argv)
