@@ -95,11 +95,11 @@ def run_segments(template, header, netlist, folder, count, signal_bin=None):
 
 def start_noise(deck, header, netlist, folder):
     """The comparator's .noise estimate at the corner, a run beside the segments."""
+    from .model import assemble   # here, because model imports this module
+
     place = folder / "noise"
     place.mkdir(parents=True, exist_ok=True)
-    text = Path(deck).read_text().split("\n")
-    body = deck_body("\n".join(text[1:]), subcircuits(netlist))
-    (place / "run.sp").write_text(f"{text[0]}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    (place / "run.sp").write_text(assemble(deck, header, netlist, subcircuits(netlist)))
     log = open(place / "run.log", "w")
     return place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log
 
