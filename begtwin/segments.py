@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conversion, spectrum, waves
+from . import conversion, sdc, spectrum, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = re.compile(r"(?m)^(power_mw|vrefp_droop_mv)\s*=\s*(\S+)")
@@ -160,6 +160,29 @@ def measure(tables, threshold, length, preroll, signal_bin, after=0.0):
     return figures, record
 
 
+def input_timing(tables, threshold, delays, after=0.0):
+    """The engine's input delays against the record: latest arrival and first release of the codes and DONE
+    of both channels, and of PHA, each from its CK rising edge, with the margins that the constraints leave."""
+    arrivals, releases, phases = [], [], []
+    for table in tables:
+        for name in ("a", "b"):
+            capture = conversion.capture_timing(table, name, threshold, after)
+            arrivals.append(capture.arrival)
+            releases.append(capture.release)
+        phases.append(conversion.phase_timing(table, threshold, after))
+    arrival, release, phase = (np.concatenate(values) * 1e9 for values in (arrivals, releases, phases))
+    if not len(release):
+        raise ValueError("no conversion has a whole period after its capture edge")
+    code = [delays[port] for port in ("DA[*]", "DB[*]", "DONEA", "DONEB")]
+    latest = min(bounds["max"] for bounds in code) - arrival.max()
+    earliest = release.min() - max(bounds["min"] for bounds in code)
+    figures = {"code_arrival_ns": arrival.max(), "code_release_ns": release.min(),
+               "pha_arrival_ns": phase.max(), "pha_release_ns": phase.min(),
+               "input_delay_margin_ns": min(latest, delays["PHA"]["max"] - phase.max()),
+               "input_hold_margin_ns": min(earliest, phase.min() - delays["PHA"]["min"])}
+    return {name: float(value) for name, value in figures.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--deck", default=str(ROOT / "benches/adc_sine.sp"))
@@ -176,6 +199,7 @@ def main(argv=None):
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     tables = [waves.read_table(place / "adc_sine.txt") for place in places]
     figures, record = measure(tables, threshold, args.length, args.preroll, args.bin, enable_time(args.deck))
+    figures.update(input_timing(tables, threshold, sdc.input_delays(), enable_time(args.deck)))
     np.savetxt(folder / "codes.txt", np.column_stack([np.arange(len(record)), record]), fmt="%d",
                header="sample, code (joined segments)")
     extra = {}

@@ -59,7 +59,7 @@ xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
 .meas tran vrefp_droop_mv param='(vref-vrefp_min)*1e3'
 
 * PROBE
-.save v(xdut.phida) v(xdut.phidb) v(donea) v(doneb) v(vrefp) i(vdd) i(vref)
+.save v(xdut.phida) v(xdut.phidb) v(donea) v(doneb) v(ck) v(pha) v(vrefp) i(vdd) i(vref)
 .save v(da9) v(da8) v(da7) v(da6) v(da5) v(da4) v(da3) v(da2) v(da1) v(da0)
 .save v(db9) v(db8) v(db7) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0)
 
@@ -72,10 +72,12 @@ let phida = v(xdut.phida)
 let phidb = v(xdut.phidb)
 let donea = v(donea)
 let doneb = v(doneb)
+let ck = v(ck)
+let pha = v(pha)
 set wr_singlescale
 set wr_vecnames
-linearize phida phidb donea doneb da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
-wrdata adc_sine.txt phida phidb donea doneb da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
+linearize phida phidb donea doneb ck pha da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
+wrdata adc_sine.txt phida phidb donea doneb ck pha da9 da8 da7 da6 da5 da4 da3 da2 da1 da0 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
 * in batch mode ngspice would run the .tran card a second time after the control block
 quit
 .endc

@@ -12,8 +12,8 @@ set_timing_derate -late 1.05
 # A channel's code and DONE settle about 7 ns after the rising edge ahead of their capture (18.7 ns of
 # conversion from a sample taken just after the falling edge), so 40 % of the period leaves room. PHA is
 # given the same budget.
-set inputs [get_ports {DA[*] DB[*] DONEA DONEB PHA}]
-set_input_delay [expr {0.4 * $period}] -clock CK $inputs
+set_input_delay 10.0 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]
+set_input_delay 10.0 -clock CK [get_ports PHA]
 
 # The delay codes act on the next sample in the core, and DOUT is taken on the following CK edge, so both
 # keep 40 % of the period for the wiring and setup beyond the engine.

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from begtwin import conversion, segments, spectrum, waves, wakeup
+from begtwin import conversion, sdc, segments, spectrum, waves, wakeup
 
 VDD = 1.2
 CASES = Path(__file__).parent / "cases"
@@ -54,13 +54,17 @@ def square(time, starts, width):
 def synthetic(codes_a, codes_b, late=None, drop=None, swap_done=False):
     """Two channels at 20 MS/s each, interleaved: A tracks 0 to 12.5 ns, B 25 to 37.5 ns, and so on.
 
-    Each DONE comes 30 ns after its sampling edge, so the margin is 7.5 ns; `late` = (channel, index, ns)
-    moves one DONE later, `drop` = (channel, index) removes one.
+    CK rises 1 ns ahead of each track start and PHA moves 13.5 ns after each CK rise. Each DONE comes 30 ns
+    after its sampling edge, so the margin is 7.5 ns and the code arrives 18.5 ns after the CK rise ahead
+    of its capture, and DONE falls 0.8 ns after the capture edge. `late` = (channel, index, ns) moves one
+    DONE later, `drop` = (channel, index) removes one.
     """
     count = len(codes_a)
     end = count * 50e-9 + 40e-9
     time = np.arange(0, end, STEP)
     table = {"time": time}
+    table["ck"] = square(time, -1e-9 + 25e-9 * np.arange(2 * count + 3), 12.5e-9)
+    table["pha"] = square(time, -12.5e-9 + 50e-9 * np.arange(count + 2), 25e-9)
     for name, offset, codes in (("a", 0.0, codes_a), ("b", 25e-9, codes_b)):
         tracks = offset + 50e-9 * np.arange(count + 1)
         table[f"phid{name}"] = square(time, tracks, 12.5e-9)
@@ -72,7 +76,7 @@ def synthetic(codes_a, codes_b, late=None, drop=None, swap_done=False):
             if drop and drop[0] == name and drop[1] == index:
                 continue
             done_starts.append(tracks[index] + 12.5e-9 + delay)
-        table[f"done{name}"] = square(time, done_starts, 3e-9)
+        table[f"done{name}"] = square(time, done_starts, 7.3e-9)
         for bit in range(10):
             volts = np.zeros_like(time)
             for index, code in enumerate(codes):
@@ -145,6 +149,100 @@ def test_swapped_channel_codes_spoil_the_spectrum():
     good = segments.measure([synthetic(codes[0::2], codes[1::2])], VDD / 2, 64, 4, 15)[0]["sndr_db"]
     swapped = segments.measure([synthetic(codes[1::2], codes[0::2])], VDD / 2, 64, 4, 15)[0]["sndr_db"]
     assert good > 58 and swapped < 20
+
+
+# ENGINE INPUT TIMING
+
+DELAYS = {"DA[*]": {"min": 0.5, "max": 20.0}, "DB[*]": {"min": 0.5, "max": 20.0}, "DONEA": {"min": 0.5, "max": 20.0},
+          "DONEB": {"min": 0.5, "max": 20.0}, "PHA": {"min": 13.0, "max": 14.0}}
+
+
+def test_input_timing_of_a_clean_record():
+    codes = sine_codes()
+    figures = segments.input_timing([synthetic(codes[0::2], codes[1::2])], VDD / 2, DELAYS)
+    assert figures["code_arrival_ns"] == pytest.approx(18.5, abs=0.05)
+    assert figures["code_release_ns"] == pytest.approx(0.8, abs=0.05)
+    assert figures["pha_arrival_ns"] == pytest.approx(13.5, abs=0.05)
+    assert figures["pha_release_ns"] == pytest.approx(13.5, abs=0.05)
+    assert figures["input_delay_margin_ns"] == pytest.approx(0.5, abs=0.05)
+    assert figures["input_hold_margin_ns"] == pytest.approx(0.3, abs=0.05)
+
+
+@pytest.mark.parametrize("late_a, late_b", [(1.0, 3.0), (3.0, 1.0)])
+def test_latest_arrival_is_the_worst_in_either_order(late_a, late_b):
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2], late=("a", 3, late_a))
+    table["doneb"] = synthetic(codes[0::2], codes[1::2], late=("b", 7, late_b))["doneb"]
+    figures = segments.input_timing([table], VDD / 2, DELAYS)
+    assert figures["code_arrival_ns"] == pytest.approx(18.5 + max(late_a, late_b), abs=0.05)
+    assert figures["input_delay_margin_ns"] == pytest.approx(1.5 - max(late_a, late_b), abs=0.05)
+
+
+def test_a_bit_that_settles_after_done_sets_the_arrival():
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2])
+    # bit 0 of A's fourth conversion rises 2 ns after its DONE (A tracks from 150 ns, DONE at 192.5 ns)
+    time = table["time"]
+    late = (time >= 194.5e-9) & (time < 212.5e-9)
+    table["da0"] = np.where(late, VDD, np.where((time >= 192.5e-9) & (time < 194.5e-9), 0.0, table["da0"]))
+    assert segments.input_timing([table], VDD / 2, DELAYS)["code_arrival_ns"] == pytest.approx(20.5, abs=0.05)
+
+
+def test_done_that_falls_before_its_capture_has_no_hold():
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2])
+    time = table["time"]
+    # B's DONE of the conversion captured at 224 ns falls 2 ns early
+    table["doneb"] = np.where((time >= 222e-9) & (time < 224.8e-9), 0.0, table["doneb"])
+    figures = segments.input_timing([table], VDD / 2, DELAYS)
+    assert figures["code_release_ns"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["input_hold_margin_ns"] < 0
+
+
+def test_inverted_pha_fails():
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2])
+    table["pha"] = VDD - table["pha"]
+    with pytest.raises(ValueError, match="PHA"):
+        segments.input_timing([table], VDD / 2, DELAYS)
+
+
+@pytest.mark.parametrize("column", ["ck", "pha", "da5"])
+def test_input_timing_without_a_column_fails(column):
+    codes = sine_codes()
+    table = synthetic(codes[0::2], codes[1::2])
+    del table[column]
+    with pytest.raises((KeyError, ValueError)):
+        segments.input_timing([table], VDD / 2, DELAYS)
+
+
+def test_input_delays_of_the_constraints():
+    delays = sdc.input_delays()
+    assert set(delays) >= set(sdc.PORTS)
+    for bounds in delays.values():
+        assert 0 <= bounds["min"] <= bounds["max"] < 25
+
+
+def test_input_delays_read_each_bound(tmp_path):
+    path = tmp_path / "engine.sdc"
+    path.write_text("set_input_delay -max 21.0 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]\n"
+                    "set_input_delay -min 0.5 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]\n"
+                    "set_input_delay 13.5 -clock CK [get_ports PHA]\n")
+    delays = sdc.input_delays(path)
+    assert delays["DONEB"] == {"min": 0.5, "max": 21.0}
+    assert delays["PHA"] == {"min": 13.5, "max": 13.5}
+
+
+@pytest.mark.parametrize("text", [
+    "set inputs [get_ports {DA[*] DB[*] DONEA DONEB PHA}]\nset_input_delay [expr {0.4 * $period}] -clock CK $inputs\n",
+    "set_input_delay -max 21.0 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]\nset_input_delay 13.5 -clock CK [get_ports PHA]\n",
+    "set_input_delay 10.0 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]\n",
+])
+def test_input_delays_in_another_form_or_missing_fail(tmp_path, text):
+    path = tmp_path / "engine.sdc"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        sdc.input_delays(path)
 
 
 # WAKE-UP
