@@ -354,3 +354,9 @@ the 64-sample record. No requirement was eased.
      - signoff/clkcore.toml drc with density = true on the engine's filled GDS. Built, and missed: the
        flow's fill leaves Activ, GatPoly and Metal1 to Metal5 under their minimum (pending). The routed-netlist
        simulation is written down as not run in doc/notes/engine.md.
+   * - R34
+     - serious
+     - The engine's SDC gave the converter's outputs 10 ns of input delay. PHA moves 13.3 ns, and a 31 ns
+       slow conversion's code 19.3 ns, after the launching edge.
+     - Delays from the budget and measured edges.
+     - engine_input_delay, engine_input_hold

@@ -9,11 +9,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-# A channel's code and DONE settle about 7 ns after the rising edge ahead of their capture (18.7 ns of
-# conversion from a sample taken just after the falling edge), so 40 % of the period leaves room. PHA is
-# given the same budget.
-set_input_delay 10.0 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]
-set_input_delay 10.0 -clock CK [get_ports PHA]
+# A channel's code and DONE are captured on the CK rising edge that starts its next track phase. The maximum
+# delay covers the conversion budget at slow, 31 ns from a sampling edge that comes 0.83 ns after CK falls,
+# with 0.67 ns to spare, so a code meets the engine whenever the converter meets its budget. DONE falls
+# about 0.86 ns after the capture edge at fast, and PHA moves 12.9 to 13.3 ns after a rising edge. adc_sine
+# holds these delays against every conversion of its record (rows engine_input_delay and engine_input_hold).
+set_input_delay -max 20.0 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]
+set_input_delay -min 0.5 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]
+set_input_delay -max 14.0 -clock CK [get_ports PHA]
+set_input_delay -min 12.5 -clock CK [get_ports PHA]
 
 # The delay codes act on the next sample in the core, and DOUT is taken on the following CK edge, so both
 # keep 40 % of the period for the wiring and setup beyond the engine.

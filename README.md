@@ -86,7 +86,7 @@ and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
 | sndr_typical, sndr_corners (dB), extracted clock core | 54 at typical, 50 at every corner | 56.7 | 59.9 | 50.3 | adc_sine |
-| conversion_margin (ns) | 0 or more | 18.0 | 14.2 | 21.1 | adc_sine |
+| conversion_margin (ns) | 0 or more | 18.0 | 14.2 (14.4 with the default trtol, block run of commit 087379a) | 21.1 | adc_sine |
 | power (mW) | 2.0 or less at typical | 0.32 | 0.30 | 0.42 | adc_sine |
 | VREFP droop (mV), project figure (1 ohm line) | 0.44 or less | 0.27 | 0.28 | 0.29 | adc_sine |
 | wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | 57.1 | 69.1 | 51.8 | adc_wakeup |
@@ -112,12 +112,14 @@ and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
 | phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.85 | 1.10 | 0.74 | clkgen |
 | engine_bench_failures, RTL and model | 0 | 0 | | | engine_bench |
 | engine_reset_unknowns, RTL | 0 | 0 | | | engine_reset |
-| engine_setup_slack (ns), routed engine, 5 % derate (make engine-layout on commit dfe1b66) | 0 or more | | 8.474 | 12.316 | engine_flow |
-| engine_hold_slack (ns), routed engine, 5 % derate (same run) | 0 or more | | 0.275 | 0.117 | engine_flow |
+| engine_setup_slack (ns), routed engine, 5 % derate (make engine-flow with the present SDC, on the RTL of commit 087379a) | 0 or more | | 0.079 | 3.007 | engine_flow |
+| engine_hold_slack (ns), routed engine, 5 % derate (same run) | 0 or more | | 0.139 | 0.122 | engine_flow |
 | engine_route_violations, routed engine (same run) | 0 | 0 | | | engine_flow |
-| engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist (same run) | stretch, in the goal below | 0.163 | | | engine_flow |
-| power_with_engine_mw, goal: power plus engine_idle_power | 2.0 or less | 0.48 | | | adc_sine, engine_flow |
-| DRC and LVS of the routed engine with its metal fill (signoff/clkcore.toml, --only drc,lvs on commit dfe1b66) | no error | main rules and LVS clean, 7 density rules missed | | | |
+| engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist (same run) | stretch, in the goal below | 0.177 | | | engine_flow |
+| power_with_engine_mw, goal: power plus engine_idle_power | 2.0 or less | 0.50 | | | adc_sine, engine_flow |
+| engine_input_delay (ns), project row: the SDC's maximum input delays less the latest arrival of the codes, DONE and PHA (block runs of commit 087379a read again against the present SDC; fast from a 150 ns cut) | 0 or more | | 0.73 | 1.05 | adc_sine |
+| engine_input_hold (ns), project row: the first change of the codes, DONE and PHA after their capture edge less the SDC's minimum delays (same runs) | 0 or more | | 0.75 | 0.35 | adc_sine |
+| DRC and LVS of the routed engine with its metal fill (signoff/clkcore.toml, --only drc,lvs on make engine-layout with the present SDC) | no error | main rules and LVS clean, 7 density rules missed | | | |
 | antenna markers on the routed engine's GDS (make engine-antenna, same layout) | 0 | 0 | | | |
 | model_cal_conversions, model on block parameters | 384 or less | 216 | 216 | 216 | model |
 | model_residual_skew (ps), worst over the sweep | 2 or less | 0.92 | 1.15 | 0.70 | model |

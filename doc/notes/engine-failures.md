@@ -75,3 +75,18 @@ the runs are Icarus runs of the RTL with the real-number model.
 - Fix: not made yet. The kit's filler, tried once out of tree after the flow's fill, brought GatPoly and Metal5
   over their limits and left Activ at 32.8 % and Metal1 to Metal4 between 21.6 and 32.7 % (doc/notes/engine.md),
   so the item stays in signoff/pending.
+
+## Input delays set from a typical conversion
+- Case: flow/begtwin_ctrl.sdc gave DA, DB, DONEA, DONEB and PHA 10 ns of input delay, as both the maximum
+  and the minimum. adc_sine at slow on commit 087379a (schematic blocks, extracted clock core, trtol=20) read
+  PHA moving 13.27 ns after a CK rising edge and the codes and DONE arriving up to 11.72 ns after the rising
+  edge ahead of their capture, so engine_input_delay read -3.27 ns. DONE fell 1.41 ns after the capture edge
+  there and 0.86 ns at fast (a 150 ns cut of the same deck), so engine_input_hold read -8.58 ns. The conversion
+  budget of 31 ns at slow would put a code 19.33 ns after its launching edge.
+- Cause: the delay was set once from the typical conversion (18.7 ns) and PHA was given the same, and no bench
+  compared the SDC with the converter's edges. The slack rows were met only against that budget.
+- Fix: the maximum input delay of the codes and DONE covers the conversion budget at slow (20.0 ns), the
+  minimum sits under the earliest DONE fall (0.5 ns), and PHA has 12.5 to 14.0 ns. adc_sine reads the SDC
+  and holds it against every conversion of its record at every corner. `make engine-flow` with a maximum of
+  20.5 ns left -0.31 ns of setup slack at slow, from DB[0] through the offset adder into correction[11]; with
+  20.0 ns it closed at +0.079 ns (slow) and +3.007 ns (fast), hold 0.139 and 0.122 ns, no routing violation.

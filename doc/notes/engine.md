@@ -333,8 +333,14 @@ metrics. It fails only when the flow stops or a figure can't be read, so the com
 leaves the verdict to the rows engine_setup_slack, engine_hold_slack and engine_route_violations.
 
 The SDC (flow/begtwin_ctrl.sdc) has one 25 ns clock on CK and a derate of 5 % early and late on every path.
-Inputs and outputs are given 40 % of the period, because a code and its DONE settle about 7 ns after the
-rising edge ahead of their capture and the outputs are taken on a later CK edge. No path from EN is timed,
+A channel's code and DONE are captured on the CK rising edge that starts the channel's next track phase, so
+they are timed from the rising edge one period earlier. Their maximum input delay of 20.0 ns covers the
+conversion budget at slow (31 ns from a sampling edge 0.83 ns after CK falls, 19.33 ns) with 0.67 ns to
+spare. Their minimum of 0.5 ns sits under the 0.86 ns after the capture edge at which DONE falls at fast, and
+PHA, which moves 12.9 to 13.3 ns after a rising edge, is given 12.5 to 14.0 ns. adc_sine measures these
+arrivals on every conversion of its record and holds the SDC's numbers against them (rows engine_input_delay
+and engine_input_hold, begtwin/sdc.py reads the SDC). Outputs keep 40 % of the period, because the delay codes
+act on the next sample and DOUT is taken on a later CK edge. No path from EN is timed,
 because EN clears the reset synchroniser asynchronously and its release is retimed by two flops. The clock
 tree is clustered by 8 at most, as the Liberty fanout limit of 8 binds the tree too, and the platform's
 routing tracks are replaced by pitches on the cells' grid (0.48 um in x, 0.42 um in y), which shortens
@@ -350,23 +356,25 @@ detailed routing.
 The flow draws metal fill (USE_FILL in flow/config.mk) with the platform's rules in fill.json, so that the
 sign-off can run the kit's density rules on the GDS (DRC and LVS below).
 
-The figures below are from `make engine-layout` on commit dfe1b66, with the fill. `make engine-flow` on commit
-885cd33, the same RTL without the fill, printed the same slack, violations and power to the last digit, so the
-fill moved none of them. No slew, capacitance or fanout limit was broken at either corner. They are from the
-routed layout with the flow's own RC extraction (one SPEF for both corners), so the corners differ only in
-their cells. The two flow runs took 13 and 15 minutes of wall time on two threads, with a load average of 15
-to 19 on the machine, and the bench allows 90.
+The figures below are from `make engine-flow` with the input delays above, on the RTL and flow settings of
+commit 087379a (out of tree, an idle machine, 5 minutes of wall time on two threads). No slew, capacitance or
+fanout limit was broken at either corner. They are from the routed layout with the flow's own RC extraction
+(one SPEF for both corners), so the corners differ only in their cells. The bench allows 90 minutes, because a
+whole sign-off once stopped the flow at 25 minutes in detailed routing.
 
 | Figure | slow | fast |
 |---|---|---|
-| setup slack (ns) | 8.474 | 12.316 |
-| hold slack (ns) | 0.275 | 0.117 |
+| setup slack (ns) | 0.079 | 3.007 |
+| hold slack (ns) | 0.139 | 0.122 |
 | route violations | 0 | |
 
-The worst setup path runs from the input PHA to the correction register. The worst hold path is
-the second flop of the reset synchroniser. With the engine clock running, as during calibration, and the data
-inputs toggling on one CK edge in ten, the routed engine draws 0.962 mW from the typical Liberty (power_mw) in
-the runs above, of which 0.192 mW is the clock tree. The runs before the operand was held printed 0.149 mW,
+The worst setup path at slow runs from DB[3] through the negated term, the sums and the offset adder into
+correction[12]. The worst hold path at slow runs from DONEB to DVALID, and at fast it is the second flop of
+the reset synchroniser. The die and cell counts in the table above are from the run of commit dfe1b66, whose
+input delays were 10 ns; with the present ones the repair raised the utilisation from 48 % to 55.9 %. With the
+engine clock running, as during calibration, and the data inputs toggling on one CK edge in ten, the routed
+engine draws 1.129 mW from the typical Liberty (power_mw) in the run above, and drew 0.962 mW, 0.192 mW of it
+in the clock tree, with the 10 ns input delays. The runs before the operand was held printed 0.149 mW,
 and flow/run.sh on commit fc9ef14 (out of tree, in /tmp) printed 0.1488 mW again. That figure did not have the
 engine clock running. OpenSTA propagates the input activity through the registers, and an OpenROAD session
 on each routed database found CALDONE at a duty of 1 with no activity in the old netlist, so the clock gate's
@@ -412,8 +420,9 @@ The first column is from `signoff sim signoff/begtwin.toml engine_flow --corner 
 commit 4cbe10f, and `make engine-layout` on that commit and the same bench on commit 0533395 printed the same.
 The second is from `make engine-flow` on commit 885cd33 and `make engine-layout` on commit dfe1b66 (with the
 fill), which printed the same figures. All are from the routed layout, the flow's own extraction and the
-typical Liberty. With the core's 0.32 mW at typical (adc_sine block run, README) the goal power_with_engine_mw
-comes to 0.48 mW against 2.0 mW.
+typical Liberty. Both runs had 10 ns of input delay. With the present input delays the repair adds buffers,
+and `make engine-flow` (run above) printed idle_power_mw = 0.1766 mW, so with the core's 0.32 mW at typical
+(adc_sine block run, README) the goal power_with_engine_mw comes to 0.50 mW against 2.0 mW.
 
 ### DRC and LVS
 
