@@ -120,13 +120,13 @@ def sweep_figures(table):
 # SHORT RECORD
 
 def sine_deck_settings(deck=SINE_DECK):
-    """Record length, tone bin, rate, reference and pre-roll of the transistor sine bench, from its .param lines."""
+    """Record length, tone bin, rate and pre-roll of the transistor sine bench, from its .param lines."""
     values = {}
     for line in Path(deck).read_text().split("\n"):
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?=\s|$)", line):
                 values[name] = float(value)
-    needed = ["nrec", "bin", "rate", "vref", "preroll"]
+    needed = ["nrec", "bin", "rate", "preroll"]
     missing = [name for name in needed if name not in values]
     if missing:
         raise ValueError(f"{deck}: no .param value for {', '.join(missing)}")
@@ -180,7 +180,7 @@ def run(folder, parameters=None, sample=False, curves=False):
         arguments += ["+run_sweep", f"+sweep_limit_ps={SKEW_LIMIT_PS}", f"+sweep_step_ps={SKEW_STEP_PS}",
                       f"+offset_limit_mv={OFFSET_LIMIT_MV}", f"+offset_step_mv={OFFSET_STEP_MV}",
                       "+run_short", f"+short_mhz={tone_mhz:.12g}",
-                      f"+short_amplitude_v={settings['vref'] * 10 ** (LEVEL_DBFS / 20):.12g}",
+                      f"+short_dbfs={LEVEL_DBFS}",
                       f"+short_length={int(settings['nrec'])}", f"+short_skip={int(settings['preroll'])}"]
     if curves:
         arguments.append("+run_curves")

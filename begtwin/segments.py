@@ -27,9 +27,20 @@ NOISE = re.compile(r"(?m)^(noise(?:_last)?_uv_estimate)\s*=\s*(\S+)")   # conver
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed")
 
 
+CORNER_SETTING = re.compile(r"(?mi)^\.temp\b.*$|^\.param\b.*\b(?:vdd|vref)\s*=.*$")
+
+
 def deck_body(body, defined=()):
     """A deck's lines after its title, without its .end, its includes of spice/ made absolute, and those of
-    the blocks that the netlist already defines left out."""
+    the blocks that the netlist already defines left out.
+
+    The corner's header comes ahead of the body, and ngspice keeps the last value of a parameter, so a deck
+    that sets the supply, the reference or the temperature itself would run every corner at its own values.
+    Such a deck fails.
+    """
+    setting = CORNER_SETTING.search(body)
+    if setting:
+        raise ValueError(f"the deck sets what the corner sets ('{setting.group(0).strip()}')")
     body = re.sub(r"(?m)^\.end\s*$", "", body)
     for name in defined:
         body = re.sub(rf"(?mi)^\.include\s+spice/{re.escape(name)}\.spice\s*$", f"* {name} from the netlist", body)

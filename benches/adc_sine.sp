@@ -8,7 +8,7 @@ begtwin coherent sine at -1 dBFS, one segment of the 64-sample record
 .option method=gear trtol=20
 
 * PARAMETERS
-.param vdd=1.2 vref=0.9
+* vdd and vref come from the corner.
 .param rate=40e6 nrec=64 bin=15 fin={bin/nrec*rate}
 .param tck={1/rate} tedge=50p
 .param amplitude={vref*10**(-1/20)/2} common=0.5

@@ -26,7 +26,7 @@ module model_bench;
   always #12.5 CK = !CK;
 
   // SETTINGS
-  real record_mhz, record_dbfs, short_mhz, short_amplitude_v;
+  real record_mhz, record_dbfs, short_mhz, short_dbfs;
   integer record_length, short_length, short_skip;
   real sweep_limit_ps, sweep_step_ps, offset_limit_mv, offset_step_mv;
 
@@ -220,7 +220,7 @@ module model_bench;
   task automatic short_record();
     engine_drives = 1'b0;
     model.noise_on = 0;
-    sine(short_mhz, short_amplitude_v);
+    sine(short_mhz, model.vref * 10.0 ** (short_dbfs / 20.0));
     #(5.0 - $realtime) EN = 1'b1;
     uncalibrated_record("short.txt", short_skip, short_length);
   endtask
@@ -240,7 +240,7 @@ module model_bench;
 
     if ($test$plusargs("run_short")) begin
       require_real("short_mhz", short_mhz);
-      require_real("short_amplitude_v", short_amplitude_v);
+      require_real("short_dbfs", short_dbfs);
       require_integer("short_length", short_length);
       require_integer("short_skip", short_skip);
       short_record();

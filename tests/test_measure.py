@@ -353,6 +353,19 @@ def test_segment_deck_without_a_segment_fails(tmp_path):
         segments.segment_deck(broken, "/h.spice", "/n.spice", 1)
 
 
+@pytest.mark.parametrize("line", [".param vdd=1.2 vref=0.9", ".param rate=40e6 vref = 0.8", ".temp 27", ".PARAM VDD=1.08"])
+def test_segment_deck_that_sets_the_corner_fails(tmp_path, line):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(CASES.joinpath("segment_template.sp").read_text().replace(".param rate=", f"{line}\n.param rate=", 1))
+    with pytest.raises(ValueError, match="corner"):
+        segments.segment_deck(deck, "/h.spice", "/n.spice", 0)
+
+
+def test_sine_deck_leaves_the_corner_to_the_header():
+    deck = segments.segment_deck(segments.ROOT / "benches/adc_sine.sp", "/h.spice", "/n.spice", 1)
+    assert ".param amplitude={vref*" in deck
+
+
 def test_segment_deck_sets_the_input_bin():
     deck = segments.segment_deck(CASES / "segment_template.sp", "/h.spice", "/n.spice", 0, 23)
     assert ".param rate=40e6 nrec=64 bin=23 fin={bin/nrec*rate}" in deck

@@ -169,7 +169,7 @@ def test_sweep_is_241_skews_at_3_offsets():
 
 def test_short_record_settings_from_the_sine_deck():
     settings = modelrun.sine_deck_settings()
-    assert settings == {"nrec": 64, "bin": 15, "rate": 40e6, "vref": 0.9, "preroll": 2}
+    assert settings == {"nrec": 64, "bin": 15, "rate": 40e6, "preroll": 2}
 
 
 def test_deck_without_pre_roll_fails(tmp_path):
