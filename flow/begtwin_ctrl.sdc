@@ -9,14 +9,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-# A channel's code and DONE are captured on the CK rising edge that starts its next track phase. The maximum
-# delay covers the conversion budget at slow, 31 ns from a sampling edge that comes 0.83 ns after CK falls,
-# with 0.67 ns to spare, so a code meets the engine whenever the converter meets its budget. DONE falls
-# about 0.86 ns after the capture edge at fast, and PHA moves 12.9 to 13.3 ns after a rising edge. adc_sine
-# holds these delays against every conversion of its record (rows engine_input_delay and engine_input_hold).
-set_input_delay -max 20.0 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]
+# A channel's code and DONE are captured on the CK rising edge that starts its next track phase. At slow they
+# arrive up to 20.3 ns after the rising edge ahead of it (a sampling edge 1.1 ns after CK falls, 31.4 ns of
+# conversion, and the last bit up to 0.28 ns after DONE), so the maximum keeps 0.7 ns over that. DONE falls
+# 0.85 ns after the capture edge at fast, and PHA moves 12.9 to 13.5 ns after a rising edge. adc_sine holds
+# these delays against every conversion of its record (rows engine_input_delay and engine_input_hold).
+set_input_delay -max 21.0 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]
 set_input_delay -min 0.5 -clock CK [get_ports {DA[*] DB[*] DONEA DONEB}]
-set_input_delay -max 14.0 -clock CK [get_ports PHA]
+set_input_delay -max 14.5 -clock CK [get_ports PHA]
 set_input_delay -min 12.5 -clock CK [get_ports PHA]
 
 # The delay codes act on the next sample in the core, and DOUT is taken on the following CK edge, so both

@@ -76,17 +76,25 @@ module begtwin_ctrl (
 
   logic last_slot;
   logic signed [13:0] sum_neg_final;
-  logic signed [14:0] skew_sum;    // S+ less S-, 16 K times the skew
+  logic signed [14:0] skew_base;   // S+ less S- before this capture
   logic b_early;
+  logic signed [17:0] offset_base; // offset sum, S+ and S- before this capture
   logic signed [17:0] offset_sum_final;
+  logic signed [17:0] correction_sum;
   logic [3:0] trial;
 
   assign last_slot = slot == 5'(SLOTS - 1);
-  assign sum_neg_final = sum_neg + 14'(term);
-  assign skew_sum = 15'(sum_pos) - 15'(sum_neg_final);
-  assign b_early = skew_sum > 0;
-  assign offset_sum_final = offset_sum + 18'(sum_pos) + 18'(sum_neg_final);
   assign trial = 4'b1000 >> iteration[1:0];
+
+  // The code arrives late in the period, so the registered sums are added first and the code's term enters
+  // each result through one last adder or comparison. No sum can wrap, since eight pairs of codes stay
+  // within 8184.
+  assign sum_neg_final = sum_neg + 14'(term);
+  assign skew_base = 15'(sum_pos) - 15'(sum_neg);
+  assign b_early = skew_base > 15'(term);
+  assign offset_base = offset_sum + 18'(sum_pos) + 18'(sum_neg);
+  assign offset_sum_final = offset_base + 18'(term);
+  assign correction_sum = (offset_base + 18'sd8) + 18'(term);
 
   always_ff @(posedge engine_clock or negedge reset_n)
     if (!reset_n) begin
@@ -155,7 +163,7 @@ module begtwin_ctrl (
         if (iteration == 4'(ITERATIONS - 1)) begin
           CAL <= 1'b0;
           CALDONE <= 1'b1;
-          correction <= 13'((offset_sum_final + 18'sd8) >>> 4);
+          correction <= 13'(correction_sum >>> 4);
         end
       end
     end

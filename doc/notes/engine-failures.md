@@ -78,15 +78,20 @@ the runs are Icarus runs of the RTL with the real-number model.
 
 ## Input delays set from a typical conversion
 - Case: flow/begtwin_ctrl.sdc gave DA, DB, DONEA, DONEB and PHA 10 ns of input delay, as both the maximum
-  and the minimum. adc_sine at slow on commit 087379a (schematic blocks, extracted clock core, trtol=20) read
-  PHA moving 13.27 ns after a CK rising edge and the codes and DONE arriving up to 11.72 ns after the rising
-  edge ahead of their capture, so engine_input_delay read -3.27 ns. DONE fell 1.41 ns after the capture edge
-  there and 0.86 ns at fast (a 150 ns cut of the same deck), so engine_input_hold read -8.58 ns. The conversion
-  budget of 31 ns at slow would put a code 19.33 ns after its launching edge.
+  and the minimum. adc_sine at slow on commit 1ff29ac (schematic blocks, extracted clock core, trtol=20, the
+  corner's 1.08 V) read the codes and DONE arriving up to 20.28 ns after the CK rising edge ahead of their
+  capture and PHA moving 13.53 ns after a rising edge. At fast DONE fell 0.85 ns after the capture edge. So
+  the engine was timed for codes that come 10 ns earlier than they do, and for a DONE that holds 9 ns longer.
 - Cause: the delay was set once from the typical conversion (18.7 ns) and PHA was given the same, and no bench
-  compared the SDC with the converter's edges. The slack rows were met only against that budget.
-- Fix: the maximum input delay of the codes and DONE covers the conversion budget at slow (20.0 ns), the
-  minimum sits under the earliest DONE fall (0.5 ns), and PHA has 12.5 to 14.0 ns. adc_sine reads the SDC
-  and holds it against every conversion of its record at every corner. `make engine-flow` with a maximum of
-  20.5 ns left -0.31 ns of setup slack at slow, from DB[0] through the offset adder into correction[11]; with
-  20.0 ns it closed at +0.079 ns (slow) and +3.007 ns (fast), hold 0.139 and 0.122 ns, no routing violation.
+  compared the SDC with the converter's edges. The record's own figures at slow were taken at 1.2 V until
+  commit 1ff29ac (integration.md), which put the codes at 11.72 ns and hid the fault.
+- Fix: the maximum input delay of the codes and DONE is 21.0 ns, 0.7 ns over the slow arrival, the minimum
+  0.5 ns, and PHA has 12.5 to 14.5 ns. adc_sine reads the SDC and holds it against every conversion of its
+  record at every corner (engine_input_delay, engine_input_hold).
+- Attempts with `make engine-flow`, out of tree: 20.0 ns closed at +0.079 ns at slow and 20.5 ns left
+  -0.31 ns, from DB[0] through the negated term, the sums and the offset adder into correction[11]. At 21.0 ns
+  the flow's hierarchical mode with arithmetic swapping (OPENROAD_HIERARCHICAL, SWAP_ARITH_OPERATORS) left
+  -0.62 ns and broke the idle-power VCD, and an ABC delay target of 3.5 ns left -0.96 ns. The sums were then
+  reordered so that the code's term enters last (the same values, since no sum can wrap; engine_bench and the
+  nominal model run, 723 calibrations, gave the same output files), and 21.0 ns closed at +0.490 ns (slow)
+  and +2.569 ns (fast), hold 0.213 and 0.124 ns, no routing violation. 21.5 ns closed at +0.193 ns.

@@ -334,12 +334,13 @@ leaves the verdict to the rows engine_setup_slack, engine_hold_slack and engine_
 
 The SDC (flow/begtwin_ctrl.sdc) has one 25 ns clock on CK and a derate of 5 % early and late on every path.
 A channel's code and DONE are captured on the CK rising edge that starts the channel's next track phase, so
-they are timed from the rising edge one period earlier. Their maximum input delay of 20.0 ns covers the
-conversion budget at slow (31 ns from a sampling edge 0.83 ns after CK falls, 19.33 ns) with 0.67 ns to
-spare. Their minimum of 0.5 ns sits under the 0.86 ns after the capture edge at which DONE falls at fast, and
-PHA, which moves 12.9 to 13.3 ns after a rising edge, is given 12.5 to 14.0 ns. adc_sine measures these
-arrivals on every conversion of its record and holds the SDC's numbers against them (rows engine_input_delay
-and engine_input_hold, begtwin/sdc.py reads the SDC). Outputs keep 40 % of the period, because the delay codes
+they are timed from the rising edge one period earlier. At slow they arrive up to 20.3 ns after it (a
+sampling edge 1.1 ns after CK falls, up to 31.4 ns of conversion, and the last bit up to 0.28 ns after DONE),
+so their maximum input delay of 21.0 ns keeps 0.7 ns over that. Their minimum of 0.5 ns sits under the
+0.85 ns after the capture edge at which DONE falls at fast, and PHA, which moves 12.9 to 13.5 ns after a
+rising edge, is given 12.5 to 14.5 ns. adc_sine measures these arrivals on every conversion of its record and
+holds the SDC's numbers against them (rows engine_input_delay and engine_input_hold, begtwin/sdc.py reads the
+SDC). Outputs keep 40 % of the period, because the delay codes
 act on the next sample and DOUT is taken on a later CK edge. No path from EN is timed,
 because EN clears the reset synchroniser asynchronously and its release is retimed by two flops. The clock
 tree is clustered by 8 at most, as the Liberty fanout limit of 8 binds the tree too, and the platform's
@@ -356,30 +357,33 @@ detailed routing.
 The flow draws metal fill (USE_FILL in flow/config.mk) with the platform's rules in fill.json, so that the
 sign-off can run the kit's density rules on the GDS (DRC and LVS below).
 
-The figures below are from `make engine-flow` with the input delays above, on the RTL and flow settings of
-commit 087379a (out of tree, an idle machine, 5 minutes of wall time on two threads). No slew, capacitance or
-fanout limit was broken at either corner. They are from the routed layout with the flow's own RC extraction
-(one SPEF for both corners), so the corners differ only in their cells. The bench allows 90 minutes, because a
-whole sign-off once stopped the flow at 25 minutes in detailed routing.
+The late codes set the engine's arithmetic. The sums of the registered S+, S- and offset are formed first,
+and the term of the captured code enters each result through one last adder or comparison
+(rtl/begtwin_ctrl.sv), which takes the same values because no sum can wrap. With the adders in their first
+order the flow left -0.31 ns of setup slack at slow with a 20.5 ns input delay (engine-failures.md).
+
+The figures below are from `make engine-flow` with the input delays above and the RTL of this design, out of
+tree on an idle machine (4 minutes of wall time on two threads). No slew, capacitance or fanout limit was
+broken at either corner. They are from the routed layout with the flow's own RC extraction (one SPEF for both
+corners), so the corners differ only in their cells. The bench allows 90 minutes, because a whole sign-off
+once stopped the flow at 25 minutes in detailed routing.
 
 | Figure | slow | fast |
 |---|---|---|
-| setup slack (ns) | 0.079 | 3.007 |
-| hold slack (ns) | 0.139 | 0.122 |
+| setup slack (ns) | 0.490 | 2.569 |
+| hold slack (ns) | 0.213 | 0.124 |
 | route violations | 0 | |
 
-The worst setup path at slow runs from DB[3] through the negated term, the sums and the offset adder into
-correction[12]. The worst hold path at slow runs from DONEB to DVALID, and at fast it is the second flop of
-the reset synchroniser. The die and cell counts in the table above are from the run of commit dfe1b66, whose
-input delays were 10 ns; with the present ones the repair raised the utilisation from 48 % to 55.9 %. With the
-engine clock running, as during calibration, and the data inputs toggling on one CK edge in ten, the routed
-engine draws 1.129 mW from the typical Liberty (power_mw) in the run above, and drew 0.962 mW, 0.192 mW of it
-in the clock tree, with the 10 ns input delays. The runs before the operand was held printed 0.149 mW,
-and flow/run.sh on commit fc9ef14 (out of tree, in /tmp) printed 0.1488 mW again. That figure did not have the
-engine clock running. OpenSTA propagates the input activity through the registers, and an OpenROAD session
-on each routed database found CALDONE at a duty of 1 with no activity in the old netlist, so the clock gate's
-GCLK carried none, and at a duty of 0 in the new one, where GCLK switches 8e7 times a second. The 0.962 mW is
-therefore the first figure of the engine as it calibrates. It is no row and gates nothing.
+The die and cell counts in the table above are from the run of commit dfe1b66, whose input delays were
+10 ns. With the engine clock running, as during calibration, and the data inputs toggling on one CK edge in
+ten, the routed engine of that run drew 0.962 mW from the typical Liberty (power_mw), of which 0.192 mW was
+the clock tree. Runs before the operand was held printed 0.149 mW, and flow/run.sh on commit fc9ef14 (out of
+tree, in /tmp) printed 0.1488 mW again. That figure did not have the engine clock running. OpenSTA propagates
+the input activity through the registers, and an OpenROAD session on each routed database found CALDONE at a
+duty of 1 with no activity in the old netlist, so the clock gate's GCLK carried none, and at a duty of 0 in
+the new one, where GCLK switches 8e7 times a second. The run above printed 0.109 mW, near the figure without
+the engine clock, and CALDONE's propagated duty in its netlist was not read. power_mw is no row and gates
+nothing.
 
 ### Power after calibration
 
@@ -420,9 +424,9 @@ The first column is from `signoff sim signoff/begtwin.toml engine_flow --corner 
 commit 4cbe10f, and `make engine-layout` on that commit and the same bench on commit 0533395 printed the same.
 The second is from `make engine-flow` on commit 885cd33 and `make engine-layout` on commit dfe1b66 (with the
 fill), which printed the same figures. All are from the routed layout, the flow's own extraction and the
-typical Liberty. Both runs had 10 ns of input delay. With the present input delays the repair adds buffers,
-and `make engine-flow` (run above) printed idle_power_mw = 0.1766 mW, so with the core's 0.32 mW at typical
-(adc_sine block run, README) the goal power_with_engine_mw comes to 0.50 mW against 2.0 mW.
+typical Liberty. Both runs had 10 ns of input delay. With the present input delays and arithmetic,
+`make engine-flow` (run above) printed idle_power_mw = 0.1719 mW, so with the core's 0.32 mW at typical
+(adc_sine block run, README) the goal power_with_engine_mw comes to 0.49 mW against 2.0 mW.
 
 ### DRC and LVS
 
