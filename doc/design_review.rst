@@ -256,7 +256,8 @@ the 64-sample record. No requirement was eased.
      - adc_sine, adc_wakeup and cal_codes ran with gear and trtol=20, checked on four conversions at typical.
        In a cut of adc_sine at fast the comparator decided against residues of -2.28 and -3.05 mV, which the
        default trtol decided correctly. The record read 56.7 / 59.9 / 50.3 dB (typical / slow / fast) with
-       trtol=20 and 60.4 / 57.96 / 60.05 dB with the default.
+       trtol=20 and 60.4 / 57.96 / 60.05 dB with the default, slow and fast at 1.2 V
+       (doc/notes/integration.md).
      - A converter bench takes an integration setting only once it converts inputs next to code
        transitions to the codes of a tight reference run (default trtol, 5 ps largest step) at every
        corner.
@@ -356,7 +357,7 @@ the 64-sample record. No requirement was eased.
        simulation is written down as not run in doc/notes/engine.md.
    * - R34
      - serious
-     - The engine's SDC gave the converter's outputs 10 ns of input delay. PHA moves 13.3 ns, and a 31 ns
-       slow conversion's code 19.3 ns, after the launching edge.
-     - Delays from the budget and measured edges.
+     - The engine's SDC gave the converter's outputs 10 ns of input delay. At slow the codes arrive 20.3 ns
+       and PHA 13.5 ns after the launching edge.
+     - Delays from the measured edges, sums reordered.
      - engine_input_delay, engine_input_hold

@@ -81,14 +81,15 @@ The figures come from the last sign-off run, one run of .ci/run in a clean clone
 1efb1ea, unless a row names another run. It ended SIGNOFF OPEN for signoff/begtwin.toml (every failed item on
 the pending list, all three planted faults caught) and SIGNOFF PASS for signoff/clkcore.toml, with exit 0, but
 it took 124.5 minutes of wall time (885 minutes of CPU), over CI's 120. The benches were made cheaper after it
-and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
+and were not run whole again (Run time below). The record's figures come from gear with trtol=20, which is not
+safe at fast (Integration setting below), so they are not yet true figures of the circuit.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| sndr_typical, sndr_corners (dB), extracted clock core | 54 at typical, 50 at every corner | 56.7 | 59.9 | 50.3 | adc_sine |
-| conversion_margin (ns) | 0 or more | 18.0 | 14.2 (14.4 with the default trtol, block run of commit 087379a) | 21.1 | adc_sine |
-| power (mW) | 2.0 or less at typical | 0.32 | 0.30 | 0.42 | adc_sine |
-| VREFP droop (mV), project figure (1 ohm line) | 0.44 or less | 0.27 | 0.28 | 0.29 | adc_sine |
+| sndr_typical, sndr_corners (dB), extracted clock core; slow from a block run of commit 1ff29ac, the first at the corner's 1.08 V | 54 at typical, 50 at every corner | 56.7 | 58.9 | not measured at 1.32 V (pending) | adc_sine |
+| conversion_margin (ns), slow from the same run | 0 or more | 18.0 | 6.18 | not measured | adc_sine |
+| power (mW), slow from the same run | 2.0 or less at typical | 0.32 | 0.24 | not measured | adc_sine |
+| VREFP droop (mV), project figure (1 ohm line), slow from the same run | 0.44 or less | 0.27 | 0.28 | not measured | adc_sine |
 | wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | 57.1 | 69.1 | 51.8 | adc_wakeup |
 | dcdl_range (ps), extracted clock core | 64 or more | 83.1 | 98.3 | 67.2 | clkcore_dcdl |
 | dcdl_monotonic, least step (ps) | 0 or more | 0.66 | 0.81 | 0.48 | clkcore_dcdl |
@@ -112,18 +113,18 @@ and were not run whole again (Run time below). Fast meets 50 dB by only 0.25 dB.
 | phiS fall after the latest sampling edge (ns), project row | 0.5 or more | 0.85 | 1.10 | 0.74 | clkgen |
 | engine_bench_failures, RTL and model | 0 | 0 | | | engine_bench |
 | engine_reset_unknowns, RTL | 0 | 0 | | | engine_reset |
-| engine_setup_slack (ns), routed engine, 5 % derate (make engine-flow with the present SDC, on the RTL of commit 087379a) | 0 or more | | 0.079 | 3.007 | engine_flow |
-| engine_hold_slack (ns), routed engine, 5 % derate (same run) | 0 or more | | 0.139 | 0.122 | engine_flow |
+| engine_setup_slack (ns), routed engine, 5 % derate (make engine-flow on the present RTL and SDC, out of tree) | 0 or more | | 0.490 | 2.569 | engine_flow |
+| engine_hold_slack (ns), routed engine, 5 % derate (same run) | 0 or more | | 0.213 | 0.124 | engine_flow |
 | engine_route_violations, routed engine (same run) | 0 | 0 | | | engine_flow |
-| engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist (same run) | stretch, in the goal below | 0.177 | | | engine_flow |
-| power_with_engine_mw, goal: power plus engine_idle_power | 2.0 or less | 0.50 | | | adc_sine, engine_flow |
-| engine_input_delay (ns), project row: the SDC's maximum input delays less the latest arrival of the codes, DONE and PHA (block runs of commit 087379a read again against the present SDC; fast from a 150 ns cut) | 0 or more | | 0.73 | 1.05 | adc_sine |
-| engine_input_hold (ns), project row: the first change of the codes, DONE and PHA after their capture edge less the SDC's minimum delays (same runs) | 0 or more | | 0.75 | 0.35 | adc_sine |
+| engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist (same run) | stretch, in the goal below | 0.172 | | | engine_flow |
+| power_with_engine_mw, goal: power plus engine_idle_power | 2.0 or less | 0.49 | | | adc_sine, engine_flow |
+| engine_input_delay (ns), project row: the SDC's maximum input delays less the latest arrival of the codes, DONE and PHA (adc_sine block runs of commit 1ff29ac read against the present SDC; fast from the three segments that ran) | 0 or more | | 0.73 | 1.55 | adc_sine |
+| engine_input_hold (ns), project row: the first change of the codes, DONE and PHA after their capture edge less the SDC's minimum delays (same runs) | 0 or more | | 0.99 | 0.35 | adc_sine |
 | DRC and LVS of the routed engine with its metal fill (signoff/clkcore.toml, --only drc,lvs on make engine-layout with the present SDC) | no error | main rules and LVS clean, 7 density rules missed | | | |
 | antenna markers on the routed engine's GDS (make engine-antenna, same layout) | 0 | 0 | | | |
 | model_cal_conversions, model on block parameters | 384 or less | 216 | 216 | 216 | model |
 | model_residual_skew (ps), worst over the sweep | 2 or less | 0.92 | 1.15 | 0.70 | model |
-| model_offset_residual (LSB), worst over the sweep | 0.5 or less | 0.31 | 0.42 | 0.29 | model |
+| model_offset_residual (LSB), worst over the sweep, with one comparator offset a channel (the row fails once the offsets follow the common mode, signoff/pending) | 0.5 or less | 0.31 | 0.42 | 0.29 | model |
 | model_image_spur (dBc), after calibration, worst of 5 fixed-seed samples | -60 or less | -79.4 | -78.0 | -78.1 | model |
 | model_sndr_corners (dB), 4096 points after calibration, stretch | 57 or more | 59.3 | 60.1 | 58.3 | model |
 | model_sndr64 (dB), goal model_agreement_db against sndr_typical (5.81 dB apart) | within 2 dB | 62.5 | | | model |

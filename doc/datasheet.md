@@ -29,15 +29,18 @@ real-number model, on parameters from block simulations at the typical corner.
 **Rate.** Each channel has 50 ns a cycle, 12.5 ns to track and 37.5 ns to convert. The asynchronous loop needs
 about 3 ns a decision at the slow corner (1.08 V, -20 C), where the PMOS input pair of the comparator sits near
 threshold at the 0.5 V common mode, so ten decisions fit with margin only at 20 MS/s a channel. The channel
-bench at slow converts in 31.4 ns (schematic, benches/channel.sp with the present holders), and the least
-margin over the 64-sample record at slow is 10.5 ns (adc_sine, previous sign-off run, schematic clock core).
+bench at slow converts in 31.4 ns (schematic, benches/channel.sp with the present holders), which leaves
+6.1 ns of the 37.5 ns. The 64-sample record at slow converts in 30.0 to 31.4 ns and leaves at least 6.18 ns
+before the next track phase (adc_sine at 1.08 V, block run).
 
 **Unit capacitor.** The CDAC unit is a cap_cmim of 1.5 um square, 3.615 fF at typical (benches/cdac.sp). Each
 binary weight is made of whole unit instances, never one larger instance and never m, because the kit's MIM
 capacitor carries about 40 aF/um of perimeter: a single 24 um square for the MSB is only 240 units. With whole
 units the cdac bench reads the MSB as 255.99 units at every corner. The kit's matching of 1 % over the square
-root of the area in square microns gives 0.15 LSB of DNL sigma at the MSB transition, and 512 units a side keep
-kT/C at 47 uV rms.
+root of the area in square microns gives the CDAC alone 0.15 LSB of DNL sigma at the MSB transition, and 512
+units a side keep kT/C at 47 uV rms. The comparator's offset moves with its input common mode, which falls
+during a conversion, so with mismatch the early and late decisions see different offsets, and codes can be
+skipped at the major transitions.
 
 **Switching.** Monotonic switching lets the first decision go with no capacitor switched and halves the array.
 The bottom plates sit at VREFP while the channel tracks, and each decision pulls one weight to VSS. The common
@@ -89,7 +92,9 @@ cap_cmim. Ron is 63 to 81 ohm over the input range at typical and up to 114 ohm 
 ## Main figures
 
 The table of results in the README holds every row of the specification at every corner. The spectrum below
-is the 64-sample record at typical on the extracted clock core (adc_sine, block run, 56.66 dB).
+is the 64-sample record at typical on the extracted clock core (adc_sine, block run, 56.66 dB). It ran with
+gear and trtol=20, which integrates the comparator's regeneration from a residue under one LSB wrongly at fast
+(doc/notes/integration-settings.md), so its figures are not yet true figures of the circuit.
 
 ![spectrum of the 64-sample record at typical](spectrum_typical.png)
 
@@ -103,7 +108,10 @@ from block simulations at typical (`make model-curves MODEL_PARAMETERS=...`, doc
 
 From -25, 0 and +25 ps of initial skew B ends within 0.5 ps of A. The model bench's sweep over -30 to +30 ps
 in 0.25 ps steps at offset differences up to 10 mV leaves at most 0.92 / 1.15 / 0.70 ps of skew (typical /
-slow / fast) and 0.31 LSB of offset, after 216 conversions a channel.
+slow / fast) and 0.31 LSB of offset, after 216 conversions a channel. These figures take one comparator offset
+a channel. The comparator's offset moves with its input common mode, and the engine measures the offset
+difference on the calibration edge, whose conversions end at a higher common mode than those of the signal.
+With each comparator's offset following the common mode decision by decision, the offset row fails.
 
 ![image spur before and after calibration](image_spur.png)
 
@@ -112,8 +120,11 @@ and -89.3 dBc after it, and the SNDR of the 4096 points rises from 46.9 to 59.4 
 
 ## Known limits of this cut
 
-- The record reads 56.7 dB at typical, 59.9 dB at slow and 50.3 dB at fast on the extracted clock core
-  (adc_sine, block runs), so fast meets 50 dB by only 0.25 dB.
+- The record reads 56.7 dB at typical and 58.9 dB at slow on the extracted clock core (adc_sine, block
+  runs). These runs used gear with trtol=20, which is not safe at fast (doc/notes/integration-settings.md),
+  so the figures are not yet true figures of the circuit. At fast, at the corner's 1.32 V, one segment of the
+  record stops with 'timestep too small' with that setting, so the record is not measured there
+  (doc/notes/integration.md).
 - The calibration edge crosses within 17 ps of B's sampling instant at its reset code at every corner, but its
   slope at slow is 2.05 V/ns against 2.4 V/ns, so a fine step moves B's code by less than one LSB there
   (cal_probe, extracted clock core, sign-off run, doc/notes/cal-design.md).

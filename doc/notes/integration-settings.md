@@ -12,7 +12,7 @@ comparator nodes. With trtol=20 the comparator decided against TOPP - TOPN of -2
 evaluation of the conversion after the 50.56 ns edge, and a later conversion decided P at -3.05 mV. The same
 cut with the default trtol decided -1.92 mV correctly and ended within 1 LSB, with 3214 time points against
 2151. The whole 64-sample record read 56.7 / 59.9 / 50.3 dB (typical / slow / fast) with trtol=20 and
-60.4 / 57.96 / 60.05 dB with the default. So trtol=20 hid 10 dB at fast and showed 1.9 dB too much at slow,
+60.4 / 57.96 / 60.05 dB with the default, its slow and fast segments at 1.2 V (integration.md). So trtol=20 hid 10 dB at fast and showed 1.9 dB too much at slow,
 where it masked the mid-scale carry gap of R24.
 
 The fix is a rule: a converter bench takes an integration setting only once the setting has converted

@@ -105,6 +105,23 @@ clock core, 1 ohm reference line).
 - Cause: the first sample of each channel follows its first track phase after EN, not a steady cycle.
 - Fix: the bench reads the second pair. CK starts with EN, so that pair is taken by 93 ns.
 
+## The record ran at 1.2 V at every corner
+- Case: adc_sine at slow converted in 21.9 to 23.2 ns from the sampling edge, while channel_carry at slow on
+  the same cells took 29.9 to 30.8 ns. CK and DONE in the slow record swung to 1.24 to 1.26 V.
+- Cause: begtwin.segments writes the corner's header ahead of the deck's body, and ngspice keeps the last
+  value of a parameter, so the deck's own `.param vdd=1.2 vref=0.9` ran every segment at 1.2 V. signoff
+  writes the corner's parameters after a plain deck, so adc_wakeup, cal_codes and the block benches were
+  not affected. Every adc_sine figure at slow and fast up to commit 087379a (59.86 dB at slow, 50.25 dB at
+  fast, the margins and the power above) was taken at 1.2 V, at the corner's process and temperature.
+- Fix: the deck leaves vdd and vref to the corner, and deck_body fails on a deck that sets vdd, vref or .temp
+  (tests in test_measure.py).
+- Runs: adc_sine at slow on commit 1ff29ac (signoff sim, trtol=20): 58.92 dB, 6.18 ns of least margin, 0.240
+  mW, conversions of 30.0 to 31.4 ns. At fast (1.32 V) segments 0, 1 and 3 ran through, and segment 2 stopped
+  at 61.2 ns with 'timestep too small' at vrefp. A 75 ns cut of that segment stopped in the same place with
+  trtol=20 and ran through with the default trtol, with trtol=10, and with trtol=20 and a largest step of
+  100 ps (ngspice by hand on the segment's deck, one thread each). The sign-off keeps
+  trtol=20 (integration-settings.md), so the record at fast is not measured (signoff/pending).
+
 ## Mismatch runs
 All at typical with 30 fixed seeds, schematic, `signoff sim signoff/begtwin.toml BENCH --corner typical`.
 
