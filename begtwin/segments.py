@@ -25,8 +25,6 @@ C_TOP = 1.9e-12                 # sampled capacitance of one top plate
 BOLTZMANN = 1.380649e-23
 NOISE = re.compile(r"(?m)^(noise(?:_last)?_uv_estimate)\s*=\s*(\S+)")   # conversion, not calibration
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed")
-
-
 CORNER_SETTING = re.compile(r"(?mi)^\.temp\b.*$|^\.param\b.*\b(?:vdd|vref)\s*=.*$")
 
 

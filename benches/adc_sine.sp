@@ -63,7 +63,9 @@ xdut vdd 0 vrefp inp inn ck en cal pol lo hi hi hi hi hi hi hi hi hi hi hi
 .save v(da9) v(da8) v(da7) v(da6) v(da5) v(da4) v(da3) v(da2) v(da1) v(da0)
 .save v(db9) v(db8) v(db7) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0)
 
-.tran 50p {tstop} 0 200p uic
+* At fast, trtol=20 alone stops segment 2 with 'timestep too small' at vrefp; with the largest step at 100 ps
+* it runs through (doc/notes/integration.md).
+.tran 50p {tstop} 0 100p uic
 
 .control
 run

@@ -86,10 +86,10 @@ safe at fast (Integration setting below), so they are not yet true figures of th
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| sndr_typical, sndr_corners (dB), extracted clock core; slow from a block run of commit 1ff29ac, the first at the corner's 1.08 V | 54 at typical, 50 at every corner | 56.7 | 58.9 | not measured at 1.32 V (pending) | adc_sine |
-| conversion_margin (ns), slow from the same run | 0 or more | 18.0 | 6.18 | not measured | adc_sine |
-| power (mW), slow from the same run | 2.0 or less at typical | 0.32 | 0.24 | not measured | adc_sine |
-| VREFP droop (mV), project figure (1 ohm line), slow from the same run | 0.44 or less | 0.27 | 0.28 | not measured | adc_sine |
+| sndr_typical, sndr_corners (dB), extracted clock core; block runs of the present deck (gear, trtol=20, 100 ps largest step), each corner at its own supply | 54 at typical, 50 at every corner | 57.4 | 58.9 | 48.7 (pending) | adc_sine |
+| conversion_margin (ns), same runs | 0 or more | 17.8 | 6.11 | 20.7 | adc_sine |
+| power (mW), same runs | 2.0 or less at typical | 0.32 | 0.24 | 0.55 | adc_sine |
+| VREFP droop (mV), project figure (1 ohm line), same runs | 0.44 or less | 0.27 | 0.28 | 0.31 | adc_sine |
 | wakeup (ns), EN just after the CKS edge | 100 or less (stretch 50) | 57.1 | 69.1 | 51.8 | adc_wakeup |
 | dcdl_range (ps), extracted clock core | 64 or more | 83.1 | 98.3 | 67.2 | clkcore_dcdl |
 | dcdl_monotonic, least step (ps) | 0 or more | 0.66 | 0.81 | 0.48 | clkcore_dcdl |
@@ -118,8 +118,8 @@ safe at fast (Integration setting below), so they are not yet true figures of th
 | engine_route_violations, routed engine (same run) | 0 | 0 | | | engine_flow |
 | engine_idle_power (mW), routed engine after CALDONE, VCD of the routed netlist (same run) | stretch, in the goal below | 0.172 | | | engine_flow |
 | power_with_engine_mw, goal: power plus engine_idle_power | 2.0 or less | 0.49 | | | adc_sine, engine_flow |
-| engine_input_delay (ns), project row: the SDC's maximum input delays less the latest arrival of the codes, DONE and PHA (adc_sine block runs of commit 1ff29ac read against the present SDC; fast from the three segments that ran) | 0 or more | | 0.73 | 1.55 | adc_sine |
-| engine_input_hold (ns), project row: the first change of the codes, DONE and PHA after their capture edge less the SDC's minimum delays (same runs) | 0 or more | | 0.99 | 0.35 | adc_sine |
+| engine_input_delay (ns), project row: the SDC's maximum input delays less the latest arrival of the codes, DONE and PHA (the adc_sine block runs above) | 0 or more | 1.36 | 0.76 | 1.55 | adc_sine |
+| engine_input_hold (ns), project row: the first change of the codes, DONE and PHA after their capture edge less the SDC's minimum delays (same runs) | 0 or more | 0.63 | 0.99 | 0.35 | adc_sine |
 | DRC and LVS of the routed engine with its metal fill (signoff/clkcore.toml, --only drc,lvs on make engine-layout with the present SDC) | no error | main rules and LVS clean, 7 density rules missed | | | |
 | antenna markers on the routed engine's GDS (make engine-antenna, same layout) | 0 | 0 | | | |
 | model_cal_conversions, model on block parameters | 384 or less | 216 | 216 | 216 | model |
@@ -137,8 +137,8 @@ are in doc/notes/integration.md, and engine_bench's skew sweep in doc/notes/engi
 
 ## Integration setting
 
-adc_sine, adc_wakeup and cal_codes run gear with trtol=20, and the record's figures above come from that
-setting. A comparison on one channel against a 5 ps reference (make integration,
+adc_sine, adc_wakeup and cal_codes run gear with trtol=20, adc_sine with a 100 ps largest step, and the
+record's figures above come from that setting. A comparison on one channel against a 5 ps reference (make integration,
 doc/notes/integration-settings.md) showed that trtol=20 is not safe at fast, and that gear with trtol=10
 converts every input next to a code transition to the reference's codes at every corner. A clean-clone
 .ci/run with trtol=10 did not fit CI's 120 minutes, so the decks keep trtol=20 until the sign-off is made

@@ -30,7 +30,7 @@ real-number model, on parameters from block simulations at the typical corner.
 about 3 ns a decision at the slow corner (1.08 V, -20 C), where the PMOS input pair of the comparator sits near
 threshold at the 0.5 V common mode, so ten decisions fit with margin only at 20 MS/s a channel. The channel
 bench at slow converts in 31.4 ns (schematic, benches/channel.sp with the present holders), which leaves
-6.1 ns of the 37.5 ns. The 64-sample record at slow converts in 30.0 to 31.4 ns and leaves at least 6.18 ns
+6.1 ns of the 37.5 ns. The 64-sample record at slow converts in 30.0 to 31.5 ns and leaves at least 6.11 ns
 before the next track phase (adc_sine at 1.08 V, block run).
 
 **Unit capacitor.** The CDAC unit is a cap_cmim of 1.5 um square, 3.615 fF at typical (benches/cdac.sp). Each
@@ -120,11 +120,11 @@ and -89.3 dBc after it, and the SNDR of the 4096 points rises from 46.9 to 59.4 
 
 ## Known limits of this cut
 
-- The record reads 56.7 dB at typical and 58.9 dB at slow on the extracted clock core (adc_sine, block
-  runs). These runs used gear with trtol=20, which is not safe at fast (doc/notes/integration-settings.md),
-  so the figures are not yet true figures of the circuit. At fast, at the corner's 1.32 V, one segment of the
-  record stops with 'timestep too small' with that setting, so the record is not measured there
-  (doc/notes/integration.md).
+- The record reads 57.4 dB at typical, 58.9 dB at slow and 48.7 dB at fast on the extracted clock core
+  (adc_sine, block runs, each corner at its own supply). The bench runs gear with trtol=20 and a 100 ps
+  largest step, which is not safe at fast (doc/notes/integration-settings.md), so the figures are not yet
+  true figures of the circuit. With trtol=10, which matched a tight reference, the record at fast reads
+  58.9 dB (block run, doc/notes/integration.md).
 - The calibration edge crosses within 17 ps of B's sampling instant at its reset code at every corner, but its
   slope at slow is 2.05 V/ns against 2.4 V/ns, so a fine step moves B's code by less than one LSB there
   (cal_probe, extracted clock core, sign-off run, doc/notes/cal-design.md).

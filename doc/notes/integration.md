@@ -119,8 +119,14 @@ clock core, 1 ohm reference line).
   mW, conversions of 30.0 to 31.4 ns. At fast (1.32 V) segments 0, 1 and 3 ran through, and segment 2 stopped
   at 61.2 ns with 'timestep too small' at vrefp. A 75 ns cut of that segment stopped in the same place with
   trtol=20 and ran through with the default trtol, with trtol=10, and with trtol=20 and a largest step of
-  100 ps (ngspice by hand on the segment's deck, one thread each). The sign-off keeps
-  trtol=20 (integration-settings.md), so the record at fast is not measured (signoff/pending).
+  100 ps (ngspice by hand on the segment's deck, one thread each).
+- The deck now takes the 100 ps largest step with trtol=20, which costs about as much as trtol=20 alone (895
+  to 929 s of analysis a segment at fast, against 886 s for a segment that ran through with trtol=20). Block runs of it (signoff sim, each corner at its own
+  supply) read 57.36 / 58.93 / 48.66 dB (typical / slow / fast), with a least margin of 17.84 / 6.11 / 20.67 ns.
+  At fast each channel's residual is 1.20 and 1.26 LSB rms. The same record at fast with gear and trtol=10,
+  the setting that matched the 5 ps reference (integration-settings.md), read 58.88 dB with residuals of 0.35
+  and 0.38 LSB, at 1130 to 1150 s a segment. So the fast figure of the sign-off's setting is the integration's
+  error, and sndr_corners stands in signoff/pending with both figures.
 
 ## Mismatch runs
 All at typical with 30 fixed seeds, schematic, `signoff sim signoff/begtwin.toml BENCH --corner typical`.
