@@ -84,6 +84,13 @@ it took 124.5 minutes of wall time (885 minutes of CPU), over CI's 120. The benc
 and were not run whole again (Run time below). The record's figures come from gear with trtol=20, which is not
 safe at fast (Integration setting below), so they are not yet true figures of the circuit.
 
+The last whole run, .ci/run in a clean clone with an empty HOME at commit 56d2fc2, ended SIGNOFF OPEN for both
+configurations (every failed item on the pending list, every planted fault caught) with exit 0, in 41 minutes
+of wall time on 8 cores. Its adc_sine, engine and model figures equal those of the rows below that name block
+runs of the present deck, RTL and SDC, to the digits printed: 57.36 dB at typical, 48.66 dB at fast, 6.11 ns of
+least margin, engine_input_delay 0.76 ns, engine_input_hold 0.35 ns, setup slack 0.490 ns, hold slack
+0.124 ns, and model_agreement_db 4.95 dB (model_sndr64 62.31 dB).
+
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
 | sndr_typical, sndr_corners (dB), extracted clock core; block runs of the present deck (gear, trtol=20, 100 ps largest step), each corner at its own supply | 54 at typical, 50 at every corner | 57.4 | 58.9 | 48.7 (pending) | adc_sine |
@@ -127,7 +134,7 @@ safe at fast (Integration setting below), so they are not yet true figures of th
 | model_offset_residual (LSB), worst over the sweep, with one comparator offset a channel (the row fails once the offsets follow the common mode, signoff/pending) | 0.5 or less | 0.31 | 0.42 | 0.29 | model |
 | model_image_spur (dBc), after calibration, worst of 5 fixed-seed samples | -60 or less | -79.4 | -78.0 | -78.1 | model |
 | model_sndr_corners (dB), 4096 points after calibration, stretch | 57 or more | 59.3 | 60.1 | 58.3 | model |
-| model_sndr64 (dB), goal model_agreement_db against sndr_typical (5.81 dB apart) | within 2 dB | 62.5 | | | model |
+| model_sndr64 (dB), goal model_agreement_db against sndr_typical (4.95 dB apart in the run of commit 56d2fc2) | within 2 dB | 62.3 | | | model |
 | the 64-sample record with bin 13 and bin 23 at typical, with the 1 nH line (outside the sign-off, block runs) | | 54.9, 55.5 dB | | | adc_sine |
 
 Channel B's comparator offset at 0.5 V, the slope of the calibration edge at slow, the sampler's device

@@ -359,8 +359,7 @@ sign-off can run the kit's density rules on the GDS (DRC and LVS below).
 
 The late codes set the engine's arithmetic. The sums of the registered S+, S- and offset are formed first,
 and the term of the captured code enters each result through one last adder or comparison
-(rtl/begtwin_ctrl.sv), which takes the same values because no sum can wrap. With the adders in their first
-order the flow left -0.31 ns of setup slack at slow with a 20.5 ns input delay (engine-failures.md).
+(rtl/begtwin_ctrl.sv), which takes the same values because no sum can wrap.
 
 The figures below are from `make engine-flow` with the input delays above and the RTL of this design, out of
 tree on an idle machine (4 minutes of wall time on two threads). No slew, capacitance or fanout limit was
