@@ -362,7 +362,8 @@ and the term of the captured code enters each result through one last adder or c
 (rtl/begtwin_ctrl.sv), which takes the same values because no sum can wrap.
 
 The figures below are from `make engine-flow` with the input delays above and the RTL of this design, out of
-tree on an idle machine (4 minutes of wall time on two threads). No slew, capacitance or fanout limit was
+tree (4 minutes of wall time on two threads beside other simulations), and the clean-clone sign-off run of
+commit 56d2fc2 printed the same. No slew, capacitance or fanout limit was
 broken at either corner. They are from the routed layout with the flow's own RC extraction (one SPEF for both
 corners), so the corners differ only in their cells. The bench allows 90 minutes, because a whole sign-off
 once stopped the flow at 25 minutes in detailed routing.
