@@ -81,20 +81,18 @@ def capture_timing(table, name, threshold, after=0.0):
     """
     time = table["time"]
     ck_rises = waves.edges(time, table["ck"], threshold, rising=True)
-    one = channel(name.upper(), time, table[f"phid{name}"], table[f"done{name}"],
-                  lambda when: waves.code_at(table, f"d{name}", when, threshold), threshold, after)
+    if len(ck_rises) < 3:
+        raise ValueError("the waveforms hold fewer than three CK rising edges")
+    period = np.median(np.diff(ck_rises))
+    one = from_table(table, name, threshold, after)
     done_falls = waves.edges(time, table[f"done{name}"], threshold, rising=False)
     bit_edges = []
     for bit in range(10):
         column = f"d{name}{bit}"
         if column not in table:
             raise ValueError(f"the waveforms have no column {column}")
-        bit_edges.append(waves.edges(time, table[column], threshold, True))
-        bit_edges.append(waves.edges(time, table[column], threshold, False))
+        bit_edges.append(waves.edges(time, table[column], threshold, rising=None))
     bit_edges = np.sort(np.concatenate(bit_edges))
-    period = np.median(np.diff(ck_rises)) if len(ck_rises) > 2 else None
-    if period is None:
-        raise ValueError("the waveforms hold fewer than three CK rising edges")
     arrivals, releases = [], []
     for sample, done, track in zip(one.sample_times, one.done_times, one.track_times):
         ahead = ck_rises[ck_rises <= track]
@@ -120,7 +118,7 @@ def phase_timing(table, threshold, after=0.0):
     """Each PHA edge after `after`, from the CK rising edge ahead of it (s)."""
     time = table["time"]
     ck_rises = waves.edges(time, table["ck"], threshold, rising=True)
-    moves = np.sort(np.concatenate([waves.edges(time, table["pha"], threshold, rising) for rising in (True, False)]))
+    moves = waves.edges(time, table["pha"], threshold, rising=None)
     delays = []
     for move in moves[moves > after]:
         ahead = ck_rises[ck_rises < move]

@@ -19,10 +19,11 @@ def read_table(path):
 
 
 def edges(time, volts, threshold, rising=True):
-    """Times where the waveform crosses the threshold in one direction, interpolated."""
+    """Times where the waveform crosses the threshold in one direction (both for rising=None), interpolated."""
     above = volts > threshold
     index = np.flatnonzero(above[1:] != above[:-1])
-    index = index[above[index + 1] == rising]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
     fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 

@@ -157,6 +157,16 @@ DELAYS = {"DA[*]": {"min": 0.5, "max": 20.0}, "DB[*]": {"min": 0.5, "max": 20.0}
           "DONEB": {"min": 0.5, "max": 20.0}, "PHA": {"min": 13.0, "max": 14.0}}
 
 
+def test_edges_in_both_directions_are_every_crossing_in_order():
+    time = np.arange(0, 100e-9, STEP)
+    volts = square(time, [10e-9, 50e-9], 20e-9)
+    both = waves.edges(time, volts, VDD / 2, rising=None)
+    rises = waves.edges(time, volts, VDD / 2, rising=True)
+    falls = waves.edges(time, volts, VDD / 2, rising=False)
+    assert both == pytest.approx(np.sort(np.concatenate([rises, falls])))
+    assert both * 1e9 == pytest.approx([10, 30, 50, 70], abs=0.05)
+
+
 def test_input_timing_of_a_clean_record():
     codes = sine_codes()
     figures = segments.input_timing([synthetic(codes[0::2], codes[1::2])], VDD / 2, DELAYS)
